@@ -1,0 +1,17 @@
+lock_t: closed loop in the T band at 480 MHz from VC preset
+.param fin=480e6 bandlevel=0
+.include loop_setup.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 400n 0 40p
+let ref = v(xdll.ref)
+let fed = v(xdll.fed)
+let up = v(xdll.up)
+let dn = v(xdll.dn)
+let vc = v(xdll.vc)
+wrdata lock_t.txt ref fed up dn v(up_wide) v(dn_wide) vc v(vdd) i(vsup) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+.endc
+.end

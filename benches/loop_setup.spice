@@ -1,0 +1,44 @@
+* closed-loop set-up shared by lock_t and loop
+.include ../circuits/dll.spice
+
+* supplies: the IP alone on vsup, bench drivers apart
+Vsup vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* input clock through a kit clock buffer
+Vclk clk_src 0 pulse(0 {vdd} 2n 40p 40p {0.5/fin-40p} {1/fin})
+xclkdrv clk_src 0 0 vdrv vdrv clk_in sky130_fd_sc_hd__clkbuf_4
+
+* control sequence: VC preset from the operating point until 4 ns, run at 5 ns, clk_en at 6 ns
+Vpreset preset_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+Vrun run_src 0 pwl(0 0 5n 0 5.1n {vdd})
+Ven en_src 0 pwl(0 0 6n 0 6.1n {vdd})
+Vband band_src 0 {bandlevel*vdd}
+Vfreeze freeze_src 0 0
+xpresetdrv preset_src 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
+xrundrv run_src 0 0 vdrv vdrv run sky130_fd_sc_hd__buf_2
+xendrv en_src 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__buf_2
+xbanddrv band_src 0 0 vdrv vdrv band sky130_fd_sc_hd__buf_2
+xfreezedrv freeze_src 0 0 vdrv vdrv freeze sky130_fd_sc_hd__buf_2
+
+xdll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip clk_en preset run band freeze vdd 0 dll
+
+* outputs: 20 fF each, control block inputs one flip-flop each
+Cph0 ph0 0 20f
+Cph1 ph1 0 20f
+Cph2 ph2 0 20f
+Cph3 ph3 0 20f
+Cph4 ph4 0 20f
+Cph5 ph5 0 20f
+Cph6 ph6 0 20f
+Cph7 ph7 0 20f
+Cph8 ph8 0 20f
+Cph9 ph9 0 20f
+Cpresc presc_clk 0 2f
+Cupw up_wide 0 2f
+Cdnw dn_wide 0 2f
+Cslip slip 0 2f
+
+.options method=trap
+.save v(xdll.ref) v(xdll.fed) v(xdll.up) v(xdll.dn) v(up_wide) v(dn_wide) v(xdll.vc) v(vdd) i(vsup)
++ v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(slip)

@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later from the specification and
+the plan alone. Each finding below is a failing case worked through the plan, with the fix that
+the design now carries and the bench or run that covers it. Severity is S (serious) or M (minor).
+A cover marked "open" has no bench yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR1
+     - Only the feedback tap carried a tap buffer, so cell 5 ran about 14 ps long in lock and the
+       ph0 to ph1 spacing came out 14 ps short before any mismatch.
+     - S
+     - Every tap c0 to c5 carries two mux inputs and one tap buffer (real or dummy), all placed
+       in ``vcdl`` or its top-level muxes.
+     - Own row ``cell_match``: ``line.cell_spread_ps`` at most 1 ps at the typical corner, no
+       mismatch.
+   * - DR2
+     - The loop sets c0 to c5 to 2T + e, so its static error reaches the phases as 0.8 e, which
+       the spacing bench (VC searched for exactly 2T) never sees.
+     - S
+     - Static error budgeted under 5 ps, and the ten-phase spacing is measured in lock.
+     - ``loop.spacing_error_ps`` (stretch row ``spacing_in_lock``), printed now.
+   * - DR3
+     - The kit clock gate's rise-minus-fall delay (-21 to +11 ps over its Liberty corners) moves
+       every odd phase one for one.
+     - S
+     - clkin adds at most 3 ps of duty distortion at every corner. The line bench is fed
+       through clkin.
+     - Own row ``clkin_duty``: ``clkin.duty_distortion_ps`` at every corner.
+   * - DR4
+     - At the slow corner the top of the T band needed VC near 1.6 V, leaving the up source
+       about 0.11 V, so the up current fell short and up_wide never cleared.
+     - S
+     - Usable control range 0.3 V to VDD - 0.4 V with the pump matched within 5 % over it, and
+       the auxiliary leg as the baseline so that each band needs about 2.2:1.
+     - Own row ``pump_match``: ``cp.mismatch_pct``. Band reach rows from the line bench, judged
+       inside the usable range.
+   * - DR5
+     - A bulk driven from VC and clamped at 0.4 V forward-biases the p-well junction and draws
+       about 0.2 uA from VC at 125 C, about 12 ps of static error.
+     - S
+     - VC drives gates only. The body-driven device's bulk comes from a follower whose input
+       is a gate on VC.
+     - Own row ``vc_leak``: ``biasgen.vc_leak_na`` at 125 C, under 1 nA.
+   * - DR6
+     - Rising and falling crossings use disjoint starving devices, so their mismatch adds up on
+       the odd phases (24 ps median worst-of-16 at 3 ps per edge).
+     - S
+     - One starving pair shared by both branches of a stage, sized for 1 ps per edge.
+     - Row ``spacing`` with 16 mismatch samples. Open: the spacing bench is not built yet.
+   * - DR7
+     - A 50 ns reference gap lets dn run the line past 2T, and the loop relocks at a harmonic
+       with scrambled phases and no flag.
+     - S
+     - After lock, either window flag held for 2 system cycles restarts from step 1. A stopped
+       reference leaves dn_wide set.
+     - Logic bench reference-gap case. Open: the control block is not built yet.
+   * - DR8
+     - A frequency change while locked was never followed (VC pinned at a rail, band_fail never
+       raised).
+     - S
+     - The counter keeps running after lock and restarts when the count leaves the band.
+       band_fail outside 400 to 800 MHz.
+     - Logic bench cases at 555 to 600 MHz, 565 to 480 MHz and 780 to 850 MHz. Open.
+   * - DR9
+     - An unretimed clk_en could give a runt first pulse that toggles the c0 divider and dies
+       before c5, so the 2T band locked at D = T or stuck.
+     - S
+     - Two flip-flops on the ungated input retime clk_en ahead of the gate.
+     - Own row ``clkin_first_pulse``: ``clkin.first_pulse_error_ps`` with clk_en swept across
+       the input period. The check at c0 and c5 through the line is open.
+   * - DR10
+     - Lock counted to the 64-cycle flag fails the 400-cycle row whatever the gain, and a 700 ns
+       run could not show it.
+     - S
+     - Lock is defined on the detector's phase error (within 25 ps for 100 comparisons, window
+       flags quiet), counted from the first compared edge after clk_en.
+     - ``lock_t.locked`` and ``loop.locked`` with ``lock_cycles``, computed by
+       ``quorum_taps.loop`` from the detector inputs.
+   * - DR11
+     - The band changed in the cycle that clk_en fell, with edges still in the line.
+     - M
+     - The band moves one system cycle after clk_en is low.
+     - Logic bench ordering check. Open.
+   * - DR12
+     - The gain window was narrower than stated (G under 0.27 and 0.46, floor 0.025 from a
+       2.7 ns start error).
+     - M
+     - Targets of about 0.055 (T) and 0.11 (2T) with a band-switched pump.
+     - Model rows ``bandwidth`` and ``lock_time``. Open: the model is not built yet.
+   * - DR13
+     - Inputs far out of range fired loss of reference (below 100 MHz) or folded the count
+       (above 800 MHz).
+     - M
+     - band_fail wins whenever edges were counted, and the prescaler toggles at 1.2 GHz at the
+       slow corner.
+     - Prescaler bench at 1.2 GHz (own row ``presc_speed``). Logic bench cases at 300 MHz and
+       1 GHz are open.
+   * - DR14
+     - The power items did not add up (about 7.2 mW with the missing blocks).
+     - M
+     - Restated budget of 6.4 mW, bias generator under 170 uA, line under 2.8 mW.
+     - Row ``power`` from the loop run.
+   * - DR15
+     - The supply-jitter budget left out the front dummy, clkin, mux and d2s.
+     - M
+     - Whole path budgeted pin to pin at the slow corner (30 ps).
+     - Row ``supply_jitter``. Open: the ripple run is not built yet.
+   * - DR16
+     - Skew between the pump's up and down switch drives adds one for one to static error.
+     - M
+     - The detector drives both switches through matched paths, skew under 1 ps.
+     - Row ``static_error``. The pfd bench prints the skew.
+   * - DR17
+     - The freeze on loss of reference comes after VC has already slewed to a rail.
+     - M
+     - None needed: the restart presets VC, and the freeze then holds it.
+     - Logic bench loss-of-reference case. Open.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - Locked at exactly 800 MHz, the 128-cycle window holds 256 counts, which is the limit. A
+       50 ppm slow system clock makes about 1 window in 77 count 257, so band_fail rises and the
+       loop restarts. 400 MHz with a fast system clock fails the same way.
+     - S
+     - band_fail and the restart fire only below 126 or above 258 counts, two counts beyond the
+       range.
+     - Logic bench at 400 and 800 MHz with the system clock 100 ppm off each way. Open.
+   * - R2
+     - A short input gap at the slow corner grows the line to 5.8 ns. The next reference edge
+       arrives while up is high and is lost, and the loop settles at 4T with quiet flags.
+     - S
+     - The detector latches ``slip`` when a reference edge arrives with up already high. The
+       control block restarts on it and clears it with run low.
+     - ``pfd.slip_test`` in the pfd bench. The restart is open with the control block.
+   * - R3
+     - A 200 ps phase step settles in one comparison for any G under 0.125, and a 1 ns step in
+       12.7 against 13.9 comparisons for G of 0.11 and 0.055, so a model with half the gain
+       passes the 20 % agreement row.
+     - S
+     - The comparison starts both loops from the same VC offset from lock (several hundred ps of
+       error) and compares the decay time to 25 ps.
+     - Row ``model_agreement``. Open: the model is not built yet.
+   * - R4
+     - The line bench stepped VC only over the usable range, so a gain collapse between 1.31 and
+       1.5 V at the slow corner went unseen, and the model had no data at VC = VDD.
+     - S
+     - The line bench sweeps VC from 0.3 V to VDD in both bands. The gain ratio uses 0.3 to
+       1.5 V, band reach the usable range only.
+     - ``line.gain_ratio`` (row ``gain_ratio``) and the band reach rows.

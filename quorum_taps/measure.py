@@ -1,0 +1,253 @@
+"""Delay, gain, spacing, lock and power measurements on bench waveforms."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from .waveform import differential_crossings
+
+# VC read back from a table carries print rounding, so range checks allow this much.
+VC_TOLERANCE = 1e-3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class CellDelays(NamedTuple):
+    rise: np.ndarray
+    fall: np.ndarray
+    both: np.ndarray
+    rise_edges: int
+    fall_edges: int
+
+
+class SpacingError(NamedTuple):
+    worst: float
+    pair: int
+    deviations: np.ndarray
+    cycles: int
+
+
+def _edge_chains(t, taps, edge, start, period):
+    """Follow each tap-0 crossing after start down the line, one crossing per tap."""
+    times = [differential_crossings(t, vp, vn, edge) for vp, vn in taps]
+    for k, tap_times in enumerate(times):
+        steady = tap_times[tap_times >= start]
+        if np.any(np.diff(steady) < 0.5 * period):
+            raise MeasurementError(f"tap c{k} has extra {edge} crossings (a glitch)")
+
+    chains = []
+    for t0 in times[0][times[0] >= start]:
+        chain = [t0]
+        for k in range(1, len(times)):
+            later = times[k][times[k] > chain[-1]]
+            if later.size == 0:
+                break
+            if later[0] - chain[-1] >= period:
+                raise MeasurementError(
+                    f"tap c{k} lags c{k - 1} by over one input period; an edge is missing"
+                )
+            chain.append(later[0])
+        if len(chain) == len(times):
+            chains.append(chain)
+    if not chains:
+        raise MeasurementError(f"no {edge} edge runs through every tap")
+    return np.diff(np.array(chains), axis=1)
+
+
+def cell_delays(t, taps, skip_cycles=2):
+    if len(taps) != 6:
+        raise MeasurementError(f"expected six taps c0..c5, got {len(taps)}")
+    t = np.asarray(t, dtype=float)
+
+    # input cycles from tap c0
+    c0_rise = differential_crossings(t, *taps[0], "rise")
+    if c0_rise.size < skip_cycles + 2:
+        raise MeasurementError(
+            f"tap c0 has {c0_rise.size} rising crossings, too few to skip {skip_cycles} cycles"
+        )
+    period = np.median(np.diff(c0_rise))
+    start = c0_rise[skip_cycles]
+
+    rise = _edge_chains(t, taps, "rise", start, period)
+    fall = _edge_chains(t, taps, "fall", start, period)
+
+    # Rise and fall weigh equally, since the record can end between them.
+    return CellDelays(
+        rise=rise.mean(axis=0),
+        fall=fall.mean(axis=0),
+        both=(rise.mean(axis=0) + fall.mean(axis=0)) / 2,
+        rise_edges=len(rise),
+        fall_edges=len(fall),
+    )
+
+
+def _check_grid(vc, values):
+    vc = np.asarray(vc, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if vc.ndim != 1 or vc.shape != values.shape or vc.size < 2:
+        raise MeasurementError("VC and delay must be 1-D arrays of equal length, at least 2")
+    if np.any(np.diff(vc) <= 0):
+        raise MeasurementError("VC grid must be strictly increasing")
+    return vc, values
+
+
+def _delay_slope(vc, delay):
+    vc, delay = _check_grid(vc, delay)
+    slope = np.empty_like(delay)
+    slope[1:-1] = (delay[2:] - delay[:-2]) / (vc[2:] - vc[:-2])
+    slope[0] = (delay[1] - delay[0]) / (vc[1] - vc[0])
+    slope[-1] = (delay[-1] - delay[-2]) / (vc[-1] - vc[-2])
+    return slope
+
+
+def delay_gain(vc, delay):
+    return np.abs(_delay_slope(vc, delay))
+
+
+def _check_covers(vc, lo, hi):
+    if vc[0] > lo + VC_TOLERANCE or vc[-1] < hi - VC_TOLERANCE:
+        raise MeasurementError(
+            f"VC grid {vc[0]:.3f} to {vc[-1]:.3f} V does not cover {lo:.3f} to {hi:.3f} V"
+        )
+
+
+def gain_ratio(vc, delay, lo=0.3, hi=1.5):
+    vc, delay = _check_grid(vc, delay)
+    _check_covers(vc, lo, hi)
+    slope = _delay_slope(vc, delay)
+
+    inside = (vc >= lo - VC_TOLERANCE) & (vc <= hi + VC_TOLERANCE)
+    slope = slope[inside]
+    if slope.size < 2:
+        raise MeasurementError(f"fewer than two VC points within {lo} to {hi} V")
+    if np.any(slope == 0):
+        raise MeasurementError("delay gain is zero at some VC point")
+    if np.any(np.sign(slope) != np.sign(slope[0])):
+        raise MeasurementError("delay gain changes sign over the range")
+
+    gain = np.abs(slope)
+    return gain.max() / gain.min()
+
+
+BAND_CYCLES = {"T": 1, "2T": 2}
+
+
+def band_reach(vc, cell_delay, vc_lo, vc_hi, band):
+    if band not in BAND_CYCLES:
+        raise ValueError(f"band must be T or 2T, not {band!r}")
+    vc, cell_delay = _check_grid(vc, cell_delay)
+    _check_covers(vc, vc_lo, vc_hi)
+    if np.any(cell_delay <= 0):
+        raise MeasurementError("cell delay must be positive")
+
+    # The line holds five cells, so it spans 1 or 2 input periods at 5 cell delays.
+    ends = np.interp([vc_lo, vc_hi], vc, cell_delay)
+    inside = cell_delay[(vc > vc_lo) & (vc < vc_hi)]
+    delays = np.concatenate([ends, inside])
+    frequency = BAND_CYCLES[band] / (5 * delays)
+    return frequency.min(), frequency.max()
+
+
+def phase_spacing_error(edges, period, t_start=None, t_stop=None):
+    if len(edges) != 10:
+        raise MeasurementError(f"expected ten phases, got {len(edges)}")
+    edges = [np.sort(np.asarray(e, dtype=float)) for e in edges]
+    t_start = -np.inf if t_start is None else t_start
+    t_stop = np.inf if t_stop is None else t_stop
+
+    # cycles from ph0 to the next ph0
+    anchors = edges[0][(edges[0] >= t_start) & (edges[0] <= t_stop)]
+    if anchors.size < 2:
+        raise MeasurementError("fewer than two ph0 edges in the window")
+
+    spacings = []
+    for begin, end in zip(anchors[:-1], anchors[1:]):
+        cycle = [begin]
+        for k in range(1, 10):
+            inside = edges[k][(edges[k] >= begin) & (edges[k] < end)]
+            if inside.size != 1:
+                raise MeasurementError(
+                    f"ph{k} has {inside.size} rising edges in the cycle at {begin:.4e} s"
+                )
+            if inside[0] <= cycle[-1]:
+                raise MeasurementError(
+                    f"ph{k} rises before ph{k - 1} in the cycle at {begin:.4e} s"
+                )
+            cycle.append(inside[0])
+        cycle.append(end)
+        spacings.append(np.diff(cycle))
+
+    deviations = np.mean(spacings, axis=0) - period / 10
+    pair = int(np.argmax(np.abs(deviations)))
+    return SpacingError(abs(deviations[pair]), pair, deviations, len(spacings))
+
+
+def phase_errors(ref_edges, fed_edges):
+    ref = np.sort(np.asarray(ref_edges, dtype=float))
+    fed = np.sort(np.asarray(fed_edges, dtype=float))
+    if ref.size == 0 or fed.size == 0:
+        raise MeasurementError("phase errors need reference and feedback edges")
+
+    after = np.minimum(np.searchsorted(ref, fed), ref.size - 1)
+    before = np.maximum(after - 1, 0)
+    nearest = np.where(
+        np.abs(fed - ref[before]) <= np.abs(fed - ref[after]), before, after
+    )
+    return fed, fed - ref[nearest]
+
+
+def lock_point(times, errors, flag_times=(), tolerance=25e-12, hold=100):
+    """flag_times holds (start, stop) pairs during which up_wide or dn_wide is high."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise MeasurementError("times and errors must be 1-D arrays of equal length")
+    if times.size < hold:
+        return None
+    flags = np.asarray(flag_times, dtype=float).reshape(-1, 2)
+
+    # Only an index past the last error out of tolerance can hold to the end.
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    first = outside[-1] + 1 if outside.size else 0
+
+    # Each comparison owns half a compare period either side of its edge.
+    half = 0.5 * np.median(np.diff(times)) if times.size > 1 else 0.0
+    for n0 in range(first, times.size - hold + 1):
+        span_start = times[n0] - half
+        span_stop = times[n0 + hold - 1] + half
+        overlap = (flags[:, 0] <= span_stop) & (flags[:, 1] >= span_start)
+        if not np.any(overlap):
+            return n0
+    return None
+
+
+def static_error(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasurementError("no errors to average")
+    return abs(errors.mean())
+
+
+def time_average(t, v, t0, t1):
+    t = np.asarray(t, dtype=float)
+    v = np.broadcast_to(np.asarray(v, dtype=float), t.shape)
+    if not t1 > t0:
+        raise MeasurementError(f"empty window {t0:.4e} to {t1:.4e} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError(
+            f"window {t0:.4e} to {t1:.4e} s is outside the record {t[0]:.4e} to {t[-1]:.4e} s"
+        )
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate([[t0], t[inside], [t1]])
+    values = np.interp(grid, t, v)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return area / (t1 - t0)
+
+
+def power(t, vdd, isupply, t0, t1):
+    # ngspice reports a source that delivers power with a negative branch current
+    t = np.asarray(t, dtype=float)
+    delivered = -np.asarray(vdd, dtype=float) * np.asarray(isupply, dtype=float)
+    return time_average(t, np.broadcast_to(delivered, t.shape), t0, t1)

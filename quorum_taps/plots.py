@@ -1,0 +1,83 @@
+"""Datasheet plots: the lock transient and the line's tuning curves."""
+
+import argparse
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .measure import phase_errors
+from .waveform import crossings, read_wrdata
+
+
+def lock_transient(runs, out):
+    figure, (vc_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    for label, path in runs:
+        data = read_wrdata(path, ["time", "ref", "fed", "vc", "vdd"])
+        t, half = data["time"], 0.5 * data["vdd"]
+        ref = crossings(t, data["ref"] - half, 0.0, "rise")
+        fed = crossings(t, data["fed"] - half, 0.0, "rise")
+        times, errors = phase_errors(ref, fed)
+        vc_axis.plot(t * 1e9, data["vc"], label=label)
+        error_axis.plot(times * 1e9, errors * 1e12, ".", markersize=3, label=label)
+
+    vc_axis.set_ylabel("VC (V)")
+    vc_axis.legend(loc="best", fontsize="small")
+    error_axis.axhspan(-25, 25, color="0.9")
+    error_axis.set_ylabel("detector phase error (ps)")
+    error_axis.set_xlabel("time (ns)")
+    error_axis.set_ylim(-600, 600)
+    for axis in (vc_axis, error_axis):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def tuning_curves(tables, out):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for corner, path in tables:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        if not rows:
+            raise ValueError(f"{path} holds no rows")
+        for band in ("t", "t2"):
+            points = sorted((float(row["vc"]), float(row["cell_delay_ps"])) for row in rows if row["band"] == band)
+            if not points:
+                raise ValueError(f"{path} has no {band} band rows")
+            vc, delay = np.array(points).T
+            axis.plot(vc, delay, marker="o", markersize=3, label=f"{corner}, {'T' if band == 't' else '2T'} band")
+
+    axis.axhspan(348, 500, color="0.92")
+    axis.axhspan(500, 733, color="0.85")
+    axis.set_xlabel("VC (V)")
+    axis.set_ylabel("cell delay (ps)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quorum_taps.plots")
+    commands = parser.add_subparsers(dest="plot", required=True)
+    lock = commands.add_parser("lock")
+    lock.add_argument("--run", nargs=2, action="append", metavar=("LABEL", "FILE"), required=True)
+    lock.add_argument("out")
+    tuning = commands.add_parser("tuning")
+    tuning.add_argument("--table", nargs=2, action="append", metavar=("CORNER", "CSV"), required=True)
+    tuning.add_argument("out")
+    args = parser.parse_args(argv)
+
+    if args.plot == "lock":
+        lock_transient(args.run, args.out)
+    else:
+        tuning_curves(args.table, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+import numpy as np
+import pytest
+
+from conftest import edge_wave
+from quorum_taps.measure import (
+    MeasurementError,
+    band_reach,
+    cell_delays,
+    delay_gain,
+    gain_ratio,
+    lock_point,
+    phase_errors,
+    phase_spacing_error,
+    power,
+    static_error,
+)
+
+PS = 1e-12
+
+
+# cell delays
+
+def line_taps(t, period, rise_delays, fall_delays, cycles, first_cycle_extra=0.0):
+    """Differential taps c0..c5, where cell k adds rise_delays[k-1] or fall_delays[k-1]."""
+    taps = []
+    rise_offset = 0.0
+    fall_offset = 0.0
+    for k in range(6):
+        if k:
+            rise_offset += rise_delays[k - 1]
+            fall_offset += fall_delays[k - 1]
+        rises = np.array([n * period + rise_offset for n in range(1, cycles)])
+        falls = rises - rise_offset + fall_offset + period / 2
+        # a slow first cycle that steady-state figures must skip
+        rises[0] += k * first_cycle_extra
+        falls[0] += k * first_cycle_extra
+        vp = edge_wave(t, rises, falls, 0.4, 1.4)
+        taps.append((vp, 1.8 - vp))
+    return taps
+
+
+RISE = np.array([300, 320, 340, 360, 380]) * PS
+FALL = np.array([310, 335, 345, 370, 395]) * PS
+
+
+def test_cell_delays_rise_fall_and_both():
+    period = 2e-9
+    t = np.arange(0, 12e-9, 5 * PS)
+    taps = line_taps(t, period, RISE, FALL, 6, first_cycle_extra=50 * PS)
+    delays = cell_delays(t, taps)
+    np.testing.assert_allclose(delays.rise, RISE, atol=0.01 * PS)
+    np.testing.assert_allclose(delays.fall, FALL, atol=0.01 * PS)
+    np.testing.assert_allclose(delays.both, (RISE + FALL) / 2, atol=0.01 * PS)
+    assert delays.rise_edges >= 2 and delays.fall_edges >= 2
+
+
+def test_cell_delays_see_swapped_tap_polarity():
+    period = 2e-9
+    t = np.arange(0, 12e-9, 5 * PS)
+    taps = line_taps(t, period, RISE, FALL, 6)
+    taps[3] = (taps[3][1], taps[3][0])
+    delays = cell_delays(t, taps)
+    assert abs(delays.rise[2] - RISE[2]) > 100 * PS
+
+
+def test_cell_delays_need_six_taps_and_cycles():
+    t = np.arange(0, 12e-9, 5 * PS)
+    taps = line_taps(t, 2e-9, RISE, FALL, 6)
+    with pytest.raises(MeasurementError):
+        cell_delays(t, taps[:5])
+    short = t < 4e-9
+    with pytest.raises(MeasurementError):
+        cell_delays(t[short], [(p[short], n[short]) for p, n in taps])
+
+
+def test_cell_delays_refuse_a_glitch():
+    t = np.arange(0, 12e-9, 5 * PS)
+    taps = line_taps(t, 2e-9, RISE, FALL, 6)
+    vp = taps[2][0].copy()
+    vp[(t > 7.2e-9) & (t < 7.26e-9)] = 0.4
+    taps[2] = (vp, taps[2][1])
+    with pytest.raises(MeasurementError):
+        cell_delays(t, taps)
+
+
+# delay gain
+
+def test_delay_gain_central_and_one_sided():
+    vc = np.linspace(0.2, 1.6, 8)
+    delay = (700 - 100 * vc - 50 * vc**2) * PS
+    gain = delay_gain(vc, delay)
+    expected = (100 + 100 * vc) * PS
+    np.testing.assert_allclose(gain[1:-1], expected[1:-1], rtol=1e-9)
+    # one-sided ends carry the secant slope
+    np.testing.assert_allclose(gain[0], (100 + 50 * (vc[0] + vc[1])) * PS, rtol=1e-9)
+    np.testing.assert_allclose(gain[-1], (100 + 50 * (vc[-2] + vc[-1])) * PS, rtol=1e-9)
+
+
+def piecewise_delay(vc, low_slope, high_slope):
+    """Delay slopes of 1000 ps/V below 0.2 V and 5000 above 1.6 V lie outside the range."""
+    knots = np.array([0.1, 0.2, 0.9, 1.6, 1.7])
+    slopes = np.array([1000, low_slope, high_slope, 5000])
+    values = np.concatenate([[2000], 2000 - np.cumsum(slopes * np.diff(knots))])
+    return np.interp(vc, knots, values) * PS
+
+
+@pytest.mark.parametrize("low, high", [(100, 250), (250, 100)])
+def test_gain_ratio_either_order(low, high):
+    vc = np.round(np.arange(0.1, 1.71, 0.1), 3)
+    assert gain_ratio(vc, piecewise_delay(vc, low, high)) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_gain_ratio_of_rising_delay():
+    vc = np.round(np.arange(0.1, 1.71, 0.1), 3)
+    assert gain_ratio(vc, -piecewise_delay(vc, 100, 300)) == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(0.4, 1.6), (0.2, 1.4)])
+def test_gain_ratio_refuses_short_grid(start, stop):
+    vc = np.linspace(start, stop, 13)
+    with pytest.raises(MeasurementError):
+        gain_ratio(vc, (800 - 200 * vc) * PS)
+
+
+def test_gain_ratio_refuses_flat_or_turning_delay():
+    vc = np.round(np.arange(0.2, 1.61, 0.1), 3)
+    flat = np.where(vc < 0.8, 800 - 200 * vc, 640) * PS
+    with pytest.raises(MeasurementError):
+        gain_ratio(vc, flat)
+    turning = (500 + 200 * (vc - 1.0) ** 2) * PS
+    with pytest.raises(MeasurementError):
+        gain_ratio(vc, turning)
+
+
+# band reach
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("band, cycles", [("T", 1), ("2T", 2)])
+def test_band_reach_interpolates_ends(band, cycles, sign):
+    vc = np.linspace(0.25, 1.5, 6)
+    delay = (600 - sign * 200 * (vc - 0.8)) * PS
+    fmin, fmax = band_reach(vc, delay, 0.3, 1.31, band)
+    ends = 600 - sign * 200 * (np.array([0.3, 1.31]) - 0.8)
+    assert fmax == pytest.approx(cycles / (5 * ends.min() * PS), rel=1e-9)
+    assert fmin == pytest.approx(cycles / (5 * ends.max() * PS), rel=1e-9)
+
+
+def test_band_reach_refuses_short_grid():
+    vc = np.linspace(0.35, 1.5, 6)
+    with pytest.raises(MeasurementError):
+        band_reach(vc, (600 - 200 * vc) * PS, 0.3, 1.4, "T")
+    with pytest.raises(ValueError):
+        band_reach(vc, (600 - 200 * vc) * PS, 0.35, 1.4, "3T")
+
+
+# phase spacing
+
+def phase_edges(period, offsets, cycles=8):
+    return [
+        np.array([n * period + k * period / 10 + offsets.get(k, 0.0) for n in range(cycles)])
+        for k in range(10)
+    ]
+
+
+@pytest.mark.parametrize(
+    "offsets, worst, pair",
+    [
+        ({3: 4 * PS, 4: 2 * PS}, 4 * PS, 2),
+        ({6: 3 * PS, 7: -4 * PS}, 7 * PS, 6),
+        ({8: 2 * PS, 9: 5 * PS}, 5 * PS, 9),
+    ],
+)
+def test_spacing_error_worst_pair(offsets, worst, pair):
+    period = 1.25e-9
+    result = phase_spacing_error(phase_edges(period, offsets), period)
+    assert result.worst == pytest.approx(worst, abs=1e-6 * PS)
+    assert result.pair == pair
+    assert result.cycles == 7
+
+
+def test_spacing_error_uses_given_period():
+    period = 1.25e-9
+    result = phase_spacing_error(phase_edges(period, {}), 2 * period)
+    assert result.worst == pytest.approx(period / 10, rel=1e-9)
+
+
+def test_spacing_error_window():
+    period = 1.25e-9
+    edges = phase_edges(period, {5: 9 * PS}, cycles=10)
+    edges[5][7:] -= 9 * PS
+    assert phase_spacing_error(edges, period).worst == pytest.approx(9 * PS * 7 / 9, rel=1e-6)
+    result = phase_spacing_error(edges, period, t_start=7 * period, t_stop=9 * period)
+    assert result.worst == pytest.approx(0.0, abs=1e-6 * PS)
+    assert result.cycles == 2
+
+
+def test_spacing_error_refuses_missing_or_swapped_phase():
+    period = 1.25e-9
+    edges = phase_edges(period, {})
+    edges[4] = np.delete(edges[4], 3)
+    with pytest.raises(MeasurementError):
+        phase_spacing_error(edges, period)
+    edges = phase_edges(period, {})
+    edges[4], edges[5] = edges[5], edges[4]
+    with pytest.raises(MeasurementError):
+        phase_spacing_error(edges, period)
+    with pytest.raises(MeasurementError):
+        phase_spacing_error(phase_edges(period, {})[:9], period)
+
+
+# phase errors, lock and static error
+
+def test_phase_error_sign_and_pairing():
+    ref = np.arange(1, 6) * 2e-9
+    fed = ref + np.array([30, -20, 0, 5, -700]) * PS
+    times, errors = phase_errors(ref, fed)
+    np.testing.assert_allclose(times, fed)
+    np.testing.assert_allclose(errors, np.array([30, -20, 0, 5, -700]) * PS, atol=1e-6 * PS)
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(MeasurementError):
+        phase_errors([], [1e-9])
+
+
+def settling(count=200, settle=40):
+    """Errors of 1 ns decaying below 25 ps exactly at comparison `settle`."""
+    n = np.arange(count)
+    errors = np.where(n < settle, 1e-9 * (1 - n / settle) + 26 * PS, 10 * PS)
+    return n * 2e-9, errors
+
+
+def test_lock_point_first_settled_comparison():
+    times, errors = settling()
+    assert lock_point(times, errors) == 40
+    assert lock_point(times, -errors) == 40
+
+
+def test_lock_point_after_a_late_excursion():
+    times, errors = settling(count=260)
+    errors[120] = -30 * PS
+    assert lock_point(times, errors) == 121
+    errors[170] = 30 * PS
+    assert lock_point(times, errors) is None
+
+
+def test_lock_point_waits_for_quiet_flags():
+    times, errors = settling()
+    flags = [(times[60] + 0.1e-9, times[60] + 0.3e-9)]
+    assert lock_point(times, errors, flag_times=flags) == 61
+    assert lock_point(times, errors, flag_times=[(times[10], times[12])]) == 40
+
+
+def test_lock_point_needs_hold():
+    times, errors = settling(count=139)
+    assert lock_point(times, errors) is None
+    times, errors = settling(count=140)
+    assert lock_point(times, errors) == 40
+
+
+def test_static_error_is_magnitude_of_mean():
+    assert static_error(np.array([3, -1, 1]) * PS) == pytest.approx(1 * PS)
+    assert static_error(np.array([-3, 1, -1]) * PS) == pytest.approx(1 * PS)
+    with pytest.raises(MeasurementError):
+        static_error([])
+
+
+# power
+
+def test_power_of_delivering_supply():
+    period = 2e-9
+    t = np.linspace(0, 10 * period, 2001)
+    current = -(2e-3 + 5e-3 * np.sin(2 * np.pi * t / period))
+    assert power(t, 1.8, current, 2 * period, 7 * period) == pytest.approx(3.6e-3, rel=1e-6)
+    assert power(t, np.full_like(t, 1.8), -current, 0, 10 * period) == pytest.approx(-3.6e-3, rel=1e-6)
+
+
+def test_power_window_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    current = -np.array([0.0, 1.0, 2.0, 3.0])
+    # mean of a ramp from 0.5 to 2.5 is 1.5
+    assert power(t, 2.0, current, 0.5, 2.5) == pytest.approx(3.0)
+
+
+def test_power_refuses_window_outside_record():
+    t = np.linspace(0, 1e-8, 11)
+    with pytest.raises(MeasurementError):
+        power(t, 1.8, -np.ones_like(t), 0, 2e-8)
+    with pytest.raises(MeasurementError):
+        power(t, 1.8, -np.ones_like(t), 5e-9, 5e-9)

@@ -1,0 +1,62 @@
+# Delay line: failures met during design
+
+## Bias generator
+
+**Summing diode left no headroom.** With a pfet_01v8 diode (W 2, L 0.5) on the summed branch
+current, vbp sat near 0.5 V, because that device needs about 1.2 V of Vsg at 10 uA. The small-W/L
+and stacked branches then ran in triode and the current flattened above VC = 1.2 V instead of
+rising. Seen in the bias DC sweep at tt. Fixed by moving the summing diode and every cell starving
+PMOS to pfet_01v8_lvt (L 0.7, twice its minimum) and adding an lvt cascode with its gate on vdd,
+which holds the branch drains near 1.2 V.
+
+**p-well clamp too high.** A W 2 clamp diode let the p-well reach 0.45 V at tt, since the
+follower kept pushing current into it. Widening it to W 10 (lvt) gave 0.375 V at tt but 0.42 V at
+ff (cold raises the threshold). Seen in the biasgen bench at tt and ff. Fixed by limiting the
+follower to about 0.05 uA (XMR3, L 16) and widening the clamp to W 20. The p-well now peaks at
+0.32 V (tt), 0.22 V (ss) and 0.38 V (ff).
+
+**Deep n-well junction diode upset the DC solution.** Adding the p-well to deep n-well parasitic
+diode (sky130_fd_pr__model__parasitic__diode_pw2dn, area 64 um2) to the p-well node moved the DC
+solution to 0.68 V on that node, independent of VC, although the diode alone conducts only
+picoamps in reverse. Seen in the bias DC sweep at tt. We left the diode out of the schematic and
+will look at the junction again once the layout is extracted.
+
+## Delay cell
+
+**Tap loads made stage 2 dominate and the swing decayed along the line.** With stage 2 at four
+times the stage 1 current and the 20 fF tap load (two mux inputs, a tap buffer, the next cell) on
+its output, the output ramp lasted about twice the cell delay. At 480 MHz and a 420 ps cell the
+peaks fell from 1.75 V at c0 to 1.5 V at c5, and the per-cell delay drifted from 435 ps to 396 ps.
+Seen in the line bench at tt.
+
+**Partial swing let both stage 1 outputs drift high.** Once a node could no longer complete its
+ramp within a half period, any pull-up to pull-down imbalance moved both midn and midp towards
+vdd, both cell outputs then sat near 0.1 V and the line stopped. Seen in the cell sweep at tt,
+540 MHz and 800 MHz, below about 15 uA of stage 1 current. Fixed by weak cross-coupled keepers on
+the stage 1 rails (W 0.42, L 0.3; L 0.6 made the cell about 30% slower) and by doubling the stage 2
+inverters, which cut the current-independent part of the delay by about 100 ps.
+
+**The 2T band cannot be swept at 800 MHz.** A two-stage cell whose node ramps last about twice
+their share of the delay cannot reach 0.4 T at high input frequency. At 800 MHz the cell stops
+below about 20 uA (a delay near 500 ps), so the 2T lock point itself sits at the edge. The line
+bench therefore sweeps the 2T band at 540 MHz. Seen in the cell sweep at tt, 800 MHz.
+
+**Aux leg at twice the main leg made the bands disagree.** With the aux devices twice the main
+ones, the T band ran at 0.64 times the 2T delay, so a current range long enough for the 2T band to
+reach 733 ps put the T band's slow end near 400 ps. Seen in the line bench at tt (413 ps at
+VC = 0.3 V). Fixed by making the aux leg equal to the main leg and widening the bias current range
+to 14 to 30 uA of stage 1 current over VC 0.3 to 1.4 V.
+
+## Line
+
+**Cell 1 ran short behind a single front dummy.** The front dummy is driven by the sharp clkin
+edges, so its output ramp was not yet that of a loaded cell and cell 1 came out 14 ps shorter than
+cells 2 to 5 (spread 18 ps at VC = 0.3 V, T band). Seen in the line bench at tt. Fixed by a second
+front dummy ahead of the one that gives c0. The spread is now 1 to 5.5 ps over the usable range,
+still above the 1 ps target.
+
+**Start-up edges broke the per-cell chain at the long end.** At VC = 0.3 and 0.4 V in the 2T band
+the line needs about ten input cycles after clk_en before every tap carries the same edge train,
+and the measurement, which skips two cycles, reported a missing edge. Seen in the line bench at tt.
+Fixed by writing each run from 12 ns (T band) or 14 ns (2T band) onwards, and by raising clk_en
+0.5 ns into the run so the clock gate passes a clean first pulse.
