@@ -6,13 +6,15 @@ Vsup vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * input clock through a kit clock buffer
-Vclk clk_src 0 pulse(0 {vdd} 2n 40p 40p {0.5/fin-40p} {1/fin})
+Vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p {0.5/fin-40p} {1/fin})
 xclkdrv clk_src 0 0 vdrv vdrv clk_in sky130_fd_sc_hd__clkbuf_4
 
-* control sequence: VC preset from the operating point until 4 ns, run at 5 ns, clk_en at 6 ns
-Vpreset preset_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
-Vrun run_src 0 pwl(0 0 5n 0 5.1n {vdd})
-Ven en_src 0 pwl(0 0 6n 0 6.1n {vdd})
+* control sequence: VC preset until 9 ns, run at 10 ns, clk_en at 11 ns
+* The clock runs from 0.5 ns with clk_en low, so the retiming flip-flops, which power up in
+* either state, have flushed any pulse and the line is empty before the dividers leave reset.
+Vpreset preset_src 0 pwl(0 {vdd} 9n {vdd} 9.1n 0)
+Vrun run_src 0 pwl(0 0 10n 0 10.1n {vdd})
+Ven en_src 0 pwl(0 0 11n 0 11.1n {vdd})
 Vband band_src 0 {bandlevel*vdd}
 Vfreeze freeze_src 0 0
 xpresetdrv preset_src 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
@@ -39,6 +41,6 @@ Cupw up_wide 0 2f
 Cdnw dn_wide 0 2f
 Cslip slip 0 2f
 
-.options method=trap
+.options method=trap reltol=2e-3 klu
 .save v(xdll.ref) v(xdll.fed) v(xdll.up) v(xdll.dn) v(up_wide) v(dn_wide) v(xdll.vc) v(vdd) i(vsup)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(slip)

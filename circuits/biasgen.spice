@@ -5,36 +5,42 @@
 * reference input and its mirrors
 XMR1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; reference diode, L 1 for mirror accuracy
 XMR2 vbf ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  ; 2 uA into the floor diode
-XMR3 flim ibias vdd vdd sky130_fd_pr__pfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.05 uA, limits the follower
+XMR3 flim ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; about 1.75 uA, with XRB2 sets the p-well ceiling near 0.36 V
+XMR5 shift ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  ; 2 uA into the VC level shifter
 XMR4 vbf vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; vbf near 0.75 V
 
 * cascode holds the branch drains near 1.2 V
-XMK1 vbp vdd sum vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, holds the branch drains near 1.2 V
+XMK1 vbp vdd sum vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt, holds the branch drains near 1.2 V
 
 * floor current
-XMF1 sum vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48  ; floor, sets the longest delay
+XMF1 sum vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; floor, sets the longest delay
 
 * small W/L branch
-XMG1 sum vc vss vss sky130_fd_pr__nfet_01v8 L=5.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; low gain, about 3 uA between 0.6 and 1.5 V
+XMG1 sum vc vss vss sky130_fd_pr__nfet_01v8 L=5.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; low gain, on from 0.6 V, about 13 uA at 1.5 V
 
 * diode-stacked branch, on above about two thresholds
-XMT1 sum vc stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.3 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18  ; on near 1.2 V, steepens the top end
-XMT2 stack stack vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  ; diode under the stacked device
+XMT1 sum vc stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.6 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78  ; on near 1.2 V, steepens the top end
+XMT2 stack stack vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; diode under the stacked device
 
 * body-driven branch in deep n-well
-* VC sees only the follower gate. The follower sources at most the flim current, and the clamp
-* diode then holds pwell below 0.4 V so the source junction of XMB1 never conducts from VC.
-XMB1 sum vbf vss pwell sky130_fd_pr__nfet_01v8 L=1 W=0.76 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1  ; 1 to 3 uA as the p-well rises to its clamp
-XMB2 flim vc pwell vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lvt, p-well follows at about half of VC
-XMB3 pwell pwell vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; wide lvt clamp, under 0.4 V at the follower limit when cold
+* VC sees only the gate of XMB4. The p-well is half of a buffered copy of VC, and the follower
+* current limit times XRB2 caps it below 0.4 V, so the source junction of XMB1 never conducts.
+XMB1 sum vbf vss pwell sky130_fd_pr__nfet_01v8 L=1 W=1.52 nf=1 ad=0.4408 as=0.4408 pd=3.66 ps=3.66  ; 6 to 12 uA as the p-well rises to its ceiling
+XMB4 shift vc vss vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; shifts VC up by one Vsg
+XMB2 flim shift copy vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; shifts back down, copy within 0.2 V of VC
+XRB1 copy pwell vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5  ; divider top, about 200 kohm
+XRB2 pwell vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5  ; divider bottom, equal to the top
 
 * summing diode and vbn copy
-XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half the stage 1 starving pair
-XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; half the stage 1 starving device
+* vbp and vbn carry about 2 pF of cell gates, and their time constant sets how fast the delay
+* follows VC. The branches therefore sum the full stage 1 current rather than half of it.
+XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; equal to the stage 1 starving pair
+XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; equal to the stage 1 starving device
 
 * decoupling
-XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* Kept small because the cell gates already tie vbp to vdd and vbn to vss.
+XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends biasgen

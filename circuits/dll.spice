@@ -37,8 +37,8 @@ xpfd ref fed run up upb dn dnb up_wide dn_wide slip vdd vss pfd
 * pump, reference and loop capacitor
 xcp up upb dn dnb band freeze preset vc ibias_cp vdd vss cp
 xiref ibias_cp ibias_line vdd vss iref
-* 1 pF, 22.4 um square
-xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* 0.25 pF, 11.2 um square, for a detector gain of about 0.055 (T) and 0.09 (2T) with 20 and 40 uA
+xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
 
 * frequency counter clock
 xpresc clk_in vss presc_clk vdd vss presc

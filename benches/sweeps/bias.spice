@@ -9,7 +9,8 @@ Iref ibias 0 10u
 * reference mirror and floor bias
 XMR1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR2 vbf ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMR3 flim ibias vdd vdd sky130_fd_pr__pfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 flim ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMR5 shift ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMR4 vbf vbf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * branch drains
@@ -19,19 +20,21 @@ Vst st 0 1.2
 Vsb sb 0 1.2
 
 * floor
-XMF1 sf vbf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMF1 sf vbf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * small W/L
-XMG1 sg vc 0 0 sky130_fd_pr__nfet_01v8 L=5.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG1 sg vc 0 0 sky130_fd_pr__nfet_01v8 L=5.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * diode-stacked
-XMT1 st vc stack 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4.3 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-XMT2 stack stack 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMT1 st vc stack 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.6 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XMT2 stack stack 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
-* body-driven, follower and clamp
-XMB1 sb vbf 0 pwell sky130_fd_pr__nfet_01v8 L=1 W=0.76 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XMB2 flim vc pwell 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 pwell pwell 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* body-driven, level shifter and divider
+XMB1 sb vbf 0 pwell sky130_fd_pr__nfet_01v8 L=1 W=1.52 nf=1 ad=0.4408 as=0.4408 pd=3.66 ps=3.66
+XMB4 shift vc 0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 flim shift copy 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB1 copy pwell 0 sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XRB2 pwell 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 .options method=trap
 .control
@@ -46,9 +49,10 @@ let stack_ua = -i(vst) * 1e6
 let body_ua = -i(vsb) * 1e6
 let sum_ua = floor_ua + small_ua + stack_ua + body_ua
 let pwell_v = v(pwell)
+let copy_v = v(copy)
 set wr_singlescale
 set wr_vecnames
-wrdata bias_branches.txt floor_ua small_ua stack_ua body_ua sum_ua pwell_v
+wrdata bias_branches.txt floor_ua small_ua stack_ua body_ua sum_ua pwell_v copy_v
 print vc floor_ua small_ua stack_ua body_ua sum_ua pwell_v
 .endc
 .end

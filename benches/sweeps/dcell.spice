@@ -43,19 +43,26 @@ Cb2 b2 0 2f
 .control
 set num_threads=1
 
-* 2T band at 540 MHz with the aux leg off, T band at 480 MHz with it on
-* Below 16 uA the cell stops at 540 MHz with the aux leg off, so the 2T list starts there.
-foreach ax 0 1
-  if $ax = 1
+* cell delay and output swing against stage 1 current
+* The 2T band runs at 800 MHz, where its lock point is a 500 ps cell, and at 546 MHz for the long end.
+foreach run 0 1 2
+  if $run = 0
     alterparam auxv = 1.8
     alterparam fin = 480e6
     set band = t
     set currents = ( 8 10 12 14 18 22 30 40 )
-  else
+  end
+  if $run = 1
     alterparam auxv = 0
-    alterparam fin = 540e6
-    set band = t2
-    set currents = ( 16 18 22 30 40 )
+    alterparam fin = 800e6
+    set band = t2_800mhz
+    set currents = ( 18 20 22 26 30 40 )
+  end
+  if $run = 2
+    alterparam auxv = 0
+    alterparam fin = 546e6
+    set band = t2_546mhz
+    set currents = ( 12 14 16 18 )
   end
   foreach ir $currents
     alterparam iref = {$ir}e-6
@@ -71,9 +78,15 @@ foreach ax 0 1
     meas tran tb when x2=0 rise=4
     meas tran tc when x1=0 fall=4
     meas tran td when x2=0 fall=4
+    let hi = 0
+    let lo = 1.8
+    meas tran hi max v(c2p) from=9n to=14n
+    meas tran lo min v(c2p) from=9n to=14n
     if ta > 0 and tb > 0 and tc > 0 and td > 0
       let cell_ps = (tb - ta + td - tc) * 0.5e12
+      let swing_pct = (hi - lo) / v(vdd)[0] * 100
       echo cell_{$band}_ps_i{$ir}ua = $&cell_ps
+      echo swing_{$band}_pct_i{$ir}ua = $&swing_pct
     else
       echo sweep_dcell: no edge at {$ir} uA in band $band
     end

@@ -21,6 +21,23 @@ solution to 0.68 V on that node, independent of VC, although the diode alone con
 picoamps in reverse. Seen in the bias DC sweep at tt. We left the diode out of the schematic and
 will look at the junction again once the layout is extracted.
 
+**The p-well lagged VC by tens of nanoseconds.** The follower (XMB2, held to about 0.05 uA by XMR3
+at L 16) and the W 20 clamp diode formed a subthreshold divider that carries only nanoamps at low
+VC, so the p-well slewed at about 1 mV/ns and the body-driven branch current trailed VC. In the
+closed loop at tt (T band, 480 MHz) the line delay kept growing by 15 to 25 ps for 50 to 100 ns
+after VC had stopped, and the loop hunted. Fixed by a level shifter (lvt pfet XMB4 up, nfet XMB2
+back down, 2 uA each) that gives a buffered copy of VC, and an xhigh_po divider that halves it into
+the p-well. The ceiling is now the XMR3 current (1.75 uA) times the lower resistor, 0.355 V at tt
+(0.38 V at ss, 0.31 V at ff), and the p-well follows a 0.1 V step within about 1 ns. Seen in the
+biasgen bench step case at tt.
+
+**vbp and vbn still settle in tens of nanoseconds.** With the p-well fixed, the stage currents need
+28 to 52 ns after a 0.1 V VC step to stay within 0.2% of their final value (bias_settle_ns, biasgen
+bench, tt), against 59 to 81 ns before. vbp and vbn carry about 2 pF of cell gates and are driven by
+diodes at the stage 1 current. We doubled the summed current (the diodes now equal the stage 1 pair
+instead of half of it) and cut both MIMs to 5 by 5 um, which gave the improvement above. The 5 ns
+goal is not met yet.
+
 ## Delay cell
 
 **Tap loads made stage 2 dominate and the swing decayed along the line.** With stage 2 at four
@@ -46,6 +63,15 @@ ones, the T band ran at 0.64 times the 2T delay, so a current range long enough 
 reach 733 ps put the T band's slow end near 400 ps. Seen in the line bench at tt (413 ps at
 VC = 0.3 V). Fixed by making the aux leg equal to the main leg and widening the bias current range
 to 14 to 30 uA of stage 1 current over VC 0.3 to 1.4 V.
+
+**The 2T band still stops near 530 ps at 800 MHz.** The cell sweep at tt, 800 MHz, aux off, gives
+531 ps with 97% swing at 22 uA of stage 1 current and no edges at 18 uA or below. At 20 uA the
+waveforms show the low pulse of the driving cell shrinking to about 0.2 ns, so the mid node of the
+next cell reaches only 0.7 V before its input turns back and the chain stops. Two changes were tried
+and dropped. Without the stage 1 keepers the cell gave 250 to 330 ps with partial swing at 800 and
+546 MHz, which is the drift of both mid nodes described above. With stage 2 at three times the
+stage 1 current instead of five, the cell stopped below 22 uA at 800 MHz with under 2% swing. The
+cell is unchanged and the 560 ps target at 800 MHz is open.
 
 ## Line
 

@@ -8,3 +8,25 @@ cell delay, longer than the 625 ps half period, so the ramp never reached a rail
 feedback edge came about 9 ns late. The detector held up for the whole gap and pumped VC far
 above VDD. We split each cell into two ramp stages of half the delay, as the transistor cell has,
 and clamped the behavioural VC to the rails. Both bands then locked from VC = VDD.
+
+## Divider pairing lost at start-up
+
+The first transistor loop at 800 MHz (loop bench, tt) never locked. The clkin retiming flip-flops
+come out of the operating point in either state, and with clk_en raised 4 ns after the clock
+started, two pulses passed the gate before the flip-flops had clocked in the low enable. Their
+edges reached the feedback divider after the dividers left reset, so the feedback divider was one
+input edge ahead of the reference divider. The detector then compared edges one input period
+apart and drove VC to the rail. We now start the clock at 0.5 ns and hold clk_en low until 11 ns,
+with run at 10 ns, so the flip-flops have flushed and the line is empty before the dividers are
+released. The control block must keep the same order: clk_en low for at least three input cycles
+before run rises.
+
+## Loop hunting behind a slow bias
+
+With the loop capacitor at 0.5 pF and 40 uA in the T band (lock_t bench, tt), VC swung between
+0.14 and 1.47 V and the detector error between -370 and +370 ps without settling. The line
+delay lagged VC by tens of nanoseconds, because the body-driven branch's p-well follower ran on
+about 0.05 uA, so the loop saw a slow extra pole well inside its bandwidth. The p-well is now
+driven through a resistive divider from a buffered copy of VC and follows in about 1 ns. vbp and
+vbn still need 28 to 52 ns to settle within 0.2 % after a 0.1 V step of VC (biasgen bench, tt),
+because they carry about 2 pF of cell gates, so the loop gain is kept at the low end of the window.
