@@ -6,7 +6,7 @@ lock_t: closed loop in the T band at 480 MHz from VC preset
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 400n 0 40p
+tran 20p 480n 0 40p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)

@@ -37,11 +37,15 @@ xpfd ref fed run up upb dn dnb up_wide dn_wide slip vdd vss pfd
 * pump, reference and loop capacitor
 xcp up upb dn dnb band freeze preset vc ibias_cp vdd vss cp
 xiref ibias_cp ibias_line vdd vss iref
-* 0.25 pF, 11.2 um square, for a detector gain of about 0.055 (T) and 0.09 (2T) with 20 and 40 uA
-xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
+* 0.5 pF, 15.8 um square, for a detector gain of about 0.03 (T) and 0.045 (2T) with 20 and 40 uA
+* The bias and the pump trim lag VC by tens of ns, which rang the loop at twice this gain.
+xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * frequency counter clock
-xpresc clk_in vss presc_clk vdd vss presc
+* The prescaler's TSPC input load changes with its state, so it hangs on its own buffer. Straight
+* on clk_in it moved the input edges by about 12 ps in an eight-cycle pattern.
+xprescbuf clk_in vss vss vdd vdd clk_count sky130_fd_sc_hd__clkbuf_1
+xpresc clk_count vss presc_clk vdd vss presc
 
 * wire load
 Cw_vc vc vss 3f

@@ -30,7 +30,7 @@ def lock_transient(runs, out):
     error_axis.axhspan(-25, 25, color="0.9")
     error_axis.set_ylabel("detector phase error (ps)")
     error_axis.set_xlabel("time (ns)")
-    error_axis.set_ylim(-600, 600)
+    error_axis.set_ylim(-800, 800)
     for axis in (vc_axis, error_axis):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -30,3 +30,23 @@ about 0.05 uA, so the loop saw a slow extra pole well inside its bandwidth. The 
 driven through a resistive divider from a buffered copy of VC and follows in about 1 ns. vbp and
 vbn still need 28 to 52 ns to settle within 0.2 % after a 0.1 V step of VC (biasgen bench, tt),
 because they carry about 2 pF of cell gates, so the loop gain is kept at the low end of the window.
+
+## 2T band loses the line at 800 MHz
+
+In the loop bench at 800 MHz (tt) the loop acquired from VC = VDD and reached a detector error of
+-2 ps at VC = 0.81 V, about 135 ns after clk_en. The bias lag then carried the line about 10 ps a
+cell past the 500 ps lock point, and the line stopped: at 800 MHz a cell longer than about 510 to
+530 ps no longer completes its swing, because the low pulse shrinks along the line (see the line
+notes). With no feedback edges the detector held up, VC ran to the rail, and the dividers lost
+their pairing when edges returned, so the loop sat at +680 ps. Lowering the loop gain did not
+help while the cell has no margin at 800 MHz. This is open: the 2T band needs a cell that
+switches fully at 800 MHz well beyond 500 ps, and the control block's restart on a lost lock.
+
+## Input period moved by the prescaler
+
+In lock at 480 MHz (lock_t bench, tt, 0.5 pF) the detector error alternated by about 20 ps from
+one comparison to the next, and the input period at ph0 varied between 2071 and 2096 ps in an
+eight-cycle pattern. The prescaler's TSPC input sat straight on clk_in, and its input load
+changes with the divider state, so the bench driver's edges moved with it. A DLL compares the line
+with the input period, so this went straight into the error. The prescaler now has its own kit
+clock buffer.
