@@ -33,7 +33,65 @@ divided by two).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
+kit's models. The table's figures come from the CI run of `signoff run`, with the bench named in
+each row.
+
+| row | limit | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|---|
+| lock in the T band from VC preset (locked) | 1 | 1 | not run | not run | lock_t | met at tt |
+| lock in the 2T band at 800 MHz (locked) | 1 | 0 | 0 | 0 | loop | missed |
+| T band top (MHz) | at least 574 | 590 | no figure | 761 | line | open at ss |
+| T band bottom (MHz) | at most 400 | 395 | no figure | 439 | line | missed at ff |
+| 2T band top (MHz) | at least 800 | 952 | no figure | 1127 | line | open at ss |
+| 2T band bottom (MHz) | at most 546 | 670 | no figure | 719 | line | missed |
+| gain ratio, VC 0.3 to 1.5 V | at most 3 | 2.25 | no figure | 2.51 | line | open at ss |
+| cell delay spread, cells 1 to 5 (ps) | at most 1 | 8.3 | not run | not run | line | missed |
+| clkin duty distortion (ps) | at most 3 | 0.13 | 0.20 | 0.82 | clkin | met |
+| clkin first pulse error (ps) | at most 5 | 0.13 | 0.35 | 0.05 | clkin | met |
+| output buffer rise minus fall (ps) | at most 15 | 9.3 | 10.6 | 12.9 | d2s | met |
+| pump up/down mismatch (%) | at most 5 | 1.58 | 1.54 | 1.05 | cp | met |
+| VC current at 125 C (nA) | at most 1 | 0 | 0 | 0 | biasgen | met (the models carry no gate current) |
+| bias generator current (uA) | at most 170 | 97.5 | 78.4 | 129 | biasgen | met |
+| detector reset pulse (ps) | 100 to 150 | 118 | 148 | 95 | pfd | missed at ff |
+| up to dnb drive skew (ps) | at most 1 | 1.44 | 4.76 | 3.60 | pfd | missed |
+
+Every figure in the table comes from one CI run (`make test` on a clean clone, 8 cores), which
+also ran lock_t at tt (locked = 1, 97 cycles). The cell spread row is judged at tt only. At ss
+the line post step stops because the delay does not fall monotonically with VC there, so the
+band rows have no ss figure. Static error, power, spacing in lock and supply jitter need the
+800 MHz loop to lock, and the model, logic and layout rows are not built yet.
+
+In the T band lock (lock_t bench, tt) the IP draws 3.47 mW at 480 MHz and the ten outputs are
+spaced within 30.7 ps of T/10. That is twice the 15 ps that the specification asks for at
+800 MHz, and we have not yet split it by source. The line bench measures the T band at 480 MHz
+and the 2T band at 540 MHz, because at 800 MHz the cell stops switching beyond about 500 ps.
+
+The loop locks on transistors in the T band at the typical corner: from VC preset to VDD at
+480 MHz it reaches the 25 ps window 97 input cycles after the first comparison and holds it
+for the rest of the run, with a static error of 6.9 ps at VC = 0.98 V (lock_t bench, tt,
+schematic, in CI and in a separate `signoff sim` run). The 2T band does not lock yet. At 800 MHz
+the loop acquires, but the cell stops switching once its delay passes about 510 to 530 ps, and the
+bias lag carries the line past that point on the way into lock (doc/failures/loop.md). Everything not met stands in
+`signoff/pending` with its reason.
+
+![lock transient](doc/lock_transient.png)
+
+The plot shows VC and the detector's phase error for both runs (lock_t and loop benches, tt,
+schematic, drawn by `make lock`).
+
+### Run times
+
+| run | what | CPU time |
+|---|---|---|
+| lock_t, tt | 1100 transistors, 480 ns at 40 ps maximum step | 691 s |
+| loop, tt | the same at 800 MHz, 400 ns at 25 ps maximum step | 856 s |
+| loop, ss and ff (CI) | as above, eight runs sharing the cores | 794 s (ss), 1212 s (ff) |
+| CI | pytest and `signoff run`, whole, on 8 cores | 1635 s |
+
+The closed-loop benches use trap integration with `reltol=2e-3` and the KLU solver, at 50 points
+a cycle or more. The loop bench meets the 15 minutes a corner that we allow it at tt and ss, but not at ff, where the
+fast edges need more time points.
 
 ## Using it
 
