@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/quorum_taps.toml
 
-.PHONY: lock curves test pytest signoff clean
+.PHONY: lock test pytest signoff clean
 
 # main job: the loop on transistors at the typical corner, both bands, and the lock-transient plot
 lock: $(VENV)/.done
@@ -14,15 +14,6 @@ lock: $(VENV)/.done
 		--run "T band, 480 MHz" build/signoff/quorum_taps.sim.lock_t/spec/lock_t/tt/lock_t.txt \
 		--run "2T band, 800 MHz" build/signoff/quorum_taps.sim.loop/spec/loop/tt/loop.txt \
 		doc/lock_transient.png
-
-# tuning curves from the line bench at the three corners
-curves: $(VENV)/.done
-	for corner in tt ss ff; do \
-		PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim $(CONFIG) line --corner $$corner || exit 1; \
-		cp build/signoff/quorum_taps.sim.line/spec/line/$$corner/line_table.csv build/line_$$corner.csv; \
-	done
-	$(PYTHON) -m quorum_taps.plots tuning --table tt build/line_tt.csv --table ss build/line_ss.csv \
-		--table ff build/line_ff.csv doc/tuning_curves.png
 
 # tests: measurement code, then the whole sign-off run
 test: pytest signoff

@@ -1,14 +1,12 @@
-"""Datasheet plots: the lock transient and the line's tuning curves."""
+"""Datasheet plot of the lock transient."""
 
 import argparse
-import csv
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 from .measure import phase_errors
 from .waveform import crossings, read_wrdata
@@ -37,45 +35,15 @@ def lock_transient(runs, out):
     figure.savefig(out, dpi=90)
 
 
-def tuning_curves(tables, out):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    for corner, path in tables:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        if not rows:
-            raise ValueError(f"{path} holds no rows")
-        for band in ("t", "t2"):
-            points = sorted((float(row["vc"]), float(row["cell_delay_ps"])) for row in rows if row["band"] == band)
-            if not points:
-                raise ValueError(f"{path} has no {band} band rows")
-            vc, delay = np.array(points).T
-            axis.plot(vc, delay, marker="o", markersize=3, label=f"{corner}, {'T' if band == 't' else '2T'} band")
-
-    axis.axhspan(348, 500, color="0.92")
-    axis.axhspan(500, 733, color="0.85")
-    axis.set_xlabel("VC (V)")
-    axis.set_ylabel("cell delay (ps)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize="small")
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quorum_taps.plots")
     commands = parser.add_subparsers(dest="plot", required=True)
     lock = commands.add_parser("lock")
     lock.add_argument("--run", nargs=2, action="append", metavar=("LABEL", "FILE"), required=True)
     lock.add_argument("out")
-    tuning = commands.add_parser("tuning")
-    tuning.add_argument("--table", nargs=2, action="append", metavar=("CORNER", "CSV"), required=True)
-    tuning.add_argument("out")
     args = parser.parse_args(argv)
 
-    if args.plot == "lock":
-        lock_transient(args.run, args.out)
-    else:
-        tuning_curves(args.table, args.out)
+    lock_transient(args.run, args.out)
     return 0
 
 

@@ -103,8 +103,6 @@ matplotlib and pytest):
 | `make lock` | the main job: the whole loop on transistors at the typical corner in both bands (lock_t at 480 MHz, loop at 800 MHz), then `doc/lock_transient.png` |
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/quorum_taps.toml`, whole |
 
-`make curves` runs the line bench at the three corners and redraws `doc/tuning_curves.png`.
-
 The project needs `signoff`, the machine's sign-off command, together with ngspice, the
 sky130A PDK and the tools that `signoff help` lists. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
