@@ -10,26 +10,27 @@ block (not built yet) measures the input, picks the band and supervises the loop
 ## Block diagram
 
 ```
-               clk_en (retimed)                       band
-                   |                                   |
- clk_in --+--> [clkin] --inp/inn--> [D0]-c0-[C1]-c1-[C2]-c2-[C3]-c3-[C4]-c4-[C5]-c5-[D6]
-          |                          |     |     |     |     |      |
-          |                          +-----+-----+-----+-----+------+--> 5 x [pmux] --> 10 x [d2s] --> ph0..ph9
-          |                          |                              |
-          |                       [d2s] tap0                     [d2s] tap5
-          |                          |                              |
-          |                       [bdiv] ref                     [bdiv] fed
-          |                          +------------> [pfd] <---------+
-          |                                          | up/dn      \ up_wide dn_wide slip
-          |                                        [cp] -- VC -- MIM 1 pF
-          |                                          |            \
-          |                                       [iref]        [biasgen] --> vbn/vbp to every cell
-          +--> [presc] --> presc_clk (to the frequency counter)
+                clk_en (retimed)                         band
+                    |                                     |
+ clk_in --+--> [clkin] -inp/inn-> [DF]-[D0]-c0-[C1]-c1-[C2]-c2-[C3]-c3-[C4]-c4-[C5]-c5-[D6]
+          |                                 |       |       |       |       |       |
+          |                                 +-------+-------+-------+-------+---------> 5 x [pmux] -> 10 x [d2s] -> ph0..ph9
+          |                                 |                                       |
+          |                              [d2s] tap0                              [d2s] tap5
+          |                                 |                                       |
+          |                              [bdiv] ref                              [bdiv] fed
+          |                                 +-------------> [pfd] <-----------------+
+          |                                                   | up/dn   \ up_wide dn_wide slip
+          |                                                 [cp] -- VC -- MIM 0.5 pF
+          |                                                   |          \
+          |                                                [iref]      [biasgen] --> vbn/vbp to every cell
+          +--> [clkbuf] --> [presc] --> presc_clk (to the frequency counter)
 ```
 
-D0 and D6 are the front and end dummy cells. c0 is the reference tap and c5 the feedback tap, so
-the loop sets cells 1 to 5 to T (T band, 400 to 574 MHz) or 2T (2T band, 546 to 800 MHz, both taps
-divided by two).
+DF and D0 are the two front dummy cells and D6 the end dummy. The second front dummy gives
+cell 1 an input edge like the one every other cell sees (doc/failures/line.md). c0 is the
+reference tap and c5 the feedback tap, so the loop sets cells 1 to 5 to T (T band, 400 to
+574 MHz) or 2T (2T band, 546 to 800 MHz, both taps divided by two).
 
 ## Results
 
