@@ -25,7 +25,7 @@ First review
      - Every tap c0 to c5 carries two mux inputs and one tap buffer (real or dummy), all placed
        in ``vcdl`` or its top-level muxes.
      - Own row ``cell_match``: ``line.cell_spread_ps`` at most 1 ps at the typical corner, no
-       mismatch.
+       mismatch. Missed (8.3 ps), listed.
    * - DR2
      - The loop sets c0 to c5 to 2T + e, so its static error reaches the phases as 0.8 e, which
        the spacing bench (VC searched for exactly 2T) never sees.
@@ -38,22 +38,23 @@ First review
      - S
      - clkin adds at most 3 ps of duty distortion at every corner. The line bench is fed
        through clkin.
-     - Own row ``clkin_duty``: ``clkin.duty_distortion_ps`` at every corner.
+     - Own row ``clkin_duty``: ``clkin.duty_distortion_ps`` at every corner. Met (0.82 ps
+       worst, ff).
    * - DR4
      - At the slow corner the top of the T band needed VC near 1.6 V, leaving the up source
        about 0.11 V, so the up current fell short and up_wide never cleared.
      - S
      - Usable control range 0.3 V to VDD - 0.4 V with the pump matched within 5 % over it, and
        the auxiliary leg as the baseline so that each band needs about 2.2:1.
-     - Own row ``pump_match``: ``cp.mismatch_pct``. Band reach rows from the line bench, judged
-       inside the usable range.
+     - Own row ``pump_match``: ``cp.mismatch_pct``, met (1.6 % worst). Band reach rows from the
+       line bench, judged inside the usable range.
    * - DR5
      - A bulk driven from VC and clamped at 0.4 V forward-biases the p-well junction and draws
        about 0.2 uA from VC at 125 C, about 12 ps of static error.
      - S
      - VC drives gates only. The body-driven device's bulk comes from a follower whose input
        is a gate on VC.
-     - Own row ``vc_leak``: ``biasgen.vc_leak_na`` at 125 C, under 1 nA.
+     - Own row ``vc_leak``: ``biasgen.vc_leak_na`` at 125 C, under 1 nA. Met.
    * - DR6
      - Rising and falling crossings use disjoint starving devices, so their mismatch adds up on
        the odd phases (24 ps median worst-of-16 at 3 ps per edge).
@@ -80,7 +81,7 @@ First review
      - S
      - Two flip-flops on the ungated input retime clk_en ahead of the gate.
      - Own row ``clkin_first_pulse``: ``clkin.first_pulse_error_ps`` with clk_en swept across
-       the input period. The check at c0 and c5 through the line is open.
+       the input period, met (0.35 ps worst). The check at c0 and c5 through the line is open.
    * - DR10
      - Lock counted to the 64-cycle flag fails the 400-cycle row whatever the gain, and a 700 ns
        run could not show it.
@@ -88,7 +89,7 @@ First review
      - Lock is defined on the detector's phase error (within 25 ps for 100 comparisons, window
        flags quiet), counted from the first compared edge after clk_en.
      - ``lock_t.locked`` and ``loop.locked`` with ``lock_cycles``, computed by
-       ``quorum_taps.loop`` from the detector inputs.
+       ``quorum_taps.loop`` from the detector inputs. lock_t locks at tt, loop does not yet.
    * - DR11
      - The band changed in the cycle that clk_en fell, with edges still in the line.
      - M
@@ -122,7 +123,8 @@ First review
      - Skew between the pump's up and down switch drives adds one for one to static error.
      - M
      - The detector drives both switches through matched paths, skew under 1 ps.
-     - Row ``static_error``. The pfd bench prints the skew.
+     - Row ``static_error``, and own row ``pfd_drive_skew`` from the pfd bench, which is
+       missed (1.4 ps at tt, 4.8 ps at ss) and listed.
    * - DR17
      - The freeze on loss of reference comes after VC has already slewed to a rail.
      - M
@@ -155,7 +157,8 @@ Second review
      - S
      - The detector latches ``slip`` when a reference edge arrives with up already high. The
        control block restarts on it and clears it with run low.
-     - ``pfd.slip_test`` in the pfd bench. The restart is open with the control block.
+     - Own row ``pfd_slip`` (``pfd.slip_test``), met at every corner. The restart is open with
+       the control block.
    * - R3
      - A 200 ps phase step settles in one comparison for any G under 0.125, and a 1 ns step in
        12.7 against 13.9 comparisons for G of 0.11 and 0.055, so a model with half the gain
