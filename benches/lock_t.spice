@@ -12,6 +12,7 @@ let fed = v(xdll.fed)
 let up = v(xdll.up)
 let dn = v(xdll.dn)
 let vc = v(xdll.vc)
-wrdata lock_t.txt ref fed up dn v(up_wide) v(dn_wide) vc v(vdd) i(vsup) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+wrdata lock_t.txt ref fed up dn v(up_wide) v(dn_wide) vc v(vdd) i(vsup) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(clk_in) v(harm)
+rusage time
 .endc
 .end

@@ -58,8 +58,11 @@ XMRD2 rep vdd rda vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMRD1 rda vdd rsd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR rsd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of XMNU1
 XMNR2 rsd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* makes rep the dominant pole of the trim loop, 0.5 pF
-XCR rep vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* rep pole, 50 fF
+* At 0.5 pF the trim took about 30 ns to follow VC, so after a fast acquisition the down current
+* stayed up to 55% high and carried VC past lock. 50 fF follows within a few mV and still settles
+* the trim loop in under 20 ns.
+XCR rep vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * vbn trim, nmos half
 * Each pair drives vbn from both drains, one side through a fold and one through the sub mirror, so

@@ -1,6 +1,6 @@
 * vcdl: bias generator, two front dummies, cells 1 to 5, end dummy and equal tap loads
 
-.subckt vcdl inp inn vc ibias band c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 vdd vss
+.subckt vcdl inp inn vc ibias band c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd vss
 
 * bias and band
 xbias vc ibias vbn vbp vdd vss biasgen
@@ -25,11 +25,15 @@ xt3 c3p c3n dtap3 vdd vss d2s
 xt4 c4p c4n dtap4 vdd vss d2s
 xt5 c5p c5n tap5 vdd vss d2s
 
-* dummy tap buffer loads, alike to a band divider input
-xl1 dtap1 vss vss vdd vdd dload1 sky130_fd_sc_hd__inv_1
-xl2 dtap2 vss vss vdd vdd dload2 sky130_fd_sc_hd__inv_1
-xl3 dtap3 vss vss vdd vdd dload3 sky130_fd_sc_hd__inv_1
-xl4 dtap4 vss vss vdd vdd dload4 sky130_fd_sc_hd__inv_1
+* harmonic check and equal tap loads
+* c2 sampled at c0's rising edge: high in a true 2T lock (c2 lags c0 by 0.8 T), low in a true
+* T lock (0.4 T). The other dummy taps drive the same flop input with the clock held, and tap5
+* carries a flop clock pin like tap0's, so every tap buffer sees the same load.
+xharm tap0 dtap2 vss vss vdd vdd harm sky130_fd_sc_hd__dfxtp_1
+xl1 vss dtap1 vss vss vdd vdd dload1 sky130_fd_sc_hd__dfxtp_1
+xl3 vss dtap3 vss vss vdd vdd dload3 sky130_fd_sc_hd__dfxtp_1
+xl4 vss dtap4 vss vss vdd vdd dload4 sky130_fd_sc_hd__dfxtp_1
+xl5 tap5 vss vss vss vdd vdd dload5 sky130_fd_sc_hd__dfxtp_1
 
 * dummy mux inputs on c5
 * The top level hangs two mux inputs on each of c0 to c4, so c5 gets the same here.
@@ -54,5 +58,6 @@ Cwendp endp vss 1f
 Cwendn endn vss 1f
 Cwvbp vbp vss 3f
 Cwvbn vbn vss 3f
+Cwharm harm vss 1f
 
 .ends vcdl

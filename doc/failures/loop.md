@@ -50,3 +50,17 @@ eight-cycle pattern. The prescaler's TSPC input sat straight on clk_in, and its 
 changes with the divider state, so the bench driver's edges moved with it. A DLL compares the line
 with the input period, so this went straight into the error. The prescaler now has its own kit
 clock buffer.
+
+## Overshoot from the pump trim
+
+lock_t at tt overshot its -515 ps start error to +90 ps. Probing the bias nodes, the pump's
+replica node (rep) and its trim output while VC slewed showed two lags. vbp followed VC about
+15 ns late, which alone gives a few percent. The larger one was the pump trim. With 0.5 pF on
+rep the trim loop had a time constant of about 30 ns, and at VC = VDD it sits saturated, because
+the replica cannot follow VC above about 1.44 V. On the way down rep trailed VC by up to 190 mV,
+the trim held the down current up to 55% high, and after the error crossed zero the reset pulse
+alone still pulled about 1.3 fC a comparison out of the capacitor, which the detector reads as
+66 ps of error. VC went 120 mV past its lock value before it turned. The rep capacitor is now
+50 fF. rep then trails VC by 3 to 26 mV while VC slews at 16 mV/ns (pump_slew bench, tt) and
+rings out within 20 ns, and the pump's static match is unchanged (cp bench, 1.54%, 1.58% and
+1.06% at tt, ss and ff). The own row trim_tracking holds the gap under 40 mV.
