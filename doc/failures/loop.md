@@ -64,3 +64,7 @@ alone still pulled about 1.3 fC a comparison out of the capacitor, which the det
 50 fF. rep then trails VC by 3 to 26 mV while VC slews at 16 mV/ns (pump_slew bench, tt) and
 rings out within 20 ns, and the pump's static match is unchanged (cp bench, 1.54%, 1.58% and
 1.06% at tt, ss and ff). The own row trim_tracking holds the gap under 40 mV.
+In the same lock_t run with the 50 fF trim (tt, schematic, a probe copy of the bench), VC turned
+14 mV past its lock value instead of 120 mV, and the detector error went from -513 ps to within
+7 ps of its final value with no crossing, against +90 ps before. The loop is slower for it,
+because the high down current had been adding gain.
