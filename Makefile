@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/quorum_taps.toml
 
-.PHONY: lock test pytest signoff clean
+.PHONY: lock test pytest signoff crossings clean
 
 # main job: the loop on transistors at the typical corner, both bands, and the lock-transient plot
 lock: $(VENV)/.done
@@ -23,6 +23,12 @@ pytest: $(VENV)/.done
 
 signoff: $(VENV)/.done
 	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+
+# block benches once at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSING_BENCHES := clkin dcell biasgen pmux d2s bdiv presc pfd cp iref pump_slew swing
+crossings: $(VENV)/.done
+	PATH=$(abspath $(VENV))/bin:$$PATH $(SIGNOFF) sim benches/crossings/crossings.toml $(CROSSING_BENCHES) \
+		--corner slow_cold,fast_hot_low,fast_rc_high,slow_rc_low --out build/crossings
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)

@@ -6,7 +6,9 @@ lock_t: closed loop in the T band at 480 MHz from VC preset
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 480n 0 40p
+* the control block's RTL, compiled into the run folder
+shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
+tran 20p 660n 0 40p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)

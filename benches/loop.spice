@@ -6,7 +6,9 @@ loop: closed loop in the 2T band at 800 MHz from VC preset
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 400n 0 25p
+* the control block's RTL, compiled into the run folder
+shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
+tran 20p 660n 0 25p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)
@@ -22,7 +24,7 @@ let vclast = vc[length(vc) - 1]
 set vclast = "$&vclast"
 destroy all
 alterparam vcstart = $vclast
-alterparam presetlevel = 0
+alterparam rtl = 0
 alterparam ripple = 9m
 reset
 tran 5p 70n 0 6.25p

@@ -3,7 +3,7 @@
 
 * supplies: the IP alone on vsup, bench drivers apart
 * ripple is the supply ripple's peak amplitude at 50 MHz, zero in acquisition.
-.param ripple=0 presetlevel=1 vcstart={vdd}
+.param ripple=0 vcstart={vdd}
 Vsup vdd 0 dc {vdd} sin({vdd} {ripple} 50e6)
 Vdrv vdrv 0 {vdd}
 
@@ -13,19 +13,35 @@ Vdrv vdrv 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p {0.5/fin-40p} {1/fin})
 Rclk clk_src clk_in 50
 
-* control sequence: VC preset until 9 ns (acquisition only), run at 10 ns, clk_en at 11 ns
-* The clock runs from 0.5 ns with clk_en low, so the retiming flip-flops, which power up in
-* either state, have flushed any pulse and the line is empty before the dividers leave reset.
-Vpreset preset_src 0 pwl(0 {presetlevel*vdd} 9n {presetlevel*vdd} 9.1n 0)
-Vrun run_src 0 pwl(0 0 10n 0 10.1n {vdd})
-Ven en_src 0 pwl(0 0 11n 0 11.1n {vdd})
-Vband band_src 0 {bandlevel*vdd}
-Vfreeze freeze_src 0 0
-xpresetdrv preset_src 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
-xrundrv run_src 0 0 vdrv vdrv run sky130_fd_sc_hd__buf_2
-xendrv en_src 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__buf_2
-xbanddrv band_src 0 0 vdrv vdrv band sky130_fd_sc_hd__buf_2
-xfreezedrv freeze_src 0 0 vdrv vdrv freeze sky130_fd_sc_hd__buf_2
+* control block: the RTL through d_cosim in acquisition, static sources in the ripple run
+* The ripple run starts in lock from the acquisition's VC, so no logic acts there and the mux
+* cells pass fixed levels (rtl = 0): preset low, run at 10 ns, clk_en at 11 ns.
+.param rtl=1
+Vsys sysclk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Vrst rst_n 0 pwl(0 0 4n 0 4.1n {vdd})
+Vbandsel band_select 0 {bandlevel*vdd}
+aadc [sysclk rst_n presc_clk up_wide dn_wide slip harm band_select]
++ [d_clk d_rst_n d_presc d_up d_dn d_slip d_harm d_band_select] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+actrl [d_clk d_rst_n d_presc d_up d_dn d_slip d_harm d_band_select]
++ [d_clk_en d_preset d_run d_band d_freeze d_locked] control
+.model control d_cosim simulation="ivlng" sim_args=["dll_ctrl_cosim.vvp"] delay=10p
+adac [d_clk_en d_preset d_run d_band d_freeze d_locked] [rtl_en rtl_preset rtl_run rtl_band rtl_freeze locked] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+Clocked locked 0 2f
+
+Vsel sel_src 0 {rtl*vdd}
+Vpreset fix_preset 0 0
+Vrun fix_run 0 pwl(0 0 10n 0 10.1n {vdd})
+Ven fix_en 0 pwl(0 0 11n 0 11.1n {vdd})
+Vband fix_band 0 {bandlevel*vdd}
+Vfreeze fix_freeze 0 0
+xseldrv sel_src 0 0 vdrv vdrv sel sky130_fd_sc_hd__buf_2
+xpresetdrv fix_preset rtl_preset sel 0 0 vdrv vdrv preset sky130_fd_sc_hd__mux2_1
+xrundrv fix_run rtl_run sel 0 0 vdrv vdrv run sky130_fd_sc_hd__mux2_1
+xendrv fix_en rtl_en sel 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__mux2_1
+xbanddrv fix_band rtl_band sel 0 0 vdrv vdrv band sky130_fd_sc_hd__mux2_1
+xfreezedrv fix_freeze rtl_freeze sel 0 0 vdrv vdrv freeze sky130_fd_sc_hd__mux2_1
 
 xdll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band freeze vdd 0 dll
 

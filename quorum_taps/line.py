@@ -21,13 +21,31 @@ from .waveform import WaveformError, read_wrdata
 
 BANDS = {"t": "T", "t2": "2T"}
 FILE_NAME = re.compile(r"^line_(t|t2)_(\d+)\.txt$")
+GRID_FILE = "line_grid.txt"
+GRID_HEADER = ["band", "point", "vc", "fin"]
 TAPS = [(f"c{k}p", f"c{k}n") for k in range(6)]
 VECTORS = ["time", "vc", "vdd"] + [name for pair in TAPS for name in pair]
 
 VC_LOW = 0.3
+VC_STEP = 0.1
 HEADROOM = 0.4
 GAIN_LOW = 0.3
 GAIN_HIGH = 1.5
+VDD_TOLERANCE = 5e-3
+# At the slow corner's long end the tap period still runs up to 0.7% long while the line
+# settles, so this only catches a file from the wrong band or clock.
+FREQUENCY_TOLERANCE = 0.02
+
+
+class GridPoint(NamedTuple):
+    band: str
+    point: str
+    vc: float
+    fin: float
+
+    @property
+    def file_name(self):
+        return f"line_{self.band}_{self.point}.txt"
 
 
 class Band(NamedTuple):
@@ -44,34 +62,110 @@ class Band(NamedTuple):
         return VC_LOW, self.vdd - HEADROOM
 
 
-def band_files(folder):
-    files = {band: [] for band in BANDS}
-    for path in Path(folder).iterdir():
-        match = FILE_NAME.match(path.name)
-        if match:
-            files[match.group(1)].append(path)
-    for band, paths in files.items():
-        if not paths:
-            raise FileNotFoundError(f"{folder}: no line_{band}_NN.txt files for the {BANDS[band]} band")
-    return files
+def read_grid(folder):
+    path = Path(folder) / GRID_FILE
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file, so the bench's VC grid is unknown")
 
-
-def read_band(paths):
     points = []
-    for path in paths:
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        fields = text.split()
+        if not fields or (fields == GRID_HEADER and not points):
+            continue
+        try:
+            if len(fields) != 4 or fields[0] not in BANDS or not fields[1].isdigit():
+                raise ValueError
+            point = GridPoint(fields[0], fields[1], float(fields[2]), float(fields[3]))
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not 'band point vc fin': {text!r}") from None
+        if not (np.isfinite(point.vc) and np.isfinite(point.fin) and point.fin > 0):
+            raise MeasurementError(f"{path}: line {number} has an impossible VC or frequency")
+        points.append(point)
+
+    names = [point.file_name for point in points]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: {', '.join(repeated)} listed twice")
+    for band, name in BANDS.items():
+        if not any(point.band == band for point in points):
+            raise MeasurementError(f"{path}: no points for the {name} band")
+
+    # a line file the grid does not list belongs to another run
+    strays = sorted(
+        entry.name for entry in Path(folder).iterdir()
+        if FILE_NAME.match(entry.name) and entry.name not in names
+    )
+    if strays:
+        raise MeasurementError(f"{path}: does not list {', '.join(strays)}")
+    return points
+
+
+def bench_grid(vdd):
+    # The deck steps VC by 0.1 V from 0.3 V and replaces any step above VDD - 50 mV by VDD.
+    grid = []
+    k = 0
+    while True:
+        vc = round(VC_LOW + k * VC_STEP, 6)
+        if vc > vdd - 0.05 + 1e-6:
+            break
+        grid.append(vc)
+        k += 1
+    return np.array(grid + [vdd])
+
+
+def check_grid(band, vc, vdd):
+    expected = bench_grid(vdd)
+    if vc.size != expected.size or np.any(np.abs(vc - expected) > VC_TOLERANCE):
+        raise MeasurementError(
+            f"{BANDS[band]} band VC points {np.round(vc, 3).tolist()} are not the bench grid "
+            f"{np.round(expected, 3).tolist()} at VDD {vdd:.3f} V"
+        )
+
+
+def read_band(folder, points):
+    rows = []
+    for point in points:
+        path = Path(folder) / point.file_name
         data = read_wrdata(path, VECTORS)
         taps = [(data[p], data[n]) for p, n in TAPS]
-        delays = cell_delays(data["time"], taps)
-        points.append((data["vc"].mean(), data["vdd"].mean(), delays.both))
-    points.sort(key=lambda point: point[0])
+        try:
+            delays = cell_delays(data["time"], taps)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path.name}: {error}") from None
 
-    vc = np.array([point[0] for point in points])
-    vdd = np.array([point[1] for point in points])
-    if np.any(np.diff(vc) < VC_TOLERANCE):
-        raise MeasurementError(f"two line files share a VC point: {np.round(vc, 4)}")
-    if np.ptp(vdd) > 5e-3:
+        vc = data["vc"].mean()
+        if abs(vc - point.vc) > VC_TOLERANCE:
+            raise MeasurementError(f"{path.name}: VC is {vc:.4f} V, the grid says {point.vc:.4f} V")
+        if abs(1 / delays.period - point.fin) > FREQUENCY_TOLERANCE * point.fin:
+            raise MeasurementError(
+                f"{path.name}: the input runs at {1e-6 / delays.period:.2f} MHz, "
+                f"the grid says {point.fin / 1e6:.2f} MHz"
+            )
+        rows.append((vc, data["vdd"].mean(), delays.both))
+    rows.sort(key=lambda row: row[0])
+
+    vc = np.array([row[0] for row in rows])
+    vdd = np.array([row[1] for row in rows])
+    if np.ptp(vdd) > VDD_TOLERANCE:
         raise MeasurementError(f"VDD differs between line files: {np.round(vdd, 4)}")
-    return Band(vc, float(vdd.mean()), np.array([point[2] for point in points]))
+    return Band(vc, float(vdd.mean()), np.array([row[2] for row in rows]))
+
+
+def read_bands(folder, corner_vdd=None):
+    points = read_grid(folder)
+    bands = {}
+    for band in BANDS:
+        bands[band] = read_band(folder, [point for point in points if point.band == band])
+
+    # Every band sees the same supply, and it must be the corner's.
+    supplies = [band.vdd for band in bands.values()]
+    if corner_vdd is not None:
+        supplies.append(corner_vdd)
+    if np.ptp(supplies) > VDD_TOLERANCE:
+        raise MeasurementError(f"VDD differs between bands or from the corner: {np.round(supplies, 4)}")
+    for key, band in bands.items():
+        check_grid(key, band.vc, band.vdd)
+    return bands
 
 
 def cell_spread(bands):
@@ -101,20 +195,46 @@ def vc_label(vc):
 
 
 def figures(bands):
-    """Figures in print order, from a dict of Band keyed "t" and "t2"."""
+    """Figures in print order from Bands keyed "t" and "t2", and the reasons for any left out.
+
+    A figure that cannot be computed is left out with its reason, so that the others are
+    still printed and judged.
+    """
     result = {}
+    problems = []
+
+    def attempt(name, compute):
+        try:
+            return compute()
+        except MeasurementError as error:
+            problems.append(f"{name}: {error}")
+            return None
+
+    # band reach
+    for key, band in bands.items():
+        reach = attempt(f"{key} band reach", lambda: band_reach(band.vc, band.cell_delay, *band.usable, BANDS[key]))
+        if reach is not None:
+            result[f"{key}_fmax_mhz"] = reach[1] / 1e6
+            result[f"{key}_fmin_mhz"] = reach[0] / 1e6
+
+    # gain ratio, worst band
     ratios = {}
     for key, band in bands.items():
-        lo, hi = band.usable
-        fmin, fmax = band_reach(band.vc, band.cell_delay, lo, hi, BANDS[key])
-        result[f"{key}_fmax_mhz"] = fmax / 1e6
-        result[f"{key}_fmin_mhz"] = fmin / 1e6
-        ratios[key] = gain_ratio(band.vc, 5 * band.cell_delay, GAIN_LOW, GAIN_HIGH)
-
-    result["gain_ratio"] = max(ratios.values())
+        ratios[key] = attempt(
+            f"{key}_gain_ratio",
+            lambda: gain_ratio(band.vc, 5 * band.cell_delay, GAIN_LOW, GAIN_HIGH),
+        )
+    if None in ratios.values():
+        problems.append("gain_ratio: not printed, because a band has no gain ratio")
+    else:
+        result["gain_ratio"] = max(ratios.values())
     for key, ratio in ratios.items():
-        result[f"{key}_gain_ratio"] = ratio
-    result["cell_spread_ps"] = cell_spread(bands.values()) * 1e12
+        if ratio is not None:
+            result[f"{key}_gain_ratio"] = ratio
+
+    spread = attempt("cell_spread_ps", lambda: cell_spread(bands.values()))
+    if spread is not None:
+        result["cell_spread_ps"] = spread * 1e12
 
     for key, band in bands.items():
         dmin, dmax = delay_range(band)
@@ -124,10 +244,11 @@ def figures(bands):
     for key, band in bands.items():
         labels = [vc_label(vc) for vc in band.vc]
         if len(set(labels)) != len(labels):
-            raise MeasurementError(f"VC points closer than 10 mV cannot be labelled: {band.vc}")
+            problems.append(f"{key} cell delays: VC points closer than 10 mV cannot be labelled")
+            continue
         for label, delay in zip(labels, band.cell_delay):
             result[f"{key}_cell_ps_vc{label}"] = delay * 1e12
-    return result
+    return result, problems
 
 
 def write_table(path, bands):
@@ -149,17 +270,22 @@ def main(argv=None):
         parser.error("give the run folder or set SIGNOFF_DIR")
 
     try:
-        files = band_files(args.folder)
-        bands = {key: read_band(paths) for key, paths in files.items()}
-        result = figures(bands)
+        corner_vdd = os.environ.get("SIGNOFF_VDD")
+        corner_vdd = None if corner_vdd is None else float(corner_vdd)
+        bands = read_bands(args.folder, corner_vdd)
+        result, problems = figures(bands)
         write_table(Path(args.folder) / "line_table.csv", bands)
-    except (OSError, WaveformError, MeasurementError) as error:
+    except (OSError, ValueError, WaveformError, MeasurementError) as error:
         print(f"quorum_taps.line: {error}", file=sys.stderr)
         return 1
 
+    # A non-zero exit would void every figure of the run, so a figure that cannot be
+    # computed is only left out, and its row fails as not measured.
+    for problem in problems:
+        print(f"quorum_taps.line: {problem}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if result else 1
 
 
 if __name__ == "__main__":

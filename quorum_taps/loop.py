@@ -1,7 +1,8 @@
-"""Lock, static error, spacing and power from a closed-loop run."""
+"""Lock, static error, spacing, power and supply jitter from the closed-loop runs."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,25 +10,53 @@ import numpy as np
 
 from .measure import (
     MeasurementError,
+    duty_error,
+    held_level,
     lock_point,
+    overshoot,
     phase_errors,
     phase_spacing_error,
     power,
     static_error,
     time_average,
+    worst_jitter,
 )
 from .waveform import WaveformError, crossings, high_intervals, read_wrdata
 
 PHASES = [f"ph{k}" for k in range(10)]
-VECTORS = ["time", "ref", "fed", "up", "dn", "up_wide", "dn_wide", "vc", "vdd", "vsup#branch"] + PHASES
+VECTORS = [
+    "time", "ref", "fed", "up", "dn", "up_wide", "dn_wide", "vc", "vdd", "vsup#branch",
+] + PHASES + ["clk_in", "harm"]
+RIPPLE_VECTORS = ["time", "vdd"] + PHASES
+# The ripple run writes the loop node as it is named inside the IP.
+RIPPLE_VC = ("vc", "xdll.vc")
 
 TOLERANCE = 25e-12
 HOLD = 100
 FINAL_ERRORS = 20
+DUTY_CYCLES = 20
+RIPPLE_SKIP = 5
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+TIME = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(f|p|n|u|m|)s?$")
+
+
+def spice_time(text):
+    match = TIME.match(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time such as 400n or 4e-7")
+    value = float(match.group(1)) * SUFFIXES[match.group(2)]
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"stop time {text!r} must be positive")
+    return value
 
 
 def rising_edges(data, name):
     return crossings(data["time"], data[name] - 0.5 * data["vdd"], 0.0, "rise")
+
+
+def falling_edges(data, name):
+    return crossings(data["time"], data[name] - 0.5 * data["vdd"], 0.0, "fall")
 
 
 def median_period(edges, name):
@@ -44,8 +73,17 @@ def flag_intervals(data):
     return np.vstack(pieces)
 
 
-def analyse(data):
+def check_record(t, stop, name):
+    # ngspice ends a finished run on its stop time, so a short record means the run broke off.
+    if t[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(
+            f"{name} ends at {t[-1] * 1e9:.3f} ns, before the stop time {stop * 1e9:.3f} ns"
+        )
+
+
+def analyse(data, stop):
     t = data["time"]
+    check_record(t, stop, "the record")
     result = {}
 
     # periods
@@ -65,28 +103,67 @@ def analyse(data):
     fed = fed[fed >= first - 0.5 * compare_period]
     times, errors = phase_errors(ref, fed)
 
-    n0 = lock_point(times, errors, flag_intervals(data), TOLERANCE, HOLD)
+    start_error, over = overshoot(errors)
+    n0 = lock_point(times, errors, flag_intervals(data), TOLERANCE, HOLD, end=t[-1])
     result["locked"] = 0 if n0 is None else 1
+    result["start_error_ps"] = start_error * 1e12
+    result["overshoot_pct"] = over * 100
+
+    clock_rises = rising_edges(data, "clk_in")
+    clock_falls = falling_edges(data, "clk_in")
     if n0 is None:
         result["final_error_ps"] = np.abs(errors[-FINAL_ERRORS:]).max() * 1e12
+        duty = duty_error(clock_rises, clock_falls, cycles=DUTY_CYCLES)
     else:
         result["lock_cycles"] = round((times[n0] - times[0]) / input_period)
         result["static_error_ps"] = static_error(errors[n0:]) * 1e12
-        result["vc_lock"] = time_average(t, data["vc"], times[n0], times[-1])
+        result["vc_lock"] = time_average(t, data["vc"], times[n0], t[-1])
 
         # whole input cycles between ph0 edges inside the locked span
-        anchors = phase_edges[0][(phase_edges[0] >= times[n0]) & (phase_edges[0] <= times[-1])]
+        anchors = phase_edges[0][phase_edges[0] >= times[n0]]
         if anchors.size < 2:
             raise MeasurementError("the locked span holds no whole input cycle")
+        if t[-1] - anchors[-1] > 1.5 * input_period:
+            raise MeasurementError(f"ph0 stops at {anchors[-1] * 1e9:.3f} ns inside the locked span")
         watts = power(t, data["vdd"], data["vsup#branch"], anchors[0], anchors[-1])
         result["power_mw"] = watts * 1e3
         spacing = phase_spacing_error(phase_edges, input_period, anchors[0], anchors[-1])
         result["spacing_error_ps"] = spacing.worst * 1e12
 
+        duty = duty_error(clock_rises, clock_falls, times[n0], t[-1])
+        level = held_level(t, data["harm"], 0.5 * data["vdd"], times[n0], t[-1])
+        result["harm_in_lock"] = level
+
+    result["clk_in_duty_ps"] = duty * 1e12
     result["compare_period_ps"] = compare_period * 1e12
     result["input_mhz"] = 1e-6 / input_period
     result["comparisons"] = errors.size
     return result, times, errors
+
+
+def analyse_ripple(data, stop):
+    t = data["time"]
+    check_record(t, stop, "the ripple run")
+    result = {}
+    vc = [data[name] for name in RIPPLE_VC if name in data]
+    if len(vc) != 1:
+        raise MeasurementError(f"the ripple run needs exactly one of the vectors {', '.join(RIPPLE_VC)}")
+
+    edges = [rising_edges(data, name) for name in PHASES]
+    for name, phase in zip(PHASES, edges):
+        if phase.size < 3:
+            raise MeasurementError(f"{name} has {phase.size} rising edges in the ripple run")
+        if t[-1] - phase[-1] > 1.5 * np.median(np.diff(phase)):
+            raise MeasurementError(f"{name} stops at {phase[-1] * 1e9:.3f} ns in the ripple run")
+    try:
+        jitter, worst = worst_jitter(edges, RIPPLE_SKIP)
+    except MeasurementError as error:
+        raise MeasurementError(f"ripple run: {error}") from None
+
+    result["ripple_jitter_pp_ps"] = jitter * 1e12
+    result["ripple_worst_phase"] = worst
+    result["ripple_vc_start"] = float(vc[0][0])
+    return result
 
 
 def write_errors(path, times, errors):
@@ -100,14 +177,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quorum_taps.loop")
     parser.add_argument("bench", choices=["lock_t", "loop"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--stop", type=spice_time, required=True, help="the deck's tran stop time")
+    parser.add_argument("--ripple-stop", type=spice_time, help="stop time of the loop bench's ripple run")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("give the run folder or set SIGNOFF_DIR")
+    if (args.bench == "loop") != (args.ripple_stop is not None):
+        parser.error("--ripple-stop goes with the loop bench, and only with it")
     folder = Path(args.folder)
 
     try:
         data = read_wrdata(folder / f"{args.bench}.txt", VECTORS)
-        result, times, errors = analyse(data)
+        result, times, errors = analyse(data, args.stop)
+        if args.bench == "loop":
+            ripple = read_wrdata(folder / "loop_ripple.txt", RIPPLE_VECTORS)
+            ripple = analyse_ripple(ripple, args.ripple_stop)
+            # Supply jitter is judged in lock, so a ripple run started from an unlocked VC
+            # gives no jitter figure.
+            if not result["locked"]:
+                del ripple["ripple_jitter_pp_ps"], ripple["ripple_worst_phase"]
+                print("quorum_taps.loop: no ripple_jitter_pp_ps, the acquisition did not lock", file=sys.stderr)
+            result.update(ripple)
         write_errors(folder / f"{args.bench}_errors.csv", times, errors)
     except (OSError, WaveformError, MeasurementError) as error:
         print(f"quorum_taps.loop: {error}", file=sys.stderr)

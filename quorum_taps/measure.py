@@ -20,6 +20,7 @@ class CellDelays(NamedTuple):
     both: np.ndarray
     rise_edges: int
     fall_edges: int
+    period: float
 
 
 class SpacingError(NamedTuple):
@@ -44,9 +45,17 @@ def _edge_chains(t, taps, edge, start, period):
             later = times[k][times[k] > chain[-1]]
             if later.size == 0:
                 break
-            if later[0] - chain[-1] >= period:
+            lag = later[0] - chain[-1]
+            if lag >= period:
                 raise MeasurementError(
                     f"tap c{k} lags c{k - 1} by over one input period; an edge is missing"
+                )
+            # A swapped tap adds half a period to the lag, which no cell that still
+            # swings fully can reach.
+            if lag >= 0.5 * period:
+                raise MeasurementError(
+                    f"tap c{k} lags c{k - 1} by over half an input period "
+                    "(swapped polarity or a cell that does not switch)"
                 )
             chain.append(later[0])
         if len(chain) == len(times):
@@ -80,6 +89,7 @@ def cell_delays(t, taps, skip_cycles=2):
         both=(rise.mean(axis=0) + fall.mean(axis=0)) / 2,
         rise_edges=len(rise),
         fall_edges=len(fall),
+        period=float(period),
     )
 
 
@@ -198,29 +208,52 @@ def phase_errors(ref_edges, fed_edges):
     return fed, fed - ref[nearest]
 
 
-def lock_point(times, errors, flag_times=(), tolerance=25e-12, hold=100):
-    """flag_times holds (start, stop) pairs during which up_wide or dn_wide is high."""
+def lock_point(times, errors, flag_times=(), tolerance=25e-12, hold=100, end=None):
+    """flag_times holds (start, stop) pairs during which up_wide or dn_wide is high.
+
+    The lock must last to end (the end of the record), so any later flag or missing
+    comparison counts against it.
+    """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.ndim != 1:
         raise MeasurementError("times and errors must be 1-D arrays of equal length")
-    if times.size < hold:
+    if times.size < max(hold, 2):
         return None
     flags = np.asarray(flag_times, dtype=float).reshape(-1, 2)
+    period = np.median(np.diff(times))
 
-    # Only an index past the last error out of tolerance can hold to the end.
-    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    # A lock cannot span a missing comparison, nor end before the record does.
+    bad = np.abs(errors) > tolerance
+    bad[:-1] |= np.diff(times) > 1.5 * period
+    if end is not None and end - times[-1] > 1.5 * period:
+        return None
+
+    # Only an index past the last bad comparison can hold to the end.
+    outside = np.flatnonzero(bad)
     first = outside[-1] + 1 if outside.size else 0
 
     # Each comparison owns half a compare period either side of its edge.
-    half = 0.5 * np.median(np.diff(times)) if times.size > 1 else 0.0
+    half = 0.5 * period
+    span_stop = times[-1] + half if end is None else max(end, times[-1] + half)
     for n0 in range(first, times.size - hold + 1):
         span_start = times[n0] - half
-        span_stop = times[n0 + hold - 1] + half
         overlap = (flags[:, 0] <= span_stop) & (flags[:, 1] >= span_start)
         if not np.any(overlap):
             return n0
     return None
+
+
+def overshoot(errors):
+    """Start error, and the largest excursion past zero against it as a fraction of its size."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise MeasurementError("overshoot needs at least two comparisons")
+    start = errors[0]
+    if start == 0:
+        raise MeasurementError("the first comparison has no error to overshoot")
+    beyond = -np.sign(start) * errors
+    return start, max(beyond.max(), 0.0) / abs(start)
 
 
 def static_error(errors):
@@ -251,3 +284,66 @@ def power(t, vdd, isupply, t0, t1):
     t = np.asarray(t, dtype=float)
     delivered = -np.asarray(vdd, dtype=float) * np.asarray(isupply, dtype=float)
     return time_average(t, np.broadcast_to(delivered, t.shape), t0, t1)
+
+
+def duty_error(rises, falls, t0=-np.inf, t1=np.inf, cycles=None):
+    """Mean high time minus half the period, over whole cycles from t0 to t1.
+
+    With cycles given, only the last that many cycles of the window count.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    rises = rises[(rises >= t0) & (rises <= t1)]
+    if cycles is not None:
+        if rises.size < cycles + 1:
+            raise MeasurementError(f"{rises.size} rising edges, too few for {cycles} whole cycles")
+        rises = rises[-(cycles + 1):]
+    if rises.size < 2:
+        raise MeasurementError("duty needs at least one whole cycle")
+
+    high = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in the cycle at {begin:.4e} s")
+        high.append(inside[0] - begin)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return np.mean(high) - period / 2
+
+
+def held_level(t, v, level, t0, t1):
+    """1 or 0 when v stays above or below level from t0 to t1."""
+    t = np.asarray(t, dtype=float)
+    above = np.asarray(v, dtype=float) - np.broadcast_to(np.asarray(level, dtype=float), t.shape)
+    if not t1 > t0 or t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError(f"window {t0:.4e} to {t1:.4e} s is not inside the record")
+    inside = (t > t0) & (t < t1)
+    values = np.concatenate([np.interp([t0, t1], t, above), above[inside]])
+    if np.all(values > 0):
+        return 1
+    if np.all(values < 0):
+        return 0
+    raise MeasurementError(f"level changes between {t0:.4e} and {t1:.4e} s")
+
+
+def edge_jitter(edges, skip=5, minimum=10):
+    """Peak-to-peak deviation of edge times from their least-squares line, first edges dropped."""
+    edges = np.sort(np.asarray(edges, dtype=float))[skip:]
+    if edges.size < minimum:
+        raise MeasurementError(f"{edges.size} edges after the first {skip}, fewer than {minimum}")
+    steps = np.diff(edges)
+    if np.any(steps > 1.5 * np.median(steps)):
+        raise MeasurementError(f"an edge is missing after {edges[np.argmax(steps)]:.4e} s")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    deviation = edges - (offset + slope * index)
+    return deviation.max() - deviation.min()
+
+
+def worst_jitter(phase_edges, skip=5, minimum=10):
+    """Worst edge jitter over the phases, and the phase that has it."""
+    if len(phase_edges) == 0:
+        raise MeasurementError("no phases to measure")
+    jitter = [edge_jitter(edges, skip, minimum) for edges in phase_edges]
+    worst = int(np.argmax(jitter))
+    return jitter[worst], worst

@@ -12,8 +12,8 @@ from .measure import phase_errors
 from .waveform import crossings, read_wrdata
 
 
-def lock_transient(runs, out):
-    figure, (vc_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+def lock_transient(runs, out, netlist="schematic"):
+    figure, (vc_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
     for label, path in runs:
         data = read_wrdata(path, ["time", "ref", "fed", "vc", "vdd"])
         t, half = data["time"], 0.5 * data["vdd"]
@@ -31,7 +31,12 @@ def lock_transient(runs, out):
     error_axis.set_ylim(-800, 800)
     for axis in (vc_axis, error_axis):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
+
+    # source of the traces
+    vc_axis.set_title(f"Lock transient, transistor level ({netlist})", fontsize="medium")
+    sources = "\n".join(f"{label}: {path}" for label, path in runs)
+    figure.text(0.01, 0.01, sources, fontsize="x-small", va="bottom")
+    figure.tight_layout(rect=(0, 0.04 * len(runs), 1, 1))
     figure.savefig(out, dpi=90)
 
 
@@ -40,10 +45,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="plot", required=True)
     lock = commands.add_parser("lock")
     lock.add_argument("--run", nargs=2, action="append", metavar=("LABEL", "FILE"), required=True)
+    lock.add_argument("--netlist", default="schematic", help="schematic or extracted")
     lock.add_argument("out")
     args = parser.parse_args(argv)
 
-    lock_transient(args.run, args.out)
+    lock_transient(args.run, args.out, args.netlist)
     return 0
 
 

@@ -8,12 +8,12 @@ import pytest
 
 from conftest import edge_wave, write_wrdata
 from quorum_taps import line
-from quorum_taps.line import Band, cell_spread, figures
+from quorum_taps.line import Band, bench_grid, cell_spread, delay_range, figures
 
 PS = 1e-12
 PERIOD = 2.5e-9
-VDD = 1.75
-GRID = np.round(np.arange(0.2, 1.61, 0.1), 3)
+VDD = 1.71
+GRID = np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.71])
 
 
 def t_delay(vc):
@@ -32,7 +32,7 @@ def t2_offsets(vc):
     return np.array([-5, 0, 0, 0, 5] if abs(vc - 0.8) < 1e-6 else [-1, 0, 0, 0, 1]) * PS
 
 
-def write_point(path, vc, cells, wrapped):
+def write_point(path, vc, cells, wrapped, period=PERIOD):
     t = np.arange(0, 16e-9, 10 * PS)
     columns = {"time": t, "v(vc)" if wrapped else "vc": np.full_like(t, vc)}
     columns["v(vdd)" if wrapped else "vdd"] = np.full_like(t, VDD)
@@ -40,9 +40,9 @@ def write_point(path, vc, cells, wrapped):
     # rising edges 2 ps slower than the cell delay, falling 2 ps faster
     rise_offset = np.concatenate([[0], np.cumsum(cells + 2 * PS)])
     fall_offset = np.concatenate([[0], np.cumsum(cells - 2 * PS)])
-    cycles = np.arange(1, 6) * PERIOD
+    cycles = np.arange(1, int(14e-9 / period)) * period
     for k in range(6):
-        vp = edge_wave(t, cycles + rise_offset[k], cycles + PERIOD / 2 + fall_offset[k], 0.5, 1.3)
+        vp = edge_wave(t, cycles + rise_offset[k], cycles + period / 2 + fall_offset[k], 0.5, 1.3)
         name = f"c{k}p", f"c{k}n"
         if wrapped:
             name = f"v({name[0]})", f"v({name[1]})"
@@ -51,14 +51,22 @@ def write_point(path, vc, cells, wrapped):
     write_wrdata(path, columns)
 
 
+def write_line(folder, t_curve=t_delay, t2_curve=t2_delay, grid=GRID):
+    # file numbers run against VC so that sorting by number would be wrong
+    rows = ["band point vc fin"]
+    for index, vc in enumerate(grid):
+        number = len(grid) - index
+        write_point(folder / f"line_t_{number:02d}.txt", vc, t_curve(vc) + t_offsets(vc), True)
+        write_point(folder / f"line_t2_{number}.txt", vc, t2_curve(vc) + t2_offsets(vc), False)
+        rows.append(f"t {number:02d} {vc:.4f} {1 / PERIOD:.6e}")
+        rows.append(f"t2 {number} {vc:.4f} {1 / PERIOD:.6e}")
+    (folder / "line_grid.txt").write_text("\n".join(rows) + "\n")
+
+
 @pytest.fixture(scope="module")
 def line_source(tmp_path_factory):
     folder = tmp_path_factory.mktemp("line")
-    # file numbers run against VC so that sorting by number would be wrong
-    for index, vc in enumerate(GRID):
-        number = len(GRID) - index
-        write_point(folder / f"line_t_{number:02d}.txt", vc, t_delay(vc) + t_offsets(vc), True)
-        write_point(folder / f"line_t2_{number}.txt", vc, t2_delay(vc) + t2_offsets(vc), False)
+    write_line(folder)
     return folder
 
 
@@ -75,35 +83,44 @@ def parse(output):
     return result
 
 
+def run_cli(folder, root, vdd=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    run = subprocess.run(
+        [sys.executable, "-B", "-m", "quorum_taps.line"],
+        cwd=root, env=environment, capture_output=True, text=True, timeout=60,
+    )
+    return run, parse(run.stdout)
+
+
 def expected_figures():
     low, high = 0.3, VDD - 0.4
     figures = {}
     for key, delay, cycles in (("t", t_delay, 1), ("t2", t2_delay, 2)):
-        # 1.35 V falls midway between grid points, where the line is interpolated
-        d_high = (delay(1.3) + delay(1.4)) / 2
+        # 1.31 V lies a tenth of the way from 1.3 to 1.4 V, where the line is interpolated
+        d_high = 0.9 * delay(1.3) + 0.1 * delay(1.4)
         figures[f"{key}_fmax_mhz"] = cycles / (5 * d_high) / 1e6
         figures[f"{key}_fmin_mhz"] = cycles / (5 * delay(low)) / 1e6
         figures[f"{key}_dmin_ps"] = d_high / PS
         figures[f"{key}_dmax_ps"] = delay(low) / PS
-    figures["t_gain_ratio"] = (100 + 100 * 1.5) / (100 + 100 * 0.3)
-    figures["t2_gain_ratio"] = (120 + 40 * 1.5) / (120 + 40 * 0.3)
+    # central slopes inside the grid, the secant at its first point
+    figures["t_gain_ratio"] = (100 + 100 * 1.5) / (100 + 50 * 0.7)
+    figures["t2_gain_ratio"] = (120 + 40 * 1.5) / (120 + 20 * 0.7)
     figures["gain_ratio"] = figures["t_gain_ratio"]
     figures["cell_spread_ps"] = 10.0
     figures["t_cell_ps_vc0p30"] = t_delay(0.3) / PS
-    figures["t_cell_ps_vc1p60"] = t_delay(1.6) / PS
-    figures["t2_cell_ps_vc0p20"] = t2_delay(0.2) / PS
+    figures["t_cell_ps_vc1p71"] = t_delay(1.71) / PS
+    figures["t2_cell_ps_vc0p30"] = t2_delay(0.3) / PS
     figures["t2_cell_ps_vc0p80"] = t2_delay(0.8) / PS
     return figures
 
 
 def test_line_cli_end_to_end(line_folder, root):
-    environment = dict(os.environ, SIGNOFF_DIR=str(line_folder))
-    run = subprocess.run(
-        [sys.executable, "-m", "quorum_taps.line"],
-        cwd=root, env=environment, capture_output=True, text=True, timeout=60,
-    )
+    run, printed = run_cli(line_folder, root, vdd="1.71")
     assert run.returncode == 0, run.stderr
-    printed = parse(run.stdout)
+    assert run.stderr == ""
     for name, value in expected_figures().items():
         assert printed[name] == pytest.approx(value, rel=1e-5), name
     assert sum(name.startswith("t_cell_ps_vc") for name in printed) == len(GRID)
@@ -114,16 +131,108 @@ def test_line_cli_end_to_end(line_folder, root):
     assert len(table) == 1 + 2 * len(GRID)
     row = dict(zip(table[0].split(","), table[1].split(",")))
     assert row["band"] == "t"
-    assert float(row["vc"]) == pytest.approx(0.2)
-    assert float(row["cell_delay_ps"]) == pytest.approx(t_delay(0.2) / PS, abs=1e-3)
-    assert float(row["cell5_ps"]) == pytest.approx(t_delay(0.2) / PS + 3, abs=1e-3)
+    assert float(row["vc"]) == pytest.approx(0.3)
+    assert float(row["cell_delay_ps"]) == pytest.approx(t_delay(0.3) / PS, abs=1e-3)
+    assert float(row["cell5_ps"]) == pytest.approx(t_delay(0.3) / PS + 3, abs=1e-3)
+
+
+def test_line_cli_wrong_corner_supply_fails(line_folder, root):
+    run, printed = run_cli(line_folder, root, vdd="1.8")
+    assert run.returncode != 0
+    assert printed == {}
+    assert "VDD" in run.stderr
+
+
+@pytest.mark.parametrize("vdd, top", [(1.71, [1.5, 1.6, 1.71]), (1.8, [1.6, 1.7, 1.8]), (1.89, [1.7, 1.8, 1.89])])
+def test_bench_grid_at_corners(vdd, top):
+    grid = bench_grid(vdd)
+    assert grid[0] == pytest.approx(0.3)
+    np.testing.assert_allclose(grid[-3:], top)
+    np.testing.assert_allclose(np.diff(grid[:-1]), 0.1)
 
 
 def test_line_cli_missing_band_fails(line_folder, capsys):
     for path in line_folder.glob("line_t2_*.txt"):
         path.unlink()
+    grid = line_folder / "line_grid.txt"
+    grid.write_text("".join(text for text in grid.read_text().splitlines(True) if not text.startswith("t2 ")))
     assert line.main([str(line_folder)]) != 0
     assert "2T band" in capsys.readouterr().err
+
+
+def drop_points(folder, band, numbers, from_grid):
+    for number in numbers:
+        name = f"{number:02d}" if band == "t" else str(number)
+        (folder / f"line_{band}_{name}.txt").unlink()
+        if from_grid:
+            grid = folder / "line_grid.txt"
+            rows = grid.read_text().splitlines(True)
+            grid.write_text("".join(row for row in rows if row.split()[:2] != [band, name]))
+
+
+@pytest.mark.parametrize("band", ["t", "t2"])
+def test_line_cli_gap_in_grid_fails(line_folder, capsys, band):
+    # VC 0.5 to 1.1 V, files and grid rows both gone
+    drop_points(line_folder, band, range(5, 12), from_grid=True)
+    assert line.main([str(line_folder)]) != 0
+    assert "bench grid" in capsys.readouterr().err
+
+
+def test_line_cli_missing_top_point_fails(line_folder, capsys):
+    drop_points(line_folder, "t2", [1], from_grid=True)
+    assert line.main([str(line_folder)]) != 0
+    assert "bench grid" in capsys.readouterr().err
+
+
+def test_line_cli_listed_file_missing_fails(line_folder, capsys):
+    drop_points(line_folder, "t", [7], from_grid=False)
+    assert line.main([str(line_folder)]) != 0
+    assert "line_t_07.txt" in capsys.readouterr().err
+
+
+def test_line_cli_unlisted_file_fails(line_folder, capsys):
+    shutil.copy(line_folder / "line_t_07.txt", line_folder / "line_t_40.txt")
+    assert line.main([str(line_folder)]) != 0
+    assert "line_t_40.txt" in capsys.readouterr().err
+
+
+def test_line_cli_missing_grid_fails(line_folder, capsys):
+    (line_folder / "line_grid.txt").unlink()
+    assert line.main([str(line_folder)]) != 0
+    assert "line_grid.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "row",
+    [
+        "t 03 0.5", "t3 03 0.5 4e8", "t x3 0.5 4e8", "t 03 half 4e8", "t 03 0.5 -4e8",
+        "t 03 0.5 4e8 1", "band point vc fin",
+    ],
+)
+def test_line_cli_garbled_grid_fails(line_folder, capsys, row):
+    grid = line_folder / "line_grid.txt"
+    grid.write_text(grid.read_text() + row + "\n")
+    assert line.main([str(line_folder)]) != 0
+    assert "line_grid.txt" in capsys.readouterr().err
+
+
+def test_line_cli_grid_disagrees_with_file_fails(line_folder, capsys):
+    grid = line_folder / "line_grid.txt"
+    rows = grid.read_text().splitlines()
+    # swap the VC of two points
+    first = rows.index(f"t 05 {GRID[-5]:.4f} {1 / PERIOD:.6e}")
+    second = rows.index(f"t 06 {GRID[-6]:.4f} {1 / PERIOD:.6e}")
+    rows[first], rows[second] = rows[first].replace(" 05 ", " 06 "), rows[second].replace(" 06 ", " 05 ")
+    grid.write_text("\n".join(rows) + "\n")
+    assert line.main([str(line_folder)]) != 0
+    assert "the grid says" in capsys.readouterr().err
+
+
+def test_line_cli_wrong_input_frequency_fails(line_folder, capsys):
+    vc = GRID[-4]
+    write_point(line_folder / "line_t2_4.txt", vc, t2_delay(vc) + t2_offsets(vc), False, period=2.4e-9)
+    assert line.main([str(line_folder)]) != 0
+    assert "MHz" in capsys.readouterr().err
 
 
 def test_line_cli_garbled_file_fails(line_folder, capsys):
@@ -140,6 +249,25 @@ def test_line_cli_missing_vector_fails(line_folder, capsys):
     path.write_text(path.read_text().replace("c3n", "c3x", 1))
     assert line.main([str(line_folder)]) != 0
     assert "c3n" in capsys.readouterr().err
+
+
+def test_line_cli_turning_gain_keeps_band_figures(tmp_path, root):
+    # The T-band delay turns up again above 1.2 V, as at the slow corner.
+    def turning(vc):
+        return t_delay(vc) + np.where(vc > 1.2, 2000 * (vc - 1.2) ** 2, 0) * PS
+
+    write_line(tmp_path, t_curve=turning)
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode == 0, run.stderr
+    assert "changes sign" in run.stderr
+    assert "gain_ratio" not in printed and "t_gain_ratio" not in printed
+    assert printed["t2_gain_ratio"] == pytest.approx(expected_figures()["t2_gain_ratio"], rel=1e-5)
+
+    # the shortest delay is now the grid point at 1.3 V, inside the usable range
+    assert printed["t_fmax_mhz"] == pytest.approx(1 / (5 * turning(1.3)) / 1e6, rel=1e-5)
+    assert printed["t_fmin_mhz"] == pytest.approx(1 / (5 * t_delay(0.3)) / 1e6, rel=1e-5)
+    for name in ("t2_fmax_mhz", "t2_fmin_mhz", "cell_spread_ps"):
+        assert printed[name] == pytest.approx(expected_figures()[name], rel=1e-5), name
 
 
 def test_line_cli_needs_a_folder(monkeypatch):
@@ -171,6 +299,16 @@ def test_cell_spread_ignores_points_outside_usable_range():
 @pytest.mark.parametrize("swap", [False, True])
 def test_gain_ratio_is_worst_band(swap):
     delays = (t_delay, t2_delay)[::-1] if swap else (t_delay, t2_delay)
-    result = figures({"t": band(delays[0]), "t2": band(delays[1])})
-    assert result["gain_ratio"] == pytest.approx(250 / 130, rel=1e-9)
+    result, problems = figures({"t": band(delays[0]), "t2": band(delays[1])})
+    assert problems == []
+    assert result["gain_ratio"] == pytest.approx(250 / 135, rel=1e-9)
     assert result["gain_ratio"] == max(result["t_gain_ratio"], result["t2_gain_ratio"])
+
+
+def test_delay_range_sees_interior_extremes():
+    cells = np.full((GRID.size, 5), 500 * PS)
+    cells[4] = 620 * PS
+    cells[9] = 410 * PS
+    dmin, dmax = delay_range(Band(GRID, 1.8, cells))
+    assert dmin == pytest.approx(410 * PS)
+    assert dmax == pytest.approx(620 * PS)

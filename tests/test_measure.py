@@ -7,12 +7,17 @@ from quorum_taps.measure import (
     band_reach,
     cell_delays,
     delay_gain,
+    duty_error,
+    edge_jitter,
     gain_ratio,
+    held_level,
     lock_point,
+    overshoot,
     phase_errors,
     phase_spacing_error,
     power,
     static_error,
+    worst_jitter,
 )
 
 PS = 1e-12
@@ -20,8 +25,11 @@ PS = 1e-12
 
 # cell delays
 
-def line_taps(t, period, rise_delays, fall_delays, cycles, first_cycle_extra=0.0):
-    """Differential taps c0..c5, where cell k adds rise_delays[k-1] or fall_delays[k-1]."""
+def line_taps(t, period, rise_delays, fall_delays, cycles, first_cycle_extra=0.0, drop=None):
+    """Differential taps c0..c5, where cell k adds rise_delays[k-1] or fall_delays[k-1].
+
+    drop = (k, n) leaves out the pulse of cycle n on tap k.
+    """
     taps = []
     rise_offset = 0.0
     fall_offset = 0.0
@@ -34,6 +42,9 @@ def line_taps(t, period, rise_delays, fall_delays, cycles, first_cycle_extra=0.0
         # a slow first cycle that steady-state figures must skip
         rises[0] += k * first_cycle_extra
         falls[0] += k * first_cycle_extra
+        if drop is not None and drop[0] == k:
+            rises = np.delete(rises, drop[1])
+            falls = np.delete(falls, drop[1])
         vp = edge_wave(t, rises, falls, 0.4, 1.4)
         taps.append((vp, 1.8 - vp))
     return taps
@@ -52,15 +63,23 @@ def test_cell_delays_rise_fall_and_both():
     np.testing.assert_allclose(delays.fall, FALL, atol=0.01 * PS)
     np.testing.assert_allclose(delays.both, (RISE + FALL) / 2, atol=0.01 * PS)
     assert delays.rise_edges >= 2 and delays.fall_edges >= 2
+    assert delays.period == pytest.approx(period, rel=1e-9)
 
 
-def test_cell_delays_see_swapped_tap_polarity():
-    period = 2e-9
+@pytest.mark.parametrize("tap", [1, 3, 5])
+def test_cell_delays_refuse_swapped_tap_polarity(tap):
     t = np.arange(0, 12e-9, 5 * PS)
-    taps = line_taps(t, period, RISE, FALL, 6)
-    taps[3] = (taps[3][1], taps[3][0])
-    delays = cell_delays(t, taps)
-    assert abs(delays.rise[2] - RISE[2]) > 100 * PS
+    taps = line_taps(t, 2e-9, RISE, FALL, 6)
+    taps[tap] = (taps[tap][1], taps[tap][0])
+    with pytest.raises(MeasurementError, match="polarity"):
+        cell_delays(t, taps)
+
+
+def test_cell_delays_refuse_a_missing_edge():
+    t = np.arange(0, 12e-9, 5 * PS)
+    taps = line_taps(t, 2e-9, RISE, FALL, 6, drop=(3, 2))
+    with pytest.raises(MeasurementError, match="missing"):
+        cell_delays(t, taps)
 
 
 def test_cell_delays_need_six_taps_and_cycles():
@@ -143,6 +162,18 @@ def test_band_reach_interpolates_ends(band, cycles, sign):
     ends = 600 - sign * 200 * (np.array([0.3, 1.31]) - 0.8)
     assert fmax == pytest.approx(cycles / (5 * ends.min() * PS), rel=1e-9)
     assert fmin == pytest.approx(cycles / (5 * ends.max() * PS), rel=1e-9)
+
+
+@pytest.mark.parametrize("band, cycles", [("T", 1), ("2T", 2)])
+def test_band_reach_sees_interior_extremes(band, cycles):
+    # a delay curve that peaks and dips between the ends of the range
+    vc = np.round(np.arange(0.3, 1.81, 0.1), 3)
+    delay = np.full(vc.size, 500.0)
+    delay[4] = 620
+    delay[9] = 410
+    fmin, fmax = band_reach(vc, delay * PS, 0.3, 1.4, band)
+    assert fmin == pytest.approx(cycles / (5 * 620 * PS), rel=1e-9)
+    assert fmax == pytest.approx(cycles / (5 * 410 * PS), rel=1e-9)
 
 
 def test_band_reach_refuses_short_grid():
@@ -258,6 +289,31 @@ def test_lock_point_needs_hold():
     assert lock_point(times, errors) == 40
 
 
+def test_lock_point_counts_a_flag_just_before_its_edge():
+    # The flag ends 0.3 ns before comparison 60, inside its half period.
+    times, errors = settling()
+    flags = [(times[60] - 0.8e-9, times[60] - 0.3e-9)]
+    assert lock_point(times, errors, flag_times=flags) == 61
+    flags = [(times[60] - 1.5e-9, times[60] - 1.1e-9)]
+    assert lock_point(times, errors, flag_times=flags) == 60
+
+
+def test_lock_point_counts_flags_after_the_hold():
+    times, errors = settling(count=400)
+    assert lock_point(times, errors, flag_times=[(times[250], times[250] + 0.2e-9)]) == 251
+    held = [(times[150] + 0.2e-9, times[-1] + 1e-9)]
+    assert lock_point(times, errors, flag_times=held, end=times[-1] + 1e-9) is None
+
+
+def test_lock_point_counts_missing_comparisons():
+    times, errors = settling(count=300)
+    gap = np.delete(np.arange(300), [120, 121])
+    assert lock_point(times[gap], errors[gap]) == 120
+    # comparisons that stop at 150 while the record runs on
+    assert lock_point(times[:150], errors[:150], end=times[299]) is None
+    assert lock_point(times[:150], errors[:150], end=times[149] + 1e-9) == 40
+
+
 def test_static_error_is_magnitude_of_mean():
     assert static_error(np.array([3, -1, 1]) * PS) == pytest.approx(1 * PS)
     assert static_error(np.array([-3, 1, -1]) * PS) == pytest.approx(1 * PS)
@@ -288,3 +344,115 @@ def test_power_refuses_window_outside_record():
         power(t, 1.8, -np.ones_like(t), 0, 2e-8)
     with pytest.raises(MeasurementError):
         power(t, 1.8, -np.ones_like(t), 5e-9, 5e-9)
+
+
+# acquisition overshoot
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_past_zero(sign):
+    errors = sign * np.array([-400, -200, -50, 30, 60, 20, -5, 4]) * PS
+    start, fraction = overshoot(errors)
+    assert start == pytest.approx(sign * -400 * PS)
+    assert fraction == pytest.approx(0.15)
+
+
+def test_overshoot_without_crossing_is_zero():
+    errors = np.array([-400, -300, -100, -20, -5]) * PS
+    assert overshoot(errors) == (pytest.approx(-400 * PS), 0.0)
+    assert overshoot(-errors)[1] == 0.0
+
+
+def test_overshoot_needs_a_start_error():
+    with pytest.raises(MeasurementError):
+        overshoot(np.array([0.0, 10 * PS]))
+    with pytest.raises(MeasurementError):
+        overshoot(np.array([-400 * PS]))
+
+
+# input duty
+
+def clock_edges(period, high, count, start=1e-9):
+    rises = start + period * np.arange(count)
+    return rises, rises + high
+
+
+@pytest.mark.parametrize("offset", [8 * PS, -3 * PS])
+def test_duty_error_is_high_time_against_half_period(offset):
+    period = 1.25e-9
+    rises, falls = clock_edges(period, period / 2 + offset, 40)
+    assert duty_error(rises, falls) == pytest.approx(offset, abs=1e-6 * PS)
+    assert duty_error(rises, falls, cycles=20) == pytest.approx(offset, abs=1e-6 * PS)
+
+
+def test_duty_error_window_and_last_cycles():
+    period = 2e-9
+    rises, falls = clock_edges(period, period / 2, 40)
+    falls[:19] += 10 * PS
+    # 39 whole cycles, of which the first 19 are 10 ps long high
+    assert duty_error(rises, falls, cycles=20) == pytest.approx(0.0, abs=1e-6 * PS)
+    assert duty_error(rises, falls, t1=rises[19]) == pytest.approx(10 * PS, abs=1e-6 * PS)
+    assert duty_error(rises, falls, t0=rises[10]) == pytest.approx(10 * PS * 9 / 29, abs=1e-6 * PS)
+
+
+def test_duty_error_refuses_missing_edges():
+    rises, falls = clock_edges(2e-9, 1e-9, 30)
+    with pytest.raises(MeasurementError):
+        duty_error(rises, np.delete(falls, 12))
+    with pytest.raises(MeasurementError):
+        duty_error(rises, np.sort(np.append(falls, falls[12] + 0.2e-9)))
+    with pytest.raises(MeasurementError):
+        duty_error(rises, falls, cycles=30)
+    with pytest.raises(MeasurementError):
+        duty_error(rises[:1], falls[:1])
+
+
+# held level
+
+def test_held_level_high_low_and_changing():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 4e-9, 0.1, 1.7)
+    assert held_level(t, v, 0.9, 5e-9, 10e-9) == 1
+    assert held_level(t, v, 0.9, 0, 3.9e-9) == 0
+    assert held_level(t, 1.8 - v, np.full_like(t, 0.9), 5e-9, 10e-9) == 0
+    with pytest.raises(MeasurementError):
+        held_level(t, v, 0.9, 3e-9, 10e-9)
+    with pytest.raises(MeasurementError):
+        held_level(t, v, 0.9, 5e-9, 11e-9)
+
+
+# edge jitter
+
+def wobbling_edges(period, amplitude, count=44, skip=5):
+    """Edges displaced by +a, -a, -a, +a in turn, which leaves their fitted line exact."""
+    pattern = np.resize([1.0, -1.0, -1.0, 1.0], count)
+    edges = 3e-9 + period * np.arange(skip + count)
+    edges[skip:] += amplitude * pattern
+    edges[:skip] += 200 * PS  # start-up edges that must be dropped
+    return edges
+
+
+def test_edge_jitter_known_answer():
+    edges = wobbling_edges(1.25e-9, 6 * PS)
+    assert edge_jitter(edges) == pytest.approx(12 * PS, rel=1e-6)
+    # a steady drift is taken out by the fit
+    assert edge_jitter(edges + 0.01 * np.arange(edges.size) * PS) == pytest.approx(12 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(4 * PS, 9 * PS), (9 * PS, 4 * PS)])
+def test_worst_jitter_either_order(first, second):
+    phases = [wobbling_edges(1.25e-9, 1 * PS) + k * 125 * PS for k in range(10)]
+    phases[2] = wobbling_edges(1.25e-9, first) + 250 * PS
+    phases[7] = wobbling_edges(1.25e-9, second) + 875 * PS
+    jitter, phase = worst_jitter(phases)
+    assert jitter == pytest.approx(18 * PS, rel=1e-6)
+    assert phase == (7 if second > first else 2)
+
+
+def test_edge_jitter_refuses_missing_or_few_edges():
+    edges = wobbling_edges(1.25e-9, 3 * PS)
+    with pytest.raises(MeasurementError):
+        edge_jitter(np.delete(edges, 20))
+    with pytest.raises(MeasurementError):
+        edge_jitter(edges[:14])
+    with pytest.raises(MeasurementError):
+        worst_jitter([])

@@ -1,0 +1,91 @@
+// dll_ctrl for ngspice d_cosim: one input vector, one output vector, band written at reset release
+// The band comes from the register override, because a 2.56 us band measurement is too long for a
+// transistor run. The first node of each d_cosim node list is the top bit of its vector, so the
+// concatenations below read in the order of the node lists.
+
+`timescale 1ns / 1ps
+
+module dll_ctrl_cosim #(
+    parameter int PRESET_HOLD  = 1,
+    parameter int LOCK_TIMEOUT = 256
+) (
+    input  logic [7:0] inputs,
+    output logic [5:0] outputs
+);
+
+    logic clk;
+    logic rst_n;
+    logic presc_clk;
+    logic up_wide;
+    logic dn_wide;
+    logic slip;
+    logic harm;
+    logic band_select;
+
+    assign {clk, rst_n, presc_clk, up_wide, dn_wide, slip, harm, band_select} = inputs;
+
+    // override write, once the control block's reset synchroniser has released
+    logic [2:0] write_step;
+    logic       psel;
+    logic       penable;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            write_step <= '0;
+        end else if (write_step != 3'd7) begin
+            write_step <= write_step + 1'b1;
+        end
+    end
+
+    assign psel    = write_step == 3'd3 || write_step == 3'd4;
+    assign penable = write_step == 3'd4;
+
+    logic [31:0] ctrl_word;
+
+    assign ctrl_word = {16'd0, 8'(PRESET_HOLD), 5'd0, band_select, 1'b1, 1'b1};
+
+    logic        clk_en;
+    logic        preset;
+    logic        run;
+    logic        band;
+    logic        freeze;
+    logic        locked;
+    logic        band_fail;
+    logic        lock_fail;
+    logic        ref_lost;
+    logic [31:0] prdata;
+
+    dll_ctrl #(
+        .PRESET_HOLD(PRESET_HOLD),
+        .LOCK_TIMEOUT(LOCK_TIMEOUT)
+    ) control (
+        .clk(clk),
+        .rst_n(rst_n),
+        .presc_clk(presc_clk),
+        .up_wide(up_wide),
+        .dn_wide(dn_wide),
+        .slip(slip),
+        .harm(harm),
+        .clk_en(clk_en),
+        .preset(preset),
+        .run(run),
+        .band(band),
+        .freeze(freeze),
+        .locked(locked),
+        .band_fail(band_fail),
+        .lock_fail(lock_fail),
+        .ref_lost(ref_lost),
+        .psel(psel),
+        .penable(penable),
+        .pwrite(1'b1),
+        .paddr(4'd0),
+        .pwdata(ctrl_word),
+        .prdata(prdata)
+    );
+
+    assign outputs = {clk_en, preset, run, band, freeze, locked};
+
+    logic unused;
+    assign unused = ^{band_fail, lock_fail, ref_lost, prdata};
+
+endmodule

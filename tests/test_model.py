@@ -1,0 +1,303 @@
+import math
+
+import numpy as np
+import pytest
+from conftest import write_wrdata
+
+from quorum_taps import blocks
+from quorum_taps.agree import worst
+from quorum_taps.measure import MeasurementError
+from quorum_taps.model import (
+    LoopParameters,
+    ModelError,
+    PhaseLoop,
+    acquire,
+    bandwidth_ratio,
+    lock_vc,
+    loop_gain,
+    overshoot_pct,
+    sampled_response,
+    settle_time,
+)
+from quorum_taps.waveform import WaveformError
+
+
+def linear_parameters(gain_2t=0.05, lag=0.2e-9, **changes):
+    """A line whose delay falls 100 ps a volt from 700 ps, and a pump sized for a chosen G."""
+    vc = np.round(np.arange(0.3, 1.8001, 0.1), 2)
+    delay_2t = 700e-12 - 100e-12 * (vc - 0.3)
+    current = 40e-6
+    c_loop = current * 5 * 100e-12 / gain_2t
+    values = dict(
+        corner="tt",
+        vdd=1.8,
+        vc=vc,
+        delay_t=0.7 * delay_2t,
+        delay_2t=delay_2t,
+        i_up_t=np.full(vc.size, current / 2),
+        i_dn_t=np.full(vc.size, current / 2),
+        i_up_2t=np.full(vc.size, current),
+        i_dn_2t=np.full(vc.size, current),
+        c_loop=c_loop,
+        reset_pulse=120e-12,
+        leak=0.0,
+        lag=lag,
+    )
+    values.update(changes)
+    return LoopParameters(**values)
+
+
+# sampled loop
+
+def test_half_gain_halves_the_error():
+    errors = sampled_response(0.5, 0.0, 2.5e-9, 400e-12, 6)
+    assert errors == pytest.approx(400e-12 * 0.5 ** np.arange(6), rel=1e-12)
+
+
+def test_bandwidth_of_the_design_bounds():
+    # G = 0.27 at f and 0.46 at f/2 both sit at a twentieth of the input frequency
+    assert bandwidth_ratio(0.27, 1.0) == pytest.approx(0.0505, abs=5e-4)
+    assert bandwidth_ratio(0.46, 0.5) == pytest.approx(0.0505, abs=5e-4)
+    assert bandwidth_ratio(0.01, 1.0) == pytest.approx(0.01 / (2 * math.pi), rel=0.01)
+
+
+def test_bandwidth_rejects_an_unstable_gain():
+    with pytest.raises(ModelError):
+        bandwidth_ratio(1.5, 1.0)
+
+
+def test_lag_response_matches_its_state_equations():
+    gain, period, lag = 0.1, 2.5e-9, 20e-9
+    a = math.exp(-period / lag)
+    matrix = np.array([[1 - (1 - a) * gain, 1 - a], [-a * gain, a]])
+    state = np.array([1.0, 0.0])
+    expected = []
+    for _ in range(60):
+        expected.append(state[0])
+        state = matrix @ state
+    assert sampled_response(gain, lag, period, 1.0, 60) == pytest.approx(expected, abs=1e-12)
+
+
+def test_lag_makes_overshoot_and_none_without_it():
+    assert overshoot_pct(sampled_response(0.1, 0.0, 2.5e-9, -1.0, 200)) == 0
+    with_lag = overshoot_pct(sampled_response(0.1, 20e-9, 2.5e-9, -1.0, 200))
+    assert 10 < with_lag < 60
+
+
+def test_overshoot_of_a_known_record():
+    assert overshoot_pct([-500e-12, -100e-12, 90e-12, 10e-12]) == pytest.approx(18.0)
+    assert overshoot_pct([500e-12, 100e-12, -90e-12, -10e-12]) == pytest.approx(18.0)
+
+
+def test_settle_time_needs_the_error_to_stay_inside():
+    times = np.arange(6) * 1e-9
+    errors = [-300e-12, -100e-12, -30e-12, -20e-12, 10e-12, 5e-12]
+    assert settle_time(times, errors) == pytest.approx(3e-9)
+    assert settle_time(times, [-300e-12, -10e-12, 5e-12, 2e-12, 1e-12, 40e-12]) is None
+
+
+# worst of several figures
+
+def test_worst_in_both_orders():
+    assert worst([120.0, 310.0]) == 310.0
+    assert worst([310.0, 120.0]) == 310.0
+
+
+def test_worst_with_a_missing_figure_is_missing():
+    assert worst([120.0, None]) is None
+    assert worst([None, 120.0]) is None
+    assert worst([]) is None
+
+
+# lock point and gain
+
+def test_lock_vc_on_a_linear_line():
+    parameters = linear_parameters()
+    # 2T at 800 MHz needs 500 ps a cell, which this line reaches only at 2.3 V
+    assert lock_vc(parameters, 800e6, True) is None
+    assert lock_vc(parameters, 2 / (5 * 600e-12), True) == pytest.approx(1.3, abs=1e-9)
+    short = lock_vc(parameters, 2 / (5 * 600e-12), True, offset=-100e-12)
+    assert short == pytest.approx(1.5, abs=1e-9)
+
+
+def test_loop_gain_of_the_linear_line():
+    parameters = linear_parameters(gain_2t=0.05)
+    assert loop_gain(parameters, 2 / (5 * 600e-12), True) == pytest.approx(0.05, rel=1e-6)
+
+
+# edge-by-edge loop
+
+@pytest.mark.parametrize("band, periods", [(False, 1), (True, 2)])
+def test_first_comparison_pairs_the_right_edges(band, periods):
+    parameters = linear_parameters()
+    fin = 400e6
+    times, errors, _ = acquire(parameters, fin, band, cycles=20)
+    cell = np.interp(1.8, parameters.vc, parameters.delay_2t if band else parameters.delay_t)
+    assert errors[0] == pytest.approx(5 * cell - periods / fin, abs=0.5e-12)
+
+
+def test_loop_shrinks_the_error_by_one_minus_g():
+    parameters = linear_parameters(gain_2t=0.05)
+    fin = 2 / (5 * 600e-12)
+    times, errors, trace = acquire(parameters, fin, True, cycles=200)
+    ratios = errors[11:30] / errors[10:29]
+    assert errors[0] < 0
+    assert np.median(ratios) == pytest.approx(0.95, abs=0.01)
+    assert trace[-1] == pytest.approx(1.3, abs=0.01)
+
+
+def test_lost_pairing_holds_the_error_one_period_off():
+    parameters = linear_parameters(gain_2t=0.05)
+    fin = 2 / (5 * 600e-12)
+    loop = PhaseLoop(parameters, fin)
+    loop.band = True
+    loop.preset = True
+    loop.advance(20e-9)
+    loop.preset = False
+    loop.run = True
+    loop.advance(25e-9)
+    loop.clk_en = True
+    loop.advance(1.5e-6)
+    assert abs(loop.error_s) < 5e-12 and loop.harm
+    loop.drop_feedback_edge()
+    loop.advance(4e-6)
+    # the line cannot reach one period, so VC sits at VDD and the error at 5 d(VDD) - T
+    assert loop.vc == pytest.approx(1.8, abs=1e-3)
+    assert loop.error_s == pytest.approx(5 * 550e-12 - 1 / fin, abs=2e-12)
+    assert loop.up_wide and not loop.dn_wide
+
+
+def test_stopped_reference_leaves_dn_wide():
+    parameters = linear_parameters()
+    loop = PhaseLoop(parameters, 600e6)
+    loop.run = True
+    loop.clk_en = True
+    loop.advance(200e-9)
+    loop.set_frequency(0)
+    loop.advance(300e-9)
+    assert loop.dn_wide and not loop.up_wide
+
+
+def test_prescaler_divides_by_eight():
+    loop = PhaseLoop(linear_parameters(), 500e6)
+    loop.advance(1e-6)
+    assert np.diff(loop.prescaled_edges(0, 1e-6)) == pytest.approx(16e-9)
+
+
+# parameters and block figures
+
+def test_missing_delay_figure_fails():
+    parameters = linear_parameters()
+    delay = parameters.delay_t.copy()
+    delay[4] = np.nan
+    with pytest.raises(ModelError):
+        linear_parameters(delay_t=delay)
+
+
+def test_short_curve_fails():
+    with pytest.raises(ModelError):
+        linear_parameters(delay_2t=np.full(5, 500e-12))
+
+
+def test_negative_pump_current_fails():
+    with pytest.raises(ModelError):
+        linear_parameters(i_dn_t=np.full(16, -20e-6))
+
+
+def test_missing_capacitor_fails():
+    with pytest.raises(ModelError):
+        linear_parameters(c_loop=float("nan"))
+
+
+def test_block_log_is_read(cases):
+    grid = np.array([0.3, 0.4, 0.5])
+    table, pulse, cap = blocks.parse_blocks((cases / "model_blocks_good.log").read_text(), grid)
+    assert table[0][:, 0] == pytest.approx([20.05e-6, 20.04e-6, 20.03e-6])
+    assert table[1][:, 1] == pytest.approx([39.80e-6, 39.84e-6, 39.86e-6])
+    assert pulse == pytest.approx(112e-12)
+    assert cap == pytest.approx(0.52e-12)
+
+
+@pytest.mark.parametrize(
+    "name", ["model_blocks_missing.log", "model_blocks_garbled.log", "model_blocks_no_pulse.log"]
+)
+def test_bad_block_log_fails(cases, name):
+    with pytest.raises(MeasurementError):
+        blocks.parse_blocks((cases / name).read_text(), np.array([0.3, 0.4, 0.5]))
+
+
+def test_line_record_without_a_tap_fails(cases):
+    with pytest.raises(WaveformError):
+        blocks.line_delays(cases / "model_line_no_c5.txt")
+
+
+def synthetic_line(path, cell, period=2.5e-9, count=12):
+    t = np.linspace(0, count * period, count * 200 + 1)
+    columns = {"time": t}
+    for k in range(6):
+        shift = 1e-9 + k * cell
+        wave = np.sin(2 * np.pi * (t - shift) / period)
+        columns[f"c{k}p"] = wave
+        columns[f"c{k}n"] = -wave
+    write_wrdata(path, columns)
+
+
+def test_line_delay_of_a_known_record(tmp_path):
+    path = tmp_path / "line.txt"
+    synthetic_line(path, 600e-12)
+    times, delays = blocks.line_delays(path)
+    assert delays == pytest.approx(600e-12, abs=0.2e-12)
+
+
+def test_settled_delay_of_a_known_settling():
+    times = np.arange(1.25e-9, 35e-9, 2.5e-9)
+    delays = 480e-12 - 30e-12 * np.exp(-times / 13e-9)
+    final, tau, rms = blocks.settled_delay(times, delays)
+    assert final == pytest.approx(480e-12, abs=0.1e-12)
+    assert tau == pytest.approx(13e-9, rel=0.01)
+
+
+def test_settling_far_from_its_end_fails():
+    times = np.arange(1.25e-9, 35e-9, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.settled_delay(times, 480e-12 - 200e-12 * np.exp(-times / 100e-9))
+
+
+def test_settling_of_noise_fails():
+    rng = np.random.default_rng(7)
+    times = np.arange(1.25e-9, 35e-9, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.settled_delay(times, 500e-12 + 20e-12 * rng.standard_normal(times.size))
+
+
+@pytest.mark.parametrize("rise", [+40e-12, -40e-12])
+def test_lag_of_a_known_step(rise):
+    times = np.arange(1.25e-9, 160e-9, 2.5e-9)
+    step = 40e-9
+    delays = np.where(times < step, 450e-12, 450e-12 + rise * (1 - np.exp(-(times - step) / 12e-9)))
+    assert blocks.fit_lag(times, delays, step) == pytest.approx(12e-9, rel=0.02)
+
+
+def test_lag_without_a_step_fails():
+    times = np.arange(1.25e-9, 160e-9, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.fit_lag(times, np.full(times.size, 450e-12), 40e-9)
+
+
+def test_white_noise_charge_in_a_window():
+    f = np.logspace(3, 13, 4000)
+    density = np.full(f.size, 1e-22)
+    window = 300e-12
+    charge = blocks.integrated_charge(f, density, window, 1e3)
+    assert charge == pytest.approx(1e-22 * window / 2, rel=0.02)
+
+
+def test_largest_leak_in_both_orders_and_inside_the_range():
+    grid = np.array([0.3, 0.8, 1.4, 1.8])
+    assert blocks.largest_leak(grid, [-3e-12, 1e-12, 2e-12, 500e-12], 1.8) == -3e-12
+    assert blocks.largest_leak(grid, [2e-12, 1e-12, -3e-12, 500e-12], 1.8) == -3e-12
+
+
+def test_vc_grid_ends_on_the_supply():
+    assert blocks.vc_grid(1.8)[[0, -1]] == pytest.approx([0.3, 1.8])
+    assert blocks.vc_grid(1.71)[-2:] == pytest.approx([1.6, 1.71])
