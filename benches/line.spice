@@ -14,8 +14,8 @@ Vvc vc 0 {vcv}
 Iref ibias 0 10u
 
 * clock, enable and band
-Vclk clksrc 0 pulse(0 {vdd} 0.3n 50p 50p {0.5/fin-50p} {1/fin})
-Xclkbuf clksrc 0 0 vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4
+Vclk clksrc 0 pulse(0 {vdd} 0.3n 40p 40p {0.5/fin-40p} {1/fin})
+Rclk clksrc clk_in 50
 Ven ensrc 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Xenbuf ensrc 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_2
 Vband bandsrc 0 {bandv}
@@ -72,24 +72,23 @@ let vt = v(vdd)
 set vtop = "$&vt"
 destroy all
 
-* T band at 480 MHz, then 2T band at 540 MHz
-* Only the settled part of each run is written, because at the long end the line needs
-* about ten input cycles after start-up before its cells agree.
-* The 2T band is swept just below its lowest lock frequency. At 800 MHz a cell longer than
-* about 500 ps no longer completes its swing and the line stops, so the long end can't be seen there.
+* both bands at 400 MHz
+* The 2T band is also swept at 400 MHz, below the lowest lock frequency of any of its VC points.
+* At a fixed clock inside the band the long end would lose swing and flatten towards T/4 a stage,
+* which the locked loop never sees. Every cell delay under about 1 ns has full swing here.
+alterparam fin = 400e6
+let fgrid = 400e6
+set fgrid = "$&fgrid"
+echo band point vc fin > line_grid.txt
 foreach band 0 1
   if $band = 0
-    alterparam fin = 480e6
     alterparam bandv = 0
     set stem = line_t_
-    set tstop = 25n
-    set tstart = 12n
+    set tag = t
   else
-    alterparam fin = 540e6
     alterparam bandv = 1.8
     set stem = line_t2_
-    set tstop = 28n
-    set tstart = 14n
+    set tag = t2
   end
   set vcx = 0.3
   set point = 0
@@ -102,9 +101,10 @@ foreach band 0 1
     end
     alterparam vcv = $vcx
     reset
-    tran 10p $tstop $tstart 20p
+    tran 10p 27n 12n 20p
     set fname = $stem{$point}.txt
     wrdata $fname vc vdd c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+    echo $tag $point $vcx $fgrid >> line_grid.txt
     destroy all
     let tmp = $vcx + 0.1
     set vcx = "$&tmp"

@@ -1,5 +1,5 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
-.param fin=800e6 bandlevel=1
+.param fin=800e6 bandlevel=1 ripple=9m tripple=660n
 .include loop_setup.spice
 
 .control
@@ -8,27 +8,18 @@ set wr_singlescale
 set wr_vecnames
 * the control block's RTL, compiled into the run folder
 shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
-tran 20p 660n 0 25p
+
+* acquisition to 660 ns, then 100 ns in lock with 18 mV peak to peak at 50 MHz on the supply
+* The ripple window runs on in the same transient, because Icarus under d_cosim cannot be
+* restarted by a second analysis. The post judges lock up to 660 ns and jitter from 680 ns.
+tran 20p 760n 0 25p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)
 let dn = v(xdll.dn)
 let vc = v(xdll.vc)
 wrdata loop.txt ref fed up dn v(up_wide) v(dn_wide) vc v(vdd) i(vsup) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(clk_in) v(harm)
-rusage time
-
-* ripple run from the final VC of the acquisition
-* The loop starts in lock with preset held low, so no logic acts; 18 mV peak to peak at 50 MHz
-* on the IP's supply, 200 points a cycle.
-let vclast = vc[length(vc) - 1]
-set vclast = "$&vclast"
-destroy all
-alterparam vcstart = $vclast
-alterparam rtl = 0
-alterparam ripple = 9m
-reset
-tran 5p 70n 0 6.25p
-wrdata loop_ripple.txt v(vdd) v(xdll.vc) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
+wrdata loop_ripple.txt v(vdd) vc v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 rusage time
 .endc
 .end

@@ -2,10 +2,17 @@
 .include ../circuits/dll.spice
 
 * supplies: the IP alone on vsup, bench drivers apart
-* ripple is the supply ripple's peak amplitude at 50 MHz, zero in acquisition.
-.param ripple=0 vcstart={vdd}
-Vsup vdd 0 dc {vdd} sin({vdd} {ripple} 50e6)
+* ripple is the peak amplitude of the 50 MHz supply ripple that starts at tripple.
+.param ripple=0 tripple=1
+Vsup vsup_dc 0 {vdd}
+Vripple vdd vsup_dc dc 0 sin(0 {ripple} 50e6 {tripple})
 Vdrv vdrv 0 {vdd}
+
+* time-step limit for the ripple window
+* A triangle with corners every 6.25 ps holds the step to 200 points an 800 MHz cycle from
+* tripple on, while the acquisition before it runs at the deck's own maximum step.
+Vtick tick 0 pulse(0 1 {tripple} 6.25p 6.25p 1f 12.5p)
+Rtick tick 0 1k
 
 * input clock through a 50 ohm source with equal 40 ps edges
 * A kit buffer as the driver stretches the high time by about 17.5 ps at tt, which moves every
@@ -13,10 +20,7 @@ Vdrv vdrv 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p {0.5/fin-40p} {1/fin})
 Rclk clk_src clk_in 50
 
-* control block: the RTL through d_cosim in acquisition, static sources in the ripple run
-* The ripple run starts in lock from the acquisition's VC, so no logic acts there and the mux
-* cells pass fixed levels (rtl = 0): preset low, run at 10 ns, clk_en at 11 ns.
-.param rtl=1
+* control block through d_cosim
 Vsys sysclk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Vrst rst_n 0 pwl(0 0 4n 0 4.1n {vdd})
 Vbandsel band_select 0 {bandlevel*vdd}
@@ -30,18 +34,12 @@ adac [d_clk_en d_preset d_run d_band d_freeze d_locked] [rtl_en rtl_preset rtl_r
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 Clocked locked 0 2f
 
-Vsel sel_src 0 {rtl*vdd}
-Vpreset fix_preset 0 0
-Vrun fix_run 0 pwl(0 0 10n 0 10.1n {vdd})
-Ven fix_en 0 pwl(0 0 11n 0 11.1n {vdd})
-Vband fix_band 0 {bandlevel*vdd}
-Vfreeze fix_freeze 0 0
-xseldrv sel_src 0 0 vdrv vdrv sel sky130_fd_sc_hd__buf_2
-xpresetdrv fix_preset rtl_preset sel 0 0 vdrv vdrv preset sky130_fd_sc_hd__mux2_1
-xrundrv fix_run rtl_run sel 0 0 vdrv vdrv run sky130_fd_sc_hd__mux2_1
-xendrv fix_en rtl_en sel 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__mux2_1
-xbanddrv fix_band rtl_band sel 0 0 vdrv vdrv band sky130_fd_sc_hd__mux2_1
-xfreezedrv fix_freeze rtl_freeze sel 0 0 vdrv vdrv freeze sky130_fd_sc_hd__mux2_1
+* control levels into the IP through kit buffers
+xpresetdrv rtl_preset 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
+xrundrv rtl_run 0 0 vdrv vdrv run sky130_fd_sc_hd__buf_2
+xendrv rtl_en 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__buf_2
+xbanddrv rtl_band 0 0 vdrv vdrv band sky130_fd_sc_hd__buf_2
+xfreezedrv rtl_freeze 0 0 vdrv vdrv freeze sky130_fd_sc_hd__buf_2
 
 xdll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band freeze vdd 0 dll
 
@@ -61,8 +59,6 @@ Cupw up_wide 0 2f
 Cdnw dn_wide 0 2f
 Cslip slip 0 2f
 Charm harm 0 2f
-
-.ic v(xdll.vc)={vcstart}
 
 .options method=trap reltol=2e-3 klu
 .save v(xdll.ref) v(xdll.fed) v(xdll.up) v(xdll.dn) v(up_wide) v(dn_wide) v(xdll.vc) v(vdd) i(vsup)

@@ -36,6 +36,7 @@ HOLD = 100
 FINAL_ERRORS = 20
 DUTY_CYCLES = 20
 RIPPLE_SKIP = 5
+RIPPLE_PERIOD = 20e-9
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 TIME = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(f|p|n|u|m|)s?$")
@@ -81,9 +82,18 @@ def check_record(t, stop, name):
         )
 
 
-def analyse(data, stop):
+def up_to(data, stop):
+    """The record up to stop, with the first sample at or past it."""
     t = data["time"]
-    check_record(t, stop, "the record")
+    end = int(np.searchsorted(t, stop * (1 - 1e-6))) + 1
+    return {name: values[:end] for name, values in data.items()}
+
+
+def analyse(data, stop):
+    check_record(data["time"], stop, "the record")
+    # The loop bench runs on into its ripple window, which is judged apart.
+    data = up_to(data, stop)
+    t = data["time"]
     result = {}
 
     # periods
@@ -141,15 +151,21 @@ def analyse(data, stop):
     return result, times, errors
 
 
-def analyse_ripple(data, stop):
+def analyse_ripple(data, stop, start=0.0):
     t = data["time"]
     check_record(t, stop, "the ripple run")
+    if stop - start < RIPPLE_PERIOD:
+        raise MeasurementError(
+            f"the ripple run is judged from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, under one ripple period"
+        )
     result = {}
     vc = [data[name] for name in RIPPLE_VC if name in data]
     if len(vc) != 1:
         raise MeasurementError(f"the ripple run needs exactly one of the vectors {', '.join(RIPPLE_VC)}")
 
+    # The loop restarts at the head of the run, so only edges after start are judged.
     edges = [rising_edges(data, name) for name in PHASES]
+    edges = [phase[phase >= start] for phase in edges]
     for name, phase in zip(PHASES, edges):
         if phase.size < 3:
             raise MeasurementError(f"{name} has {phase.size} rising edges in the ripple run")
@@ -162,7 +178,7 @@ def analyse_ripple(data, stop):
 
     result["ripple_jitter_pp_ps"] = jitter * 1e12
     result["ripple_worst_phase"] = worst
-    result["ripple_vc_start"] = float(vc[0][0])
+    result["ripple_vc_start"] = float(np.interp(start, t, vc[0]))
     return result
 
 
@@ -179,6 +195,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stop", type=spice_time, required=True, help="the deck's tran stop time")
     parser.add_argument("--ripple-stop", type=spice_time, help="stop time of the loop bench's ripple run")
+    parser.add_argument("--ripple-from", type=spice_time, default=0.0, help="first time judged in the ripple run")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("give the run folder or set SIGNOFF_DIR")
@@ -191,7 +208,7 @@ def main(argv=None):
         result, times, errors = analyse(data, args.stop)
         if args.bench == "loop":
             ripple = read_wrdata(folder / "loop_ripple.txt", RIPPLE_VECTORS)
-            ripple = analyse_ripple(ripple, args.ripple_stop)
+            ripple = analyse_ripple(ripple, args.ripple_stop, args.ripple_from)
             # Supply jitter is judged in lock, so a ripple run started from an unlocked VC
             # gives no jitter figure.
             if not result["locked"]:

@@ -339,3 +339,66 @@ def test_loop_cli_without_comparisons_fails(tmp_path, capsys):
     _, end = write_loop(tmp_path / "lock_t.txt", 2e-9, 1, settling_errors(130), pulses=False)
     assert loop.main(["lock_t", str(tmp_path)] + stops("lock_t", end)) != 0
     assert "no comparison" in capsys.readouterr().err
+
+
+def test_loop_cli_ripple_from_drops_restart(tmp_path, root):
+    _, end = write_loop(tmp_path / "loop.txt", 1.25e-9, 2, settling_errors(200))
+    ripple_end = write_ripple(tmp_path / "loop_ripple.txt", 1.25e-9, RIPPLE)
+    path = tmp_path / "loop_ripple.txt"
+    run, printed = run_cli("loop", tmp_path, root, end, ripple_end)
+    assert printed["ripple_jitter_pp_ps"] == pytest.approx(14.0, rel=1e-4)
+
+    # a restart that disturbs the first 12 edges by 30 ps is judged unless it is cut off
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    t = data[:, 0]
+    for k in range(10):
+        rises = 0.3e-9 + np.arange(53) * 1.25e-9 + k * 1.25e-10
+        rises[:5] += 200 * PS
+        rises[5:12] += 30 * PS
+        rises[5:] += RIPPLE.get(k, 0.0) * np.resize([1.0, -1.0, -1.0, 1.0], 48)
+        data[:, names.index(f"v(ph{k})")] = edge_wave(t, rises, rises + 0.625e-9, 0.0, VDD)
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
+    run, printed = run_cli("loop", tmp_path, root, end, ripple_end)
+    assert printed["ripple_jitter_pp_ps"] > 30
+    arguments = [sys.executable, "-B", "-m", "quorum_taps.loop", "loop", str(tmp_path)]
+    arguments += stops("loop", end, ripple_end) + ["--ripple-from", "16n"]
+    cut = subprocess.run(arguments, cwd=root, capture_output=True, text=True, timeout=60)
+    assert cut.returncode == 0, cut.stderr
+    figures = dict(line.split(" = ") for line in cut.stdout.splitlines())
+    assert float(figures["ripple_jitter_pp_ps"]) == pytest.approx(14.0, rel=1e-4)
+
+
+def test_loop_cli_ripple_window_under_one_period_fails(tmp_path, capsys):
+    _, end = write_loop(tmp_path / "loop.txt", 1.25e-9, 2, settling_errors(200))
+    ripple_end = write_ripple(tmp_path / "loop_ripple.txt", 1.25e-9, RIPPLE)
+    arguments = ["loop", str(tmp_path)] + stops("loop", end, ripple_end) + ["--ripple-from", f"{ripple_end - 10e-9:.9e}"]
+    assert loop.main(arguments) != 0
+    assert "under one ripple period" in capsys.readouterr().err
+
+
+def test_loop_cli_judges_lock_up_to_stop(tmp_path, root):
+    settled = np.flatnonzero(np.abs(settling_errors(400)) > 25 * PS)[-1] + 1
+    count = settled + 120
+    # the ripple window after the stop time may carry any error without undoing the lock
+    errors = np.concatenate([settling_errors(count), np.full(30, 300 * PS)])
+    _, end = write_loop(tmp_path / "loop.txt", 1.25e-9, 2, errors)
+    ripple_end = write_ripple(tmp_path / "loop_ripple.txt", 1.25e-9, RIPPLE)
+    stop = (count + 1) * 2.5e-9
+    run = subprocess.run(
+        [sys.executable, "-B", "-m", "quorum_taps.loop", "loop", str(tmp_path), "--stop", f"{stop:.9e}",
+         "--ripple-stop", f"{ripple_end:.9e}"],
+        cwd=root, capture_output=True, text=True, timeout=60,
+    )
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert int(printed["locked"]) == 1
+    assert int(printed["comparisons"]) == count
+
+    whole = subprocess.run(
+        [sys.executable, "-B", "-m", "quorum_taps.loop", "loop", str(tmp_path), "--stop", f"{end:.9e}",
+         "--ripple-stop", f"{ripple_end:.9e}"],
+        cwd=root, capture_output=True, text=True, timeout=60,
+    )
+    assert whole.returncode == 0, whole.stderr
+    assert "locked = 0" in whole.stdout

@@ -86,3 +86,46 @@ the line needs about ten input cycles after clk_en before every tap carries the 
 and the measurement, which skips two cycles, reported a missing edge. Seen in the line bench at tt.
 Fixed by writing each run from 12 ns (T band) or 14 ns (2T band) onwards, and by raising clk_en
 0.5 ns into the run so the clock gate passes a clean first pulse.
+
+**At a fixed clock inside the 2T band the long end flattened.** The line bench swept the 2T band
+at 540 MHz, where cells longer than about 550 ps no longer complete their swing, so the delay curve
+bent towards T/4 a stage and showed a gain collapse that the locked loop never sees. Both bands are
+now swept at 400 MHz, below the lock frequency of every VC point, and each run's clock is written
+to line_grid.txt.
+
+## Range and swing at 800 MHz: three attempts
+
+The line must cover 2.2:1 of delay in each band at one corner and switch at 800 MHz with a cell of
+550 ps, 0.88 of the half period. Three redesigns were tried on the schematic. None beat the cell in
+circuits/dcell.spice on both counts, so that cell stays, and the range and swing rows stand in
+signoff/pending with its figures.
+
+**Attempt 1: shared starving pair with a smaller rail.** Each auxiliary starving device went behind
+its band switch, so in the 2T band the rail carries only a small switch drain. The bias was
+mirrored up into the cells (stage 1 P 2.4 times, N 1.56 times the diodes), the stage 2 inverters
+were widened to 1.26/2.52 um and the bias range widened (floor W 0.8, small-W/L branch doubled,
+stacked branch 1.5 times). The 2T band then spanned 728 to 347 ps at tt (VC 0.3 to 1.4 V, 400 MHz)
+and the T band 473 to 269 ps, but the line stopped switching at 800 MHz beyond a cell of about
+410 ps at tt and 450 ps at ss, the curves flattened at the top (gain ratio 7 to 12), rise and fall
+differed by up to 23% at ff, and the duty drift was 3 to 8 ps a cell. The larger starving devices
+put more charge on the rails, so each node ramp lasted about three stage delays and the swing
+decayed from cell to cell at 800 MHz. A MIM load of 4 fF on each mid node slowed the cell without
+letting it switch at 800 MHz.
+
+**Attempt 2: one starving pair per inverter.** With the starving device at the supply and the
+inverter device at the node, each rail is one drain and one source. Sized for 1 ps per edge the
+drains still shared enough charge that a fourfold current moved the delay by 1.47 times. With
+L 0.5 devices about 200 ps of each cell still did not follow the current, the T band spanned only
+294 to 233 ps at tt, and the line stopped at about 0.45 of the half period (near a 380 ps cell at
+800 MHz, ss). Stage 1 fell 43% slower than it rose at ss and 22% faster at ff, and vbp, now on its
+own diode with about 5 pF of starving gates, settled with a 44 ns time constant.
+
+**What limits the swing.** In a chain of starved inverters the next stage starts its ramp when its
+input passes the device threshold, well before mid-swing, so a node ramp lasts about four stage
+delays in the ideal case and three to 3.5 in these cells. Keepers on the shared starved rails make
+it worse, because the keeper of one branch draws the rail current that the other branch's inverter
+needs: removing the stage 1 keepers of the present cell cut it from about 490 to 330 ps at
+800 MHz (VC 0.85 V, tt), and the two branches then drifted apart. Keepers on their own small
+starving pairs (stage 1 0.5/0.25 um, stage 2 2.5/1.25 um, times two) made the five cells agree
+within 34 ps and kept full swing up to about 520 ps at VC 0.7 V, against about 490 ps for the
+present cell (scratch chain runs at 800 MHz, tt). At 2.5 and 3 times they latch and the line stops.
