@@ -4,6 +4,9 @@ lock_t: closed loop in the T band at 480 MHz from VC preset
 
 .control
 set num_threads=1
+* The XSPICE bridges would cut trtol to 1 for the whole circuit, which slows every run; the
+* analog default of 7 is kept.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * the control block's RTL, compiled into the run folder

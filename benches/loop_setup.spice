@@ -31,7 +31,7 @@ actrl [d_clk d_rst_n d_presc d_up d_dn d_slip d_harm d_band_select]
 + [d_clk_en d_preset d_run d_band d_freeze d_locked] control
 .model control d_cosim simulation="ivlng" sim_args=["dll_ctrl_cosim.vvp"] delay=10p
 adac [d_clk_en d_preset d_run d_band d_freeze d_locked] [rtl_en rtl_preset rtl_run rtl_band rtl_freeze locked] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 Clocked locked 0 2f
 
 * control levels into the IP through kit buffers
@@ -59,6 +59,8 @@ Cupw up_wide 0 2f
 Cdnw dn_wide 0 2f
 Cslip slip 0 2f
 Charm harm 0 2f
+
+.ic v(xdll.vc)={vdd}
 
 .options method=trap reltol=2e-3 klu
 .save v(xdll.ref) v(xdll.fed) v(xdll.up) v(xdll.dn) v(up_wide) v(dn_wide) v(xdll.vc) v(vdd) i(vsup)
