@@ -60,28 +60,31 @@ First review
        the odd phases (24 ps median worst-of-16 at 3 ps per edge).
      - S
      - One starving pair shared by both branches of a stage, sized for 1 ps per edge.
-     - Row ``spacing`` with 16 mismatch samples. Open: the spacing bench is not built yet.
+     - Row ``spacing`` with 16 mismatch samples (spacing bench). Missed: the line stops before
+       2T at 800 MHz in most samples, listed.
    * - DR7
      - A 50 ns reference gap lets dn run the line past 2T, and the loop relocks at a harmonic
        with scrambled phases and no flag.
      - S
      - After lock, either window flag held for 2 system cycles restarts from step 1. A stopped
        reference leaves dn_wide set.
-     - Logic bench reference-gap case. Open: the control block is not built yet.
+     - Logic bench reference-gap case (50 ns gap at 560 MHz), passed.
    * - DR8
      - A frequency change while locked was never followed (VC pinned at a rail, band_fail never
        raised).
      - S
      - The counter keeps running after lock and restarts when the count leaves the band.
        band_fail outside 400 to 800 MHz.
-     - Logic bench cases at 555 to 600 MHz, 565 to 480 MHz and 780 to 850 MHz. Open.
+     - Logic bench cases at 555 to 600 MHz, 565 to 480 MHz and 780 to 850 MHz. The first and
+       last pass; 565 to 480 MHz fails because the model's line cannot lock at 565 MHz, listed.
    * - DR9
      - An unretimed clk_en could give a runt first pulse that toggles the c0 divider and dies
        before c5, so the 2T band locked at D = T or stuck.
      - S
      - Two flip-flops on the ungated input retime clk_en ahead of the gate.
      - Own row ``clkin_first_pulse``: ``clkin.first_pulse_error_ps`` with clk_en swept across
-       the input period, met (0.35 ps worst). The check at c0 and c5 through the line is open.
+       the input period, met (0.35 ps worst). Through the line the first pulse dies at ss, so
+       the 2T loop pairs edges one period apart there (doc/failures/loop.md), listed.
    * - DR10
      - Lock counted to the 64-cycle flag fails the 400-cycle row whatever the gain, and a 700 ns
        run could not show it.
@@ -89,18 +92,19 @@ First review
      - Lock is defined on the detector's phase error (within 25 ps for 100 comparisons, window
        flags quiet), counted from the first compared edge after clk_en.
      - ``lock_t.locked`` and ``loop.locked`` with ``lock_cycles``, computed by
-       ``quorum_taps.loop`` from the detector inputs. lock_t locks at tt, loop does not yet.
+       ``quorum_taps.loop`` from the detector inputs. lock_t locks at tt, loop at tt and ff.
    * - DR11
      - The band changed in the cycle that clk_en fell, with edges still in the line.
      - M
      - The band moves one system cycle after clk_en is low.
-     - Logic bench ordering check. Open.
+     - Logic bench band-change order case, passed.
    * - DR12
      - The gain window was narrower than stated (G under 0.27 and 0.46, floor 0.025 from a
        2.7 ns start error).
      - M
      - Targets of about 0.055 (T) and 0.11 (2T) with a band-switched pump.
-     - Model rows ``bandwidth`` and ``lock_time``. Open: the model is not built yet.
+     - Model rows ``bandwidth`` and ``lock_time``. No figure yet, because the line does not
+       reach every band edge; G at the edges it reaches is 0.025 to 0.105, listed.
    * - DR13
      - Inputs far out of range fired loss of reference (below 100 MHz) or folded the count
        (above 800 MHz).
@@ -108,7 +112,7 @@ First review
      - band_fail wins whenever edges were counted, and the prescaler toggles at 1.2 GHz at the
        slow corner.
      - Prescaler bench at 1.2 GHz (own row ``presc_speed``). Logic bench cases at 300 MHz and
-       1 GHz are open.
+       1 GHz, passed.
    * - DR14
      - The power items did not add up (about 7.2 mW with the missing blocks).
      - M
@@ -118,7 +122,8 @@ First review
      - The supply-jitter budget left out the front dummy, clkin, mux and d2s.
      - M
      - Whole path budgeted pin to pin at the slow corner (30 ps).
-     - Row ``supply_jitter``. Open: the ripple run is not built yet.
+     - Row ``supply_jitter`` from the loop bench's ripple window, met at tt and ff, no figure at
+       ss, listed.
    * - DR16
      - Skew between the pump's up and down switch drives adds one for one to static error.
      - M
@@ -129,7 +134,7 @@ First review
      - The freeze on loss of reference comes after VC has already slewed to a rail.
      - M
      - None needed: the restart presets VC, and the freeze then holds it.
-     - Logic bench loss-of-reference case. Open.
+     - Logic bench loss-of-reference case, passed.
 
 Second review
 -------------
@@ -150,15 +155,15 @@ Second review
      - S
      - band_fail and the restart fire only below 126 or above 258 counts, two counts beyond the
        range.
-     - Logic bench at 400 and 800 MHz with the system clock 100 ppm off each way. Open.
+     - Logic bench at 400 and 800 MHz with the system clock 100 ppm off each way, passed.
    * - R2
      - A short input gap at the slow corner grows the line to 5.8 ns. The next reference edge
        arrives while up is high and is lost, and the loop settles at 4T with quiet flags.
      - S
      - The detector latches ``slip`` when a reference edge arrives with up already high. The
        control block restarts on it and clears it with run low.
-     - Own row ``pfd_slip`` (``pfd.slip_test``), met at every corner. The restart is open with
-       the control block.
+     - Own row ``pfd_slip`` (``pfd.slip_test``), met at every corner, and the logic bench's slip
+       case, passed.
    * - R3
      - A 200 ps phase step settles in one comparison for any G under 0.125, and a 1 ns step in
        12.7 against 13.9 comparisons for G of 0.11 and 0.055, so a model with half the gain
@@ -166,7 +171,8 @@ Second review
      - S
      - The comparison starts both loops from the same VC offset from lock (several hundred ps of
        error) and compares the decay time to 25 ps.
-     - Row ``model_agreement``. Open: the model is not built yet.
+     - Row ``model_agreement`` (agree bench, T band at 440 MHz), met at tt (5.7%), no figure at
+       ss and ff, listed.
    * - R4
      - The line bench stepped VC only over the usable range, so a gain collapse between 1.31 and
        1.5 V at the slow corner went unseen, and the model had no data at VC = VDD.
@@ -174,3 +180,69 @@ Second review
      - The line bench sweeps VC from 0.3 V to VDD in both bands. The gain ratio uses 0.3 to
        1.5 V, band reach the usable range only.
      - ``line.gain_ratio`` (row ``gain_ratio``) and the band reach rows.
+
+Third review
+------------
+
+The third review worked through the first transistor loop and its CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR18
+     - lock_t at tt overshot its -500 ps start error to +90 ps. The bias nodes' 5 to 8 ns pole
+       cannot do that at G = 0.03, and a lag of about 75 ns can. With that lag the 2T target of
+       G = 0.11 overshoots by about 40% and carries the cells past the point where the line
+       stops.
+     - S
+     - Probing VC, the bias nodes and the pump while VC slewed found the pump's replica trim, a
+       30 ns loop that saturates at VC = VDD and then holds the down current up to 55% high
+       after the error crosses zero. Its capacitor went from 0.5 pF to 50 fF. The bias lag that
+       is left is carried by the model, and G is capped where the model's overshoot reaches
+       10%.
+     - Own row ``trim_tracking`` (pump_slew bench), met at tt, ss and ff (28.6, 32.0 and
+       23.6 mV). lock_t now shows no overshoot, but the 2T loop still overshoots by 11.6% (tt)
+       and 13% (ff), and the model gives 16.2% at 800 MHz, tt, with a 16.7 ns lag. G is not
+       capped yet, which is open.
+   * - DR19
+     - The line's own duty drift was left out of the spacing budget. At 2.3 ps a cell, ph1 is
+       11.5 ps late with no mismatch, and with the budgeted mismatch 16 samples never pass.
+     - S
+     - The budget holds the drift to 0.3 ps a cell in both bands at every corner. The cell
+       matches its rising and falling delays, and clk_in is driven from a plain source
+       impedance in every bench that judges spacing.
+     - The spacing bench's nominal run (spacing_nominal), which printed 0.6 to 1.8 ps a cell at
+       tt. Missed, and not a row yet.
+   * - DR20
+     - A range-code search driven by the window flags reads a normal overshoot, a long
+       acquisition and a lost pairing as range faults.
+     - S
+     - Two clocked comparators on VC choose the step after the acquisition timeout, if the
+       range code is built.
+     - None: the range code is not built, listed.
+   * - DR21
+     - A lost pairing can settle at D = T with quiet flags in the 2T band near 546 MHz at the
+       fast corner, and the flag restart is armed only after lock.
+     - S
+     - A kit flip-flop on the dummy tap buffer of c2, clocked by tap0, samples c2 at c0's
+       rising edge (harm). The control block restarts when the sample disagrees with the band,
+       and on a lock timeout after clk_en.
+     - The loop bench's harmonic sample in lock (high in the 2T band at tt and ff, low in the T
+       band at tt), and the logic bench's dropped-edge case with fast-corner parameters at
+       546 MHz, which fails because the model has no fast-corner figures yet, listed.
+   * - DR22
+     - A d_cosim loop bench could not start its ripple run at the locked VC, because the logic
+       presets VC to VDD, and a second acquisition at 200 points a cycle costs 30 to 57 CPU
+       minutes a corner.
+     - M
+     - The ripple window continues the acquisition from 660 ns, in lock, with the step held to
+       200 points a cycle there only.
+     - The loop bench, which logs its CPU time and prints the VC where the ripple window starts.
+       d_cosim's Icarus shim cannot run a second analysis, so the ripple window follows the
+       acquisition in the same transient, already in lock.

@@ -82,14 +82,16 @@ are templates in ``benches/model/`` that include the corner's ``$SIGNOFF_HEADER`
      - ``blocks.spice``
 
 Note that the bias nodes move once the cells start switching, and settle over 6 to 30 ns. A point
-taken straight after the operating point would read up to 90 ps short in the 2T band, so each
-point runs 35 ns (T band) or 70 ns (2T band) and we fit an exponential to its last part. A fit
-that leaves more than 2 ps rms, or ends more than 5% short of its fitted value, stops the bench.
+read straight after the operating point would come out up to 90 ps short in the 2T band, so each
+point runs 35 ns (T band) or 70 ns (2T band) and we fit an exponential to it, leaving out the
+first four edges. Neighbouring edges are averaged first, because at the fast corner alternate
+edges differ by a few ps. A fit that leaves more than 2 ps rms, or a run that ends more than 5%
+short of its fitted value, stops the bench.
 
-The cell delay depends on the input frequency as well as on VC. At VC = 1.3 V in the 2T band a
-cell settles to 484 ps at 400 MHz and to 439 ps at 800 MHz (tt), because at 800 MHz its nodes no
-longer complete their swing. The model bench takes its curves at 400 MHz, below every point's
-lock frequency. The agreement bench takes them at the frequency of its own loop run.
+The cell delay depends on the input frequency as well as on VC. In two single-point runs of the
+line deck at VC = 1.3 V in the 2T band (tt, 60 ns each) a cell settled to 484 ps at 400 MHz and
+to 439 ps at 800 MHz. The model bench therefore takes its curves at 400 MHz, below every point's
+lock frequency, and the agreement bench takes them at the input frequency of its own loop run.
 
 Random jitter estimate
 ----------------------
@@ -122,13 +124,143 @@ within 25 ps for 100 comparisons, counted in input cycles from the first compare
 gain, overshoot and lock time per band edge. A band edge that the line cannot reach leaves
 ``lock_cycles`` and ``bw_ratio`` unprinted, so their rows fail.
 
-``agree`` measures the parameters at the loop's input frequency, starts the transistor loop
-(``loop.spice``, the dll with the drivers of the loop bench) from a VC that the model puts 300 ps
-short of lock, with ``.ic`` on the loop capacitor and preset low, and runs it for 300 ns after
-clk_en. The model starts from the same VC. Each settling time is the time from the first
-comparison until the detector error stays within 25 ps, and it must then stay there for at least
-30 comparisons. The bench prints ``settle_error_pct`` as
-100 |t_model - t_transistor| / t_transistor, with both times.
+``agree`` measures the parameters at the loop's input frequency and starts the transistor loop
+(``loop.spice``, the dll with the drivers of the loop bench) 300 ps short of lock by the model's
+curve, with ``.ic`` on the loop capacitor and preset low. Where the line cannot get that short at
+the corner it starts 300 ps long instead. The run lasts 300 ns after clk_en, and the model starts
+from the same VC. Each settling time runs from the first comparison until the detector error
+stays within 25 ps, and it must then stay there for at least 30 comparisons. The bench prints
+``settle_error_pct`` as ``100 * abs(t_model - t_transistor) / t_transistor``, with both times
+and the transistor run's CPU time. Frequency, band and offset are options of
+``python3 -m quorum_taps.agree agree``. The configuration runs the T band at 440 MHz, where
+today's line can lock at every corner with 300 ps to spare on one side. The 2T band at 800 MHz
+is not used, because the loop bench shows that today's line stops switching there on the way
+into lock.
 
 Results
 -------
+
+Every figure below comes from ``signoff sim`` runs of the two benches on the schematic blocks,
+one corner at a time. The folder of each run is given. The line was the one in ``circuits/``
+at the time, which is being redesigned.
+
+.. list-table:: Model bench
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt (``build/model_plot``)
+     - ss (``build/model_model_ss3``)
+     - ff (``build/model_model_ff2``)
+   * - Lag from VC to the delay (ns)
+     - 16.7
+     - 20.8
+     - 14.8
+   * - Cell delay, T band at 400 MHz (ps)
+     - 319 to 529
+     - 428 to 591
+     - 241 to 466
+   * - Cell delay, 2T band at 400 MHz (ps)
+     - 405 to 685
+     - 511 to 758
+     - 316 to 630
+   * - Reach, T band (MHz)
+     - 378 to 626
+     - 338 to 467
+     - 429 to 829
+   * - Reach, 2T band (MHz)
+     - 584 to 987
+     - 528 to 784
+     - 635 to 1265
+   * - G at 400 / 574 MHz (T band)
+     - 0.025 / 0.035
+     - 0.031 / not reached
+     - not reached / 0.037
+   * - G at 546 / 800 MHz (2T band)
+     - not reached / 0.105
+     - 0.062 / not reached
+     - not reached / 0.079
+   * - Overshoot at each edge reached (%)
+     - 0.0, 1.5, 16.2 (800 MHz)
+     - 0.2, 2.1
+     - 0.6, 7.9 (800 MHz)
+   * - Lock from start at each edge reached (input cycles)
+     - 83, 97, 98
+     - 91, 66
+     - 58, 94
+   * - Worst bandwidth over the frequencies reached (f)
+     - 0.0091
+     - 0.0077
+     - 0.0083
+   * - ``lock_cycles``, ``bw_ratio``
+     - not printed (546 MHz not reached)
+     - not printed (574 and 800 MHz not reached)
+     - not printed (400 and 546 MHz not reached)
+   * - Random jitter estimate (ps rms): cells, bias generator, pump, total
+     - 1.61, 0.95, 0.34, 1.89
+     - not printed (800 MHz not reached)
+     - 1.65, 0.99, 0.25, 1.94
+   * - CPU time (s)
+     - 455
+     - 451
+     - 1399
+
+The lock and bandwidth rows therefore stay unmet at every corner. The figures that do exist
+meet their limits with a wide margin (a bandwidth of f/110 against f/20, lock within 98 cycles
+against 400), but the 2T band overshoots 16% at 800 MHz at tt, beyond the 10% that the
+architecture allows. The ff bench took 23 CPU-minutes against the 8 we aim for, because the
+line decks run about four times slower there. The random jitter estimate at tt is plotted by
+source below.
+
+.. image:: jitter_by_source.png
+
+.. list-table:: Agreement bench, T band
+   :header-rows: 1
+   :widths: 16 26 12 12 12 12 10
+
+   * - Corner
+     - Run
+     - Start error, model / transistors (ps)
+     - Settling, model (ns)
+     - Settling, transistors (ns)
+     - ``settle_error_pct``
+     - Loop CPU (s)
+   * - tt, 440 MHz
+     - ``build/model_agree_tt2``
+     - -300 / -323
+     - 120.5
+     - 127.7
+     - 5.7
+     - 247
+   * - tt, 480 MHz
+     - ``build/model_agree_tt1``
+     - -300 / -302
+     - 137.5
+     - 137.9
+     - 0.3
+     - 248
+   * - ss, 440 MHz
+     - ``build/model_agree_ss4``
+     - +300 / +289
+     - 148 (from the saved record)
+     - none
+     - not printed
+     - 233
+   * - ff, 440 MHz
+     - ``build/model_agree_ff``
+     - -300 / -341
+     - 148 (from the saved record)
+     - none
+     - not printed
+     - 626
+
+At ss the transistor loop settles to a static error of +31 ps and never comes within 25 ps, so
+the bench stops without a figure, while the model settles to +1 ps. Measured to within 25 ps of
+each loop's own final error instead, the two settle in 161 ns and 148 ns (8%). At ff the
+transistor loop follows the model down to about -80 ps in the first 100 ns and then wanders
+between -38 and -64 ps to the end of the run, so it has no settling time either. Its bench took
+37 CPU-minutes, 10 of them in the loop run, because the line decks run about four times slower
+at ff than at tt. The tt run at
+480 MHz was made with an earlier settling fit, before neighbouring edges were averaged and the
+first four edges dropped. At tt the transistor loop ends at -13 ps (440 MHz) against the
+model's +0.5 ps.

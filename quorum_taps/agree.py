@@ -186,11 +186,17 @@ def run_agree(corner, fin, band, offset):
     save_parameters(parameters, corner.directory / "loop_parameters.json")
     parameter_figures(parameters)
 
-    start_vc = lock_vc(parameters, fin, band, offset)
+    # Where the line cannot get as far from lock as asked on one side, the run starts as far off
+    # on the other side. The slow corner cannot make the T band short enough at 440 MHz, and the
+    # fast corner cannot make it long enough.
     centre = lock_vc(parameters, fin, band)
+    start_vc = lock_vc(parameters, fin, band, offset)
+    if start_vc is None:
+        start_vc = lock_vc(parameters, fin, band, -offset)
     if start_vc is None or centre is None:
         raise ModelError(
-            f"the line cannot reach lock, or {offset * 1e12:.0f} ps off it, at {fin / 1e6:.0f} MHz"
+            f"the line cannot reach lock, or {abs(offset) * 1e12:.0f} ps off it,"
+            f" at {fin / 1e6:.0f} MHz"
         )
     figure("lock_vc", centre)
     figure("start_vc", start_vc)

@@ -143,14 +143,13 @@ def fill(template, corner, name, values):
 
 def run_deck(deck, timeout_s):
     """Run ngspice in the deck's folder; returns the log text and the CPU seconds it took."""
+    # ngspice's notes on stderr can land inside a line echoed on stdout, so the two are kept apart
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
+    notes = deck.with_suffix(".err")
+    with open(log, "w") as output, open(notes, "w") as errors:
         try:
             process = subprocess.Popen(
-                ["ngspice", "-b", deck.name],
-                cwd=deck.parent,
-                stdout=output,
-                stderr=subprocess.STDOUT,
+                ["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=errors
             )
         except FileNotFoundError:
             raise BlockError("ngspice not found") from None
@@ -171,7 +170,7 @@ def run_deck(deck, timeout_s):
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise BlockError(f"{deck.name}: ngspice exited with {code}, see {log.name}")
-    for line in text.splitlines():
+    for line in (text + notes.read_text()).splitlines():
         if NGSPICE_ERROR.search(line):
             raise BlockError(f"{deck.name}: {line.strip()}")
     return text, cpu
@@ -276,7 +275,7 @@ def fit_lag(times, delays, step_time):
 
 
 def largest_leak(grid, leak, vdd):
-    """Leakage of largest size, with its sign, over the usable control range 0.3 V to VDD - 0.4 V."""
+    """Leakage of largest size, with its sign, over the usable range 0.3 V to VDD - 0.4 V."""
     usable = np.asarray(leak)[np.asarray(grid) <= vdd - 0.4 + 1e-9]
     if usable.size == 0:
         raise MeasurementError("no leakage figure inside the usable control range")

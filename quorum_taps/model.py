@@ -56,10 +56,11 @@ class LoopParameters:
             if np.any(getattr(self, name) <= 0):
                 raise ModelError(f"{name} holds a zero or negative delay")
 
-        # A pump source that has run out of headroom at a rail leaks a few nA the wrong way.
+        # A pump source that has run out of headroom at a rail leaks a little the wrong way (23 nA
+        # at ss), so only a reverse current above 1% of the largest one is taken as an error.
         for name in ("i_up_t", "i_dn_t", "i_up_2t", "i_dn_2t"):
             values = getattr(self, name)
-            if np.any(values < -10e-9) or np.all(values <= 0):
+            if np.all(values <= 0) or np.any(values < -0.01 * values.max()):
                 raise ModelError(f"{name} holds a negative current")
             setattr(self, name, np.clip(values, 0.0, None))
         for name in ("vdd", "c_loop", "reset_pulse", "lag", "window", "stop_fraction"):
@@ -443,11 +444,11 @@ def design_parameters(corner: str = "tt") -> LoopParameters:
     vc = np.round(np.arange(0.3, 1.8001, 0.1), 2)
     ps, ua = 1e-12, 1e-6
 
-    # model bench run at tt (build/model_tt5), line decks at 400 MHz, settled cell delay
-    delay_t = ps * np.array([529.6, 518.6, 506.7, 495.9, 477.8, 457.4, 438.3, 417.9,
-                             401.3, 383.5, 363.4, 341.7, 329.2, 324.7, 321.8, 319.5])
-    delay_2t = ps * np.array([685.6, 673.4, 662.3, 649.5, 632.2, 604.7, 575.8, 553.2,
-                              533.9, 514.1, 486.0, 451.0, 427.6, 417.1, 410.9, 405.5])
+    # model bench run at tt (build/model_plot), line decks at 400 MHz, settled cell delay
+    delay_t = ps * np.array([529.3, 517.7, 505.6, 494.4, 477.0, 457.5, 437.4, 418.0,
+                             400.7, 383.3, 363.3, 341.6, 329.2, 324.6, 321.8, 319.4])
+    delay_2t = ps * np.array([684.9, 672.4, 661.0, 648.2, 631.5, 604.4, 575.5, 553.0,
+                              533.8, 513.8, 485.7, 450.9, 427.6, 417.1, 410.9, 405.4])
 
     # the same run, blocks deck, pump held up or down (DC)
     i_up_t = ua * np.array([20.06, 20.05, 20.05, 20.04, 20.02, 19.99, 19.95, 19.90,

@@ -5,7 +5,7 @@ at 1.8 V. It takes the serializer's 400 to 800 MHz clock and returns ten phases 
 driving 20 fF, for a 10:1 phase-multiplexed serializer. The line is quasi-linear: a bias
 generator with three VC-driven branches makes the cell current follow I = A/(B - VC), so the
 delay of its five current-starved differential cells is close to linear in VC. A 50 MHz control
-block (not built yet) measures the input, picks the band and supervises the loop.
+block in SystemVerilog measures the input, picks the band, starts the loop and supervises it.
 
 ## Block diagram
 
@@ -15,107 +15,138 @@ block (not built yet) measures the input, picks the band and supervises the loop
  clk_in --+--> [clkin] -inp/inn-> [DF]-[D0]-c0-[C1]-c1-[C2]-c2-[C3]-c3-[C4]-c4-[C5]-c5-[D6]
           |                                 |       |       |       |       |       |
           |                                 +-------+-------+-------+-------+---------> 5 x [pmux] -> 10 x [d2s] -> ph0..ph9
-          |                                 |                                       |
-          |                              [d2s] tap0                              [d2s] tap5
-          |                                 |                                       |
+          |                                 |               |                       |
+          |                              [d2s] tap0      [d2s] dummy tap of c2   [d2s] tap5
+          |                                 |    \          |                       |
+          |                                 |     +-clk-> [flop] -> harm            |
           |                              [bdiv] ref                              [bdiv] fed
           |                                 +-------------> [pfd] <-----------------+
           |                                                   | up/dn   \ up_wide dn_wide slip
           |                                                 [cp] -- VC -- MIM 0.5 pF
           |                                                   |          \
           |                                                [iref]      [biasgen] --> vbn/vbp to every cell
-          +--> [clkbuf] --> [presc] --> presc_clk (to the frequency counter)
+          +--> [clkbuf] --> [presc] --> presc_clk
+                                            |
+      up_wide dn_wide slip harm presc_clk --+--> [dll_ctrl, 50 MHz] --> clk_en preset run band freeze
 ```
 
-DF and D0 are the two front dummy cells and D6 the end dummy. The second front dummy gives
-cell 1 an input edge like the one every other cell sees (doc/failures/line.md). c0 is the
-reference tap and c5 the feedback tap, so the loop sets cells 1 to 5 to T (T band, 400 to
-574 MHz) or 2T (2T band, 546 to 800 MHz, both taps divided by two).
+DF and D0 are the two front dummy cells and D6 the end dummy. c0 is the reference tap and c5 the
+feedback tap, so the loop sets cells 1 to 5 to T (T band, 400 to 574 MHz) or 2T (2T band, 546 to
+800 MHz, both taps divided by two). The harmonic check samples c2 at c0's rising edge: high in a
+true 2T lock, low in a true T lock, so a lost divider pairing that settles at the wrong multiple
+is seen and restarted. Every tap buffer carries the same flip-flop input load.
+
+## Input clock
+
+Even phases come from the input's rising edge and odd phases from its falling edge, so the IP
+needs a 50% input. The odd phases move with the input's high time one for one at the input and by
+about 1.5 ps per ps at the outputs (spacing bench, nominal, tt), and clkin itself adds at most
+3 ps of duty distortion. The benches that judge lock and spacing drive clk_in from a 50 ohm
+source with equal 40 ps edges and print the duty at the pin (-0.03 to -0.04 ps in the tt loop
+runs).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models. The table's figures come from the CI run of `signoff run`, with the bench named in
-each row.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
+the kit's models, or from the phase-domain model where the row says so. The run that made each
+figure is named under the table. A row that is missed stands in `signoff/pending` with its
+reason.
 
-| row | limit | tt | ss | ff | bench | status |
-|---|---|---|---|---|---|---|
-| lock in the T band from VC preset (locked) | 1 | 1 | not run | not run | lock_t | met at tt |
-| lock in the 2T band at 800 MHz (locked) | 1 | 0 | 0 | 0 | loop | missed |
-| T band top (MHz) | at least 574 | 590 | no figure | 761 | line | open at ss |
-| T band bottom (MHz) | at most 400 | 395 | no figure | 439 | line | missed at ff |
-| 2T band top (MHz) | at least 800 | 952 | no figure | 1127 | line | open at ss |
-| 2T band bottom (MHz) | at most 546 | 670 | no figure | 719 | line | missed |
-| gain ratio, VC 0.3 to 1.5 V | at most 3 | 2.25 | no figure | 2.51 | line | open at ss |
-| cell delay spread, cells 1 to 5 (ps) | at most 1 | 8.3 | not run | not run | line | missed |
-| clkin duty distortion (ps) | at most 3 | 0.13 | 0.20 | 0.82 | clkin | met |
-| clkin first pulse error (ps) | at most 5 | 0.13 | 0.35 | 0.05 | clkin | met |
-| output buffer rise minus fall (ps) | at most 15 | 9.3 | 10.6 | 12.9 | d2s | met |
-| pump up/down mismatch (%) | at most 5 | 1.58 | 1.54 | 1.05 | cp | met |
-| VC current at 125 C (nA) | at most 1 | 0 | 0 | 0 | biasgen | met (the models carry no gate current) |
-| bias generator current (uA) | at most 170 | 97.5 | 78.4 | 129 | biasgen | met |
-| detector reset pulse (ps) | 100 to 150 | 118 | 148 | 95 | pfd | missed at ff |
-| up to dnb drive skew (ps) | at most 1 | 1.44 | 4.76 | 3.60 | pfd | missed |
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| lock in the T band at 480 MHz (lock_typical) | 1 | 1 | | | lock_t, schematic |
+| lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 1 | 0 | 1 | loop, schematic |
+| static error (ps) | at most 25 | 1.75 | no figure | 0.99 | loop, schematic |
+| power at 800 MHz (mW) | at most 8 | 5.13 | | | loop, schematic |
+| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | 1.40 | no figure | 12.7 | loop, schematic |
+| spacing in lock at 800 MHz (ps, stretch) | at most 15 | 3.88 | no figure | 7.53 | loop, schematic |
+| T band top (MHz) | at least 574 | 590 | 449 | 761 | line, schematic |
+| T band bottom (MHz) | at most 400 | 389 | 343 | 432 | line, schematic |
+| 2T band top (MHz) | at least 800 | 900 | 755 | 1072 | line, schematic |
+| 2T band bottom (MHz) | at most 546 | 629 | 575 | 677 | line, schematic |
+| gain ratio, VC 0.3 to 1.5 V | at most 3 | 3.72 | 7.20 | no figure (2T gain changes sign) | line, schematic |
+| spacing under mismatch at 800 MHz (ps) | at most 15 | 62.7 (1 of 4 samples; 3 stopped) | | | spacing, schematic |
+| lock time from start (input cycles) | at most 400 | no figure | no figure | no figure | model |
+| bandwidth over input frequency | at most 0.05 | no figure | no figure | no figure | model |
+| model against transistors, settling (%) | at most 20 | 5.7 | no figure | no figure | agree, model and schematic |
+| random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 1.89 | no figure | 1.94 | model |
+| logic bench failures | 0 | 5 | | | logic, RTL in Icarus |
+| logic unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
-Every figure in the table comes from one CI run (`make test` on a clean clone, 8 cores), which
-also ran lock_t at tt (locked = 1, 97 cycles). The cell spread row is judged at tt only. At ss
-the line post step stops because the delay does not fall monotonically with VC there, so the
-band rows have no ss figure. Static error, power, spacing in lock and supply jitter need the
-800 MHz loop to lock, and the model, logic and layout rows are not built yet.
+Runs: each figure comes from `signoff sim signoff/quorum_taps.toml BENCH --corner C` on the
+circuits as committed, made before the CI run (lock_t at tt; loop, line and swing at each
+corner; the model and agree benches at each corner; spacing with four samples at tt; logic).
+The CI run's own figures are in its report (`build/signoff/quorum_taps/report.json`).
 
-In the T band lock (lock_t bench, tt) the IP draws 3.47 mW at 480 MHz and the ten outputs are
-spaced within 30.7 ps of T/10. That is twice the 15 ps that the specification asks for at
-800 MHz, and we have not yet split it by source. The line bench measures the T band at 480 MHz
-and the 2T band at 540 MHz, because at 800 MHz the cell stops switching beyond about 500 ps.
+The model rows print no lock time or bandwidth because the line cannot reach every band edge at
+any corner (546 MHz in the 2T band at tt, for example). At the edges it does reach, the model
+locks in 58 to 98 input cycles and the bandwidth is at most 0.0091 of the input frequency. The
+agreement row runs in the T band at 440 MHz, 300 ps off lock; at ss and ff the transistor loop's
+error never stays within 25 ps (+31 ps of static error at ss), so those corners print no figure.
+The logic bench's five failed checks are all cases whose frequency the model's line, typed in
+from the tt line bench, cannot reach; every other case, including the out-of-range inputs at
+300 MHz and 1 GHz, passes. The random-jitter figure is an estimate from .noise and delay
+sensitivities, split by source in `doc/jitter_by_source.png` (`make jitter-plot`).
 
-The loop locks on transistors in the T band at the typical corner: from VC preset to VDD at
-480 MHz it reaches the 25 ps window 97 input cycles after the first comparison and holds it
-for the rest of the run, with a static error of 6.9 ps at VC = 0.98 V (lock_t bench, tt,
-schematic, in CI and in a separate `signoff sim` run). The 2T band does not lock yet. At 800 MHz
-the loop acquires, but the cell stops switching once its delay passes about 510 to 530 ps, and the
-bias lag carries the line past that point on the way into lock (doc/failures/loop.md). Everything not met stands in
-`signoff/pending` with its reason.
+The loop locks on transistors in both bands at the typical corner, with its start-up sequence
+taken from the control block's RTL through d_cosim. At 800 MHz it reaches the 25 ps window 115
+input cycles after the first comparison, overshoots its -518 ps start error by 11.6%, and holds a
+static error of 1.75 ps at VC = 1.006 V, with the ten phases within 3.9 ps of T/10 and 5.13 mW.
+In the T band at 480 MHz it locks in 100 cycles with no overshoot and 7.7 ps of static error.
+With 18 mV of 50 MHz ripple on the supply the worst phase moves 1.4 ps peak to peak.
+
+At the slow corner the 2T loop does not lock: the feedback divider misses the first edge that
+leaves the line after clk_en, so the detector pairs edges one input period apart, holds up and
+drives VC to the rail with a constant +1.22 ns error (doc/failures/loop.md). The line's range
+misses at the slow and fast corners, and its gain ratio everywhere, because about 250 ps of each
+cell's delay does not follow the starved current and the cell stops switching at 800 MHz beyond
+about 0.8 of the half period. Three redesigns of the cell are recorded in doc/failures/line.md;
+none beat the present cell on both range and switching, so the range code of the architecture
+is the next step.
 
 ![lock transient](doc/lock_transient.png)
 
-The plot shows VC and the detector's phase error for both runs (lock_t and loop benches, tt,
-schematic, drawn by `make lock`).
+VC and the detector's phase error in both bands at tt (lock_t and loop benches, schematic).
 
 ### Run times
 
 | run | what | CPU time |
 |---|---|---|
-| lock_t, tt | 1100 transistors, 480 ns at 40 ps maximum step | 691 s |
-| loop, tt | the same at 800 MHz, 400 ns at 25 ps maximum step | 856 s |
-| loop, ss and ff (CI) | as above, eight runs sharing the cores | 794 s (ss), 1212 s (ff) |
-| CI | pytest and `signoff run`, whole, on 8 cores | 1635 s |
+| lock_t, tt | about 1,100 transistors, RTL through d_cosim, 660 ns at 40 ps maximum step | 981 s (with trtol cut to 1) |
+| loop, tt | the same at 800 MHz, 660 ns at 25 ps, then 100 ns at 200 points a cycle with supply ripple | 717 s |
+| loop, ss | as above | 670 s |
+| CI | `.ci/run` on a clean clone, 8 cores | CI_TIME |
 
-The closed-loop benches use trap integration with `reltol=2e-3` and the KLU solver, at 50 points
-a cycle or more. The loop bench meets the 15 minutes a corner that we allow it at tt and ss, but not at ff, where the
-fast edges need more time points.
+The closed-loop benches use trap integration with `reltol=2e-3`, the KLU solver and 50 points a
+cycle or more. ngspice cuts the truncation tolerance to 1 whenever XSPICE bridges are present,
+which doubled the loop bench's run time, so the decks set it back to the analog default of 7.
 
 ## Using it
 
 Two commands do all of the set-up (a Python virtual environment in `.venv` with numpy, scipy,
-matplotlib and pytest):
+matplotlib, pytest and cocotb):
 
 | command | what it does |
 |---|---|
 | `make lock` | the main job: the whole loop on transistors at the typical corner in both bands (lock_t at 480 MHz, loop at 800 MHz), then `doc/lock_transient.png` |
-| `make test` | the tests: pytest on the measurement code, then `signoff run signoff/quorum_taps.toml`, whole |
+| `make test` | the tests: pytest on the measurement code, the model and the logic bench's parser, then `signoff run signoff/quorum_taps.toml`, whole |
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, the
-sky130A PDK and the tools that `signoff help` lists. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints after every run.
+`make crossings` runs the block benches once at the crossings of the supply, temperature and
+passive ranges (doc/crossings.md). It is not part of CI.
+
+The project needs `signoff`, the machine's sign-off command, together with ngspice (with its
+d_cosim shim for Icarus), the sky130A PDK, Icarus Verilog, Verilator and Yosys. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, which CI prints after every run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | ngspice testbenches; `benches/sweeps/` holds the gm/ID and delay sweeps behind the sizes, `benches/behavioural/` the loop on ideal blocks used before the transistor blocks |
-| quorum_taps/ | measurement code (phase spacing, static error, delay gain, lock) and plots |
-| tests/ | pytest tests; inputs we wrote are in tests/cases/ |
+| rtl/ | the control block (dll_ctrl), its synchronisers and the d_cosim wrapper used by the loop benches |
+| benches/ | ngspice testbenches; `benches/model/` holds the model's block decks, `benches/sweeps/` the gm/ID and delay sweeps behind the sizes, `benches/crossings/` the crossing corners, `benches/behavioural/` the loop on ideal blocks used before the transistor blocks |
+| quorum_taps/ | measurement code (phase spacing, static error, delay gain, lock, ripple jitter), the phase-domain model and its benches, the logic bench runner, plots |
+| tests/ | pytest tests, the cocotb and reset benches of the logic (tests/logic/), planted faults (tests/faults/); inputs we wrote are in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failure notes, plots |
+| doc/ | design review table, control block, model, crossings, design failure notes, plots |

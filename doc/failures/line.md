@@ -129,3 +129,22 @@ needs: removing the stage 1 keepers of the present cell cut it from about 490 to
 starving pairs (stage 1 0.5/0.25 um, stage 2 2.5/1.25 um, times two) made the five cells agree
 within 34 ps and kept full swing up to about 520 ps at VC 0.7 V, against about 490 ps for the
 present cell (scratch chain runs at 800 MHz, tt). At 2.5 and 3 times they latch and the line stops.
+
+**Attempt 3: completion devices in place of the keepers.** The cross-coupled keepers were removed,
+and each internal node got a pull-up and a pull-down that conduct only while the stage input
+already drives the node that way and the partner node has crossed, so they never fight a
+starving device and they snap each node to its rail. The bias floor was halved. The five cells
+then agreed within 6 ps at 800 MHz (510 to 516 ps at VC 0.3 V, tt, 95% swing), and the slow
+corner reached 423 ps at VC 1.31 V. But the line still stopped near 505 ps at 800 MHz at ss and
+near 535 ps at tt with the starving devices scaled to bring 550 ps into range, rise and fall
+differed by 31% at ss, the T band ran at 0.86 of the 2T band instead of 0.68 (the completion
+devices carry the same share in both bands), and the 2T band's long end at 400 MHz was only 540,
+603 and 492 ps at tt, ss and ff (swing and line benches, schematic). The bias settled to 0.2% in
+61 ns against 52 ns before. Not taken.
+
+The three attempts agree on the cause: a starved stage's node ramp lasts three to four stage
+delays, so a cell of 0.88 of the half period cannot switch fully whatever the sizes. The next
+step is a cell whose stage starts its ramp later in its input's swing (a threshold near
+mid-supply on the input device, or a delay that ends on a threshold crossing with a completion
+that does not carry the band's share), together with the range code of the architecture for the
+corner spread.

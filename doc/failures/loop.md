@@ -68,3 +68,35 @@ In the same lock_t run with the 50 fF trim (tt, schematic, a probe copy of the b
 14 mV past its lock value instead of 120 mV, and the detector error went from -513 ps to within
 7 ps of its final value with no crossing, against +90 ps before. The loop is slower for it,
 because the high down current had been adding gain.
+
+## Ripple run could not restart the RTL
+
+The first ripple run was a second transient after `reset`, started from the acquisition's final
+VC. With the control block under d_cosim, ngspice's Icarus shim refuses a second run ("This VVP
+simulation has already run and can not be reused"), and the run was void (loop bench, ss). The
+ripple window now follows the acquisition in the same transient: from 660 ns the supply carries
+9 mV of 50 MHz sine through a second source in series, and a triangle source with corners every
+6.25 ps holds the step to 200 points a cycle. The loop is in lock when the ripple starts, so no
+restart transient enters the jitter, and the post judges jitter from 680 ns.
+
+## XSPICE halved the loop bench's speed
+
+With the d_cosim bridges in the deck, ngspice cut trtol from 7 to 1 for the whole circuit, and
+the loop bench at ff ran out of its 30 minutes in the transient operating point, which also
+failed its gmin and source stepping because the bridge outputs sat at mid-supply before the RTL
+had run. The decks now `set xtrtol=7`, the bridges start low (out_undef = 0) and VC starts at
+VDD. The loop bench then took 717 s at tt, 670 s at ss and 1022 s at ff.
+
+## No lock at the slow corner: the first pulse dies in the line
+
+At ss the 2T loop starts with a detector error of +1.18 ns and stays at +1.22 ns with VC at the
+top of its range (loop bench, ss). A probe of the same start at ss (the RTL's sequence, VC preset to
+VDD) shows why. clk_en rises at 205.2 ns, c0 switches at 209.10, 210.33 and 211.57 ns, and c5
+first switches at 212.74 ns, 2.42 ns after the second c0 edge: the first pulse never reaches c5.
+After 200 ns idle every node of the line sits at a rail, while at 800 MHz the running nodes swing
+only about 80% (mid nodes 0.14 to 1.48 V at ss), so the first edge has further to go than the
+next one and the first high pulse narrows at each cell until it vanishes. The feedback divider
+then counts from the second edge and pairs edges one input period apart. The control block
+restarts on its lock timeout, but the same start repeats. This is open. It goes away with a
+cell that switches fully at 800 MHz, and a start-up that does not rely on the first pulse (for
+example a divider release a whole number of line delays after clk_en) would also cure it.
