@@ -4,9 +4,8 @@ lock_t: closed loop in the T band at 480 MHz from VC preset
 
 .control
 set num_threads=1
-* The XSPICE bridges would cut trtol to 1 for the whole circuit, which slows every run; the
-* analog default of 7 is kept.
-set xtrtol=7
+* trtol stays at the 1 that the XSPICE bridges set. At 7 the T-band static error came out
+* 17 ps larger at tt, against 1.4 ps in the 2T band, where the loop bench runs at 7.
 set wr_singlescale
 set wr_vecnames
 * the control block's RTL, compiled into the run folder

@@ -4,8 +4,8 @@ loop: closed loop in the 2T band at 800 MHz from VC preset
 
 .control
 set num_threads=1
-* The XSPICE bridges would cut trtol to 1 for the whole circuit, which slows every run; the
-* analog default of 7 is kept.
+* The XSPICE bridges would cut trtol to 1 for the whole circuit. At tt the analog default of 7
+* moved the static error by 1.4 ps and halved the run time, and at ff only 7 finishes in time.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

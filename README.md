@@ -118,8 +118,10 @@ VC and the detector's phase error in both bands at tt (lock_t and loop benches, 
 | CI | `.ci/run` on a clean clone, 8 cores | CI_TIME |
 
 The closed-loop benches use trap integration with `reltol=2e-3`, the KLU solver and 50 points a
-cycle or more. ngspice cuts the truncation tolerance to 1 whenever XSPICE bridges are present,
-which doubled the loop bench's run time, so the decks set it back to the analog default of 7.
+cycle or more. ngspice cuts the truncation tolerance (trtol) to 1 whenever XSPICE bridges are
+present. The loop bench sets it back to the analog default of 7, which halves its run time and
+moved its tt figures by 1.4 ps (static error) and 1.2 ps (jitter). lock_t keeps 1, because at 7
+its T-band static error moved by 17 ps (doc/failures/loop.md).
 
 ## Using it
 

@@ -84,8 +84,11 @@ restart transient enters the jitter, and the post judges jitter from 680 ns.
 With the d_cosim bridges in the deck, ngspice cut trtol from 7 to 1 for the whole circuit, and
 the loop bench at ff ran out of its 30 minutes in the transient operating point, which also
 failed its gmin and source stepping because the bridge outputs sat at mid-supply before the RTL
-had run. The decks now `set xtrtol=7`, the bridges start low (out_undef = 0) and VC starts at
-VDD. The loop bench then took 717 s at tt, 670 s at ss and 1022 s at ff.
+had run. The loop bench now sets `xtrtol=7`, the bridges start low (out_undef = 0) and VC starts at
+VDD. It then took 717 s at tt, 670 s at ss and 1022 s at ff, and at tt its static error moved
+from 3.2 to 1.8 ps and its ripple jitter from 2.6 to 1.4 ps against the run at trtol 1. In the
+T band the same change moved the static error from about -5 ps to -21.5 ps and lock_t lost its
+lock by 1 ps at the last comparison, so lock_t keeps trtol at 1.
 
 ## No lock at the slow corner: the first pulse dies in the line
 
