@@ -39,9 +39,8 @@ is seen and restarted. Every tap buffer carries the same flip-flop input load.
 ## Input clock
 
 Even phases come from the input's rising edge and odd phases from its falling edge, so the IP
-needs a 50% input. The odd phases move with the input's high time one for one at the input and by
-about 1.5 ps per ps at the outputs (spacing bench, nominal, tt), and clkin itself adds at most
-3 ps of duty distortion. The benches that judge lock and spacing drive clk_in from a 50 ohm
+needs a 50% input. The odd phases move with the input's high time, by about 1.5 ps per ps at the
+outputs (spacing_nominal bench, tt), and clkin itself adds at most 3 ps of duty distortion. The benches that judge lock and spacing drive clk_in from a 50 ohm
 source with equal 40 ps edges and print the duty at the pin (-0.03 to -0.04 ps in the tt loop
 runs).
 
@@ -65,7 +64,7 @@ reason.
 | 2T band top (MHz) | at least 800 | 900 | 755 | 1072 | line, schematic |
 | 2T band bottom (MHz) | at most 546 | 629 | 575 | 677 | line, schematic |
 | gain ratio, VC 0.3 to 1.5 V | at most 3 | 3.72 | 7.20 | no figure (2T gain changes sign) | line, schematic |
-| spacing under mismatch at 800 MHz (ps) | at most 15 | 62.7 (1 of 4 samples; 3 stopped) | | | spacing, schematic |
+| spacing under mismatch at 800 MHz (ps) | at most 15 | 57.6 to 81.5 in 3 of 16 samples; 13 stopped before 2T | | | spacing, schematic |
 | lock time from start (input cycles) | at most 400 | no figure | no figure | no figure | model |
 | bandwidth over input frequency | at most 0.05 | no figure | no figure | no figure | model |
 | model against transistors, settling (%) | at most 20 | 5.7 | no figure | no figure | agree, model and schematic |
@@ -73,10 +72,31 @@ reason.
 | logic bench failures | 0 | 5 | | | logic, RTL in Icarus |
 | logic unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
-Runs: each figure comes from `signoff sim signoff/quorum_taps.toml BENCH --corner C` on the
-circuits as committed, made before the CI run (lock_t at tt; loop, line and swing at each
-corner; the model and agree benches at each corner; spacing with four samples at tt; logic).
-The CI run's own figures are in its report (`build/signoff/quorum_taps/report.json`).
+The own rows hold the budgets of the architecture and the design review on the block benches.
+
+| own row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| node swing, 550 ps cell at 800 MHz (%) | at least 90 | 79.7 | 79.0 | 75.8 | swing |
+| node swing, 806 ps cell at 546 MHz (%) | at least 90 | 85.7 | 78.9 | 89.2 | swing |
+| stage rise and fall match, 2T band (%) | at most 10 | 16.5 | 13.2 | 29.6 | swing |
+| cell delay spread, cells 1 to 5 (ps) | at most 1 | 15.7 | | | line |
+| clkin duty distortion (ps) | at most 3 | 0.13 | 0.20 | 0.82 | clkin |
+| clkin inp/inn skew (ps) | at most 5 | 0.45 | 1.59 | 2.60 | clkin |
+| clkin first pulse error (ps) | at most 5 | 0.13 | 0.35 | 0.05 | clkin |
+| output buffer rise minus fall (ps) | at most 15 | 9.3 | 10.6 | 12.9 | d2s |
+| pump up/down mismatch (%) | at most 5 | 1.58 | 1.54 | 1.05 | cp |
+| pump trim gap while VC slews (mV) | at most 40 | 28.6 | 32.0 | 23.6 | pump_slew |
+| VC current at 125 C (nA) | at most 1 | 0 | 0 | 0 | biasgen (the models carry no gate current) |
+| bias generator current (uA) | at most 170 | 97.5 | 78.4 | 129 | biasgen |
+| band divider at 800 MHz and 1 GHz | 1 | 1 | 1 | 1 | bdiv |
+| prescaler at 1.2 GHz | 1 | 1 | 1 | 1 | presc |
+| detector reset pulse (ps) | 100 to 150 | 118 | 148 | 95 | pfd |
+| up to dnb drive skew (ps) | at most 1 | 1.44 | 4.76 | 3.60 | pfd |
+| slip latch | 1 | 1 | 1 | 1 | pfd |
+
+Runs: every figure in both tables comes from one CI run (`.ci/run` on a clean clone, 8 cores,
+`signoff run signoff/quorum_taps.toml`). The same benches run one at a time with `signoff sim`
+before it gave the same figures wherever both were run.
 
 The model rows print no lock time or bandwidth because the line cannot reach every band edge at
 any corner (546 MHz in the 2T band at tt, for example). At the edges it does reach, the model
@@ -112,10 +132,15 @@ VC and the detector's phase error in both bands at tt (lock_t and loop benches, 
 
 | run | what | CPU time |
 |---|---|---|
-| lock_t, tt | about 1,100 transistors, RTL through d_cosim, 660 ns at 40 ps maximum step | 981 s (with trtol cut to 1) |
+| lock_t, tt | about 1,100 transistors, RTL through d_cosim, 660 ns at 40 ps maximum step | 1089 s |
 | loop, tt | the same at 800 MHz, 660 ns at 25 ps, then 100 ns at 200 points a cycle with supply ripple | 717 s |
-| loop, ss | as above | 670 s |
-| CI | `.ci/run` on a clean clone, 8 cores | CI_TIME |
+| loop, ss and ff | as above | 670 s (ss), 1022 s (ff) |
+| agree, tt | the model's block decks, then 300 ns of the transistor loop | 701 s, of which the loop 215 s |
+| CI | `.ci/run` on a clean clone with an empty HOME, 8 cores: 40 min 23 s of wall time | 227 CPU-minutes |
+
+CI is over the 200 CPU-minutes that we aim at. Most of the time goes to the model and agree
+benches, which measure the line point by point at every corner and run about four times slower
+at ff, and to the three loop runs.
 
 The closed-loop benches use trap integration with `reltol=2e-3`, the KLU solver and 50 points a
 cycle or more. ngspice cuts the truncation tolerance (trtol) to 1 whenever XSPICE bridges are
