@@ -163,7 +163,7 @@ def analyse_ripple(data, stop, start=0.0):
     if len(vc) != 1:
         raise MeasurementError(f"the ripple run needs exactly one of the vectors {', '.join(RIPPLE_VC)}")
 
-    # The loop restarts at the head of the run, so only edges after start are judged.
+    # The record starts with the acquisition, so only edges after start are judged.
     edges = [rising_edges(data, name) for name in PHASES]
     edges = [phase[phase >= start] for phase in edges]
     for name, phase in zip(PHASES, edges):

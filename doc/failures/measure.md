@@ -80,4 +80,5 @@ missed the 100-comparison hold by three comparisons, VC drifted from 1.005 V to 
 the ripple run, and the phases settled from 1180 ps to 1250 ps periods over their first ten
 edges, so the fitted edge deviation was 40 to 73 ps for reasons other than ripple. The post
 now prints `ripple_jitter_pp_ps` only after a locked acquisition, and says why on stderr
-otherwise.
+otherwise. The ripple run has since become a window at the end of the acquisition's own
+transient, which starts in lock (loop failure notes).
