@@ -10,7 +10,11 @@ Vdd vdd 0 {vdd + dvdd}
 * bias from the real generator
 Vvc vc 0 {vcv}
 Iref ibias 0 10u
-Xbias vc ibias vbn vbp vdd 0 biasgen
+* range code 2, the nominal bias
+Vrng0 rng0 vdd 0
+Vrng1 rng1 vdd 0
+Vrng2 rng2 0 0
+Xbias vc ibias rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 
 * band level
 Vauxsrc auxsrc 0 {auxv}

@@ -1,5 +1,5 @@
 lock_t: closed loop in the T band at 480 MHz from VC preset
-.param fin=480e6 bandlevel=0
+.param fin=480e6 bandlevel=0 code=2
 .include loop_setup.spice
 
 .control

@@ -1,5 +1,5 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
-.param fin=800e6 bandlevel=1 ripple=9m tripple=660n
+.param fin=800e6 bandlevel=1 ripple=9m tripple=660n code=3
 .include loop_setup.spice
 
 .control

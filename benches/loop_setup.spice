@@ -39,9 +39,17 @@ xpresetdrv rtl_preset 0 0 vdrv vdrv preset sky130_fd_sc_hd__buf_2
 xrundrv rtl_run 0 0 vdrv vdrv run sky130_fd_sc_hd__buf_2
 xendrv rtl_en 0 0 vdrv vdrv clk_en sky130_fd_sc_hd__buf_2
 xbanddrv rtl_band 0 0 vdrv vdrv band sky130_fd_sc_hd__buf_2
+
+* range code, preset by the bench for its corner and band
+Vrng0 rng0_src 0 {code > 0 ? vdd : 0}
+Vrng1 rng1_src 0 {code > 1 ? vdd : 0}
+Vrng2 rng2_src 0 {code > 2 ? vdd : 0}
+xrng0drv rng0_src 0 0 vdrv vdrv rng0 sky130_fd_sc_hd__buf_2
+xrng1drv rng1_src 0 0 vdrv vdrv rng1 sky130_fd_sc_hd__buf_2
+xrng2drv rng2_src 0 0 vdrv vdrv rng2 sky130_fd_sc_hd__buf_2
 xfreezedrv rtl_freeze 0 0 vdrv vdrv freeze sky130_fd_sc_hd__buf_2
 
-xdll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band freeze vdd 0 dll
+xdll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band rng0 rng1 rng2 freeze vdd 0 dll
 
 * outputs: 20 fF each, control block inputs one flip-flop each
 Cph0 ph0 0 20f

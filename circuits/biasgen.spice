@@ -1,6 +1,6 @@
 * biasgen: quasi-linear bias for the delay cells, I = A/(B - VC)
 
-.subckt biasgen vc ibias vbn vbp vdd vss
+.subckt biasgen vc ibias rng0 rng1 rng2 vbn vbp vdd vss
 
 * reference input and its mirrors
 XMR1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; reference diode, L 1 for mirror accuracy
@@ -34,7 +34,19 @@ XRB2 pwell vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5  ; divider bottom, equ
 * summing diode and vbn copy
 * vbp and vbn carry about 2 pF of cell gates, and their time constant sets how fast the delay
 * follows VC. The branches therefore sum the full stage 1 current rather than half of it.
-XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; equal to the stage 1 starving pair
+XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=1.54 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66  ; the diode left at code 3, cells run 1.3 times their code 2 current
+
+* range legs
+* The range code widens the summing diode, so the cells mirror a smaller share of the branch
+* current: codes 0 to 3 give about 0.65, 0.8, 1 and 1.3 of the code 2 current. Each rng bit high
+* turns its leg off (thermometer, rngK = code > K), and vbn follows because XMD2 copies vbp.
+XMD1A vbp vbp legs2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.46 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  ; with XMD1 gives the W 2 diode of code 2
+XMS1A legs2 rng2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, its drop small against the diode's
+XMD1B vbp vbp legs1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; code 1, 0.8 of code 2
+XMS1B legs1 rng1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1C vbp vbp legs0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; code 0, 0.65 of code 2
+XMS1C legs0 rng0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; equal to the stage 1 starving device
 

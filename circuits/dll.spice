@@ -1,11 +1,11 @@
 * quorum-taps top level
 .include vcdl.spice
 * slip follows dn_wide: the detector's lost-edge latch, which the control block restarts on.
-.subckt dll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band freeze vdd vss
+.subckt dll clk_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 presc_clk up_wide dn_wide slip harm clk_en preset run band rng0 rng1 rng2 freeze vdd vss
 
 * input and line
 xclkin clk_in clk_en inp inn vdd vss clkin
-xline inp inn vc ibias_line band c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd vss vcdl
+xline inp inn vc ibias_line band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd vss vcdl
 
 * phase order
 * band low takes input a (T band, cell k gives phases 2k and 2k+5), band high input b (2T band, 4k and 4k+5)

@@ -220,6 +220,7 @@ def run_agree(corner, fin, band, offset):
             "KITCELLS": blocks.kit_cells(corner),
             "FIN": f"{fin:g}",
             "BANDLEVEL": 1 if band else 0,
+            "CODE": 2,
             "VCSTART": f"{start_vc:.4f}",
             "TSTOP": f"{stop:.4g}",
             "TMAX": "25p" if fin > 600e6 else "40p",

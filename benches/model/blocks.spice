@@ -14,7 +14,11 @@ Vdn vcdn 0 {vcv}
 Xdn 0 vdd vdd 0 band 0 0 vcdn ibias_dn vdd 0 cp
 Vleak vcleak 0 {vcv}
 Xfz 0 vdd 0 vdd band vdd 0 vcleak ibias_fz vdd 0 cp
-Xbias vcleak ibias_bg vbn vbp vdd 0 biasgen
+* range code 2, the nominal bias
+Vrng0 rng0 vdd 0
+Vrng1 rng1 vdd 0
+Vrng2 rng2 0 0
+Xbias vcleak ibias_bg rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 
 * a reference for each pump, the frozen one also feeding the bias generator
 Xiup ibias_up ibl_up vdd 0 iref

@@ -20,7 +20,11 @@ Xbandbuf bandsrc 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 Xiref ibias_cp ibias vdd 0 iref
 Rcp ibias_cp vdd 20k
 Xclkin clk_in clk_en inp inn vdd 0 clkin
-Xline inp inn vc ibias band c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
+* range code 2, the nominal bias
+Vrng0 rng0 vdd 0
+Vrng1 rng1 vdd 0
+Vrng2 rng2 0 0
+Xline inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
 Xtl0 tap0 0 0 vdd vdd tapl0 sky130_fd_sc_hd__inv_1
 Xtl5 tap5 0 0 vdd vdd tapl5 sky130_fd_sc_hd__inv_1
 Xbandb band 0 0 vdd vdd bandb sky130_fd_sc_hd__inv_2

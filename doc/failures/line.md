@@ -148,3 +148,38 @@ step is a cell whose stage starts its ramp later in its input's swing (a thresho
 mid-supply on the input device, or a delay that ends on a threshold crossing with a completion
 that does not carry the band's share), together with the range code of the architecture for the
 corner spread.
+
+## The range code, and two limits it cannot move
+
+**Where the top of the range goes.** At ss with VC at VDD the summing diode sits at vbp = 0.647 V
+and the branch sum node at 0.627 V, so the cascode XMK1 has run out of headroom and the branches
+are in triode. The bias current therefore compresses at the top of VC, which flattens the delay
+curve there (the gain_ratio misses) and is why a wider summing diode or larger branches cannot
+speed up the top: the extra current never arrives. Fix taken: rather than more current from the
+branches, the range code changes the share of the branch current that the cells mirror, by
+switching legs on the summing diode XMD1 (codes 0 to 3 about 0.65, 0.8, 1 and 1.3 of the code 2
+current). vbn follows vbp through XMD2, so both starving devices scale together.
+
+**The slow-corner T band is an intrinsic cell limit.** With the starving devices forced fully on
+(vbp at 0 V, vbn at VDD) the T-band cell at ss takes 342.7 ps at 400 MHz, which corresponds to 584 MHz
+before any starving at all (scratch run of the line with the bias pins driven by ideal sources, schematic).
+With the code 3 legs the shortest T-band cell at ss is about 417 ps, close to 480 MHz, against
+574 MHz in the specification. No range code reaches it; the remaining lever is the cell itself.
+At ss the 2T band at code 0 reaches down to about 466 MHz, so the control block's search falls
+back to the 2T band for the T-band frequencies above the T band's reach, and the loop still locks
+there.
+
+Per-code cell delay at 400 MHz, VC 0.3 V to VDD (scratch sweep of the line with the range legs,
+median rise-to-rise delay a cell, schematic; slightly shorter than the line bench's figures):
+
+| corner, band | code 0 (ps) | code 1 (ps) | code 2 (ps) | code 3 (ps) |
+|---|---|---|---|---|
+| tt, T | 684 to 345 | 608 to 333 | 520 to 321 | 448 to 309 |
+| tt, 2T | 843 to 455 | 720 to 431 | 644 to 405 | 567 to 378 |
+| ss, T | 707 to 456 | 641 to 443 | 576 to 431 | 518 to 417 |
+| ss, 2T | 858 to 548 | 755 to 532 | 681 to 511 | 617 to 492 |
+| ff, T | 653 to 261 | 558 to 252 | 473 to 243 | 398 to 235 |
+| ff, 2T | 891 to 366 | 708 to 342 | 615 to 319 | 534 to 292 |
+
+With the codes together, the T band's 400 MHz and the 2T band's 546 and 800 MHz lock points lie
+inside the range at every corner, and 574 MHz in the T band at tt and ff.
