@@ -6,7 +6,7 @@ line bench: vcdl delay against VC in both bands, fed through clkin, top-level mu
 .include ../circuits/clkin.spice
 .include ../circuits/vcdl.spice
 
-.param vcv=0.9 bandv=0 fin=480e6
+.param vcv=0.9 bandv=0 fin=480e6 code=2
 Vdd vdd 0 {vdd}
 
 * VC stands for the loop capacitor, ibias for the reference
@@ -24,10 +24,10 @@ Xbandbuf bandsrc 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 * input and line, the line on its own supply for its power
 Xclkin clk_in clk_en inp inn vdd 0 clkin
 Vddline vddline 0 {vdd}
-* range code 2, the nominal bias
-Vrng0 rng0 vdd 0
-Vrng1 rng1 vdd 0
-Vrng2 rng2 0 0
+* range code, thermometer coded
+Vrng0 rng0 0 {code > 0 ? vdd : 0}
+Vrng1 rng1 0 {code > 1 ? vdd : 0}
+Vrng2 rng2 0 {code > 2 ? vdd : 0}
 Xline inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vddline 0 vcdl
 
 * band divider inputs on the two real taps
@@ -83,7 +83,7 @@ destroy all
 alterparam fin = 400e6
 let fgrid = 400e6
 set fgrid = "$&fgrid"
-echo band point vc fin > line_grid.txt
+echo band code point vc fin > line_grid.txt
 foreach band 0 1
   if $band = 0
     alterparam bandv = 0
@@ -94,32 +94,43 @@ foreach band 0 1
     set stem = line_t2_
     set tag = t2
   end
-  set vcx = 0.3
-  set point = 0
-  set last = 0
-  while $last = 0
-    let tmp = $vcx
-    if tmp > $vtop - 0.05
-      set vcx = $vtop
-      set last = 1
+
+  * codes 0, 1 and 3 on a coarser grid, which keeps the bench near twice the CPU of code 2 alone
+  foreach code 2 0 1 3
+    alterparam code = $code
+    if $code = 2
+      set vcstep = 0.1
+    else
+      set vcstep = 0.3
     end
-    alterparam vcv = $vcx
-    reset
-    tran 10p 27n 12n 20p
-    set fname = $stem{$point}.txt
-    wrdata $fname vc vdd c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
-    echo $tag $point $vcx $fgrid >> line_grid.txt
-    destroy all
-    let tmp = $vcx + 0.1
-    set vcx = "$&tmp"
-    let tmp = $point + 1
-    set point = "$&tmp"
+    set vcx = 0.3
+    set point = 0
+    set last = 0
+    while $last = 0
+      let tmp = $vcx
+      if tmp > $vtop - 0.05
+        set vcx = $vtop
+        set last = 1
+      end
+      alterparam vcv = $vcx
+      reset
+      tran 10p 27n 12n 20p
+      set fname = $stem{$code}_{$point}.txt
+      wrdata $fname vc vdd c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+      echo $tag $code $point $vcx $fgrid >> line_grid.txt
+      destroy all
+      let tmp = $vcx + $vcstep
+      set vcx = "$&tmp"
+      let tmp = $point + 1
+      set point = "$&tmp"
+    end
   end
 end
 
-* line power at 800 MHz in the 2T band, around the 500 ps lock point
+* line power at 800 MHz in the 2T band, around the 500 ps lock point, at code 3 as the loop runs there
 alterparam fin = 800e6
 alterparam bandv = 1.8
+alterparam code = 3
 foreach vcx 1.0 1.2 1.4
   alterparam vcv = $vcx
   reset

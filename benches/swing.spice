@@ -6,7 +6,7 @@ swing bench: node swing near the 2T lock delay at 800 and 546 MHz, and stage ris
 .include ../circuits/clkin.spice
 .include ../circuits/vcdl.spice
 
-.param vcv=0.9 fin=400e6
+.param vcv=0.9 fin=400e6 code=2
 Vdd vdd 0 {vdd}
 
 * VC stands for the loop capacitor, ibias for the reference
@@ -22,10 +22,10 @@ Xbandbuf vdd 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 
 * input and line
 Xclkin clk_in clk_en inp inn vdd 0 clkin
-* range code 2, the nominal bias
-Vrng0 rng0 vdd 0
-Vrng1 rng1 vdd 0
-Vrng2 rng2 0 0
+* range code, thermometer coded
+Vrng0 rng0 0 {code > 0 ? vdd : 0}
+Vrng1 rng1 0 {code > 1 ? vdd : 0}
+Vrng2 rng2 0 {code > 2 ? vdd : 0}
 Xline inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
 
 * band divider inputs on the two real taps
@@ -61,112 +61,132 @@ let vh = vt - 0.4
 set vhigh = "$&vh"
 destroy all
 
-* stage rise and fall over the 2T band at 400 MHz
+* stage rise and fall over the 2T band at 400 MHz, at every code
 * Each stage of cell 3 is timed from its own input at half VDD, so a slow edge in one stage
 * cannot hide behind a fast one in the other. Results cross runs as variables, because every
 * run starts a new plot.
 alterparam fin = 400e6
 set rfworst = 0
-set k = 1
-foreach vcx 0.3 0.8 $vhigh
-  alterparam vcv = $vcx
-  reset
-  tran 10p 22n 0 20p
-  let half = v(vdd)[0] / 2
-  let tfrom = 14n
-  let x0 = v(c0p) - v(c0n)
-  let x1 = v(c1p) - v(c1n)
-  let x2 = v(c2p) - v(c2n)
-  let x3 = v(c3p) - v(c3n)
-  let x4 = v(c4p) - v(c4n)
-  let x5 = v(c5p) - v(c5n)
-  let dsum = 0
-  let edges = 0
-  foreach edge rise fall
-    let e0 = -1
-    let e1 = -1
-    let e2 = -1
-    let e3 = -1
-    let e4 = -1
-    let e5 = -1
-    meas tran e0 when x0=0 $edge=1 from=$&tfrom
-    meas tran e1 when x1=0 $edge=1 from=$&e0
-    meas tran e2 when x2=0 $edge=1 from=$&e1
-    meas tran e3 when x3=0 $edge=1 from=$&e2
-    meas tran e4 when x4=0 $edge=1 from=$&e3
-    meas tran e5 when x5=0 $edge=1 from=$&e4
-    if e0 > 0 & e1 > e0 & e2 > e1 & e3 > e2 & e4 > e3 & e5 > e4
-      let dsum = dsum + (e5 - e0) / 5
-      let edges = edges + 1
-    end
-  end
-  let dps = 0
-  if edges < 2
-    echo swing: no edge through the line at VC $vcx V, 400 MHz
-    set rfworst = 1000
-  else
-    let dps = dsum / 2 * 1e12
-  end
-  set d{$k} = "$&dps"
-  set v{$k} = $vcx
-  echo cell at VC $vcx V, 400 MHz: $&dps ps
-
-  foreach stage 1 2 3 4
-    if $stage = 1
-      let sin = v(c2p)
-      let sout = v(xline.xc3.midn)
-    end
-    if $stage = 2
-      let sin = v(c2n)
-      let sout = v(xline.xc3.midp)
-    end
-    if $stage = 3
-      let sin = v(xline.xc3.midn)
-      let sout = v(c3p)
-    end
-    if $stage = 4
-      let sin = v(xline.xc3.midp)
-      let sout = v(c3n)
-    end
-    let ti = -1
-    let tf = -1
-    let tj = -1
-    let tr = -1
-    meas tran ti when sin=$&half rise=1 from=$&tfrom
-    meas tran tf when sout=$&half fall=1 from=$&ti
-    meas tran tj when sin=$&half fall=1 from=$&tfrom
-    meas tran tr when sout=$&half rise=1 from=$&tj
-    if ti > 0 & tf > ti & tj > 0 & tr > tj
-      let dfp = (tf - ti) * 1e12
-      let drp = (tr - tj) * 1e12
-      let mis = abs(drp - dfp) / (drp + dfp) * 200
-      echo stage $stage at VC $vcx V: rise $&drp ps, fall $&dfp ps
-      if mis > $rfworst
-        set rfworst = "$&mis"
+foreach code 0 1 2 3
+  alterparam code = $code
+  set rfcode = 0
+  set k = 1
+  foreach vcx 0.3 0.8 $vhigh
+    alterparam vcv = $vcx
+    reset
+    tran 10p 22n 0 20p
+    let half = v(vdd)[0] / 2
+    let tfrom = 14n
+    let x0 = v(c0p) - v(c0n)
+    let x1 = v(c1p) - v(c1n)
+    let x2 = v(c2p) - v(c2n)
+    let x3 = v(c3p) - v(c3n)
+    let x4 = v(c4p) - v(c4n)
+    let x5 = v(c5p) - v(c5n)
+    let dsum = 0
+    let edges = 0
+    foreach edge rise fall
+      let e0 = -1
+      let e1 = -1
+      let e2 = -1
+      let e3 = -1
+      let e4 = -1
+      let e5 = -1
+      meas tran e0 when x0=0 $edge=1 from=$&tfrom
+      meas tran e1 when x1=0 $edge=1 from=$&e0
+      meas tran e2 when x2=0 $edge=1 from=$&e1
+      meas tran e3 when x3=0 $edge=1 from=$&e2
+      meas tran e4 when x4=0 $edge=1 from=$&e3
+      meas tran e5 when x5=0 $edge=1 from=$&e4
+      if e0 > 0 & e1 > e0 & e2 > e1 & e3 > e2 & e4 > e3 & e5 > e4
+        let dsum = dsum + (e5 - e0) / 5
+        let edges = edges + 1
       end
-    else
-      echo swing: stage $stage has no edge at VC $vcx V
-      set rfworst = 1000
     end
+    let dps = 0
+    if edges < 2
+      echo swing: no edge through the line at VC $vcx V, 400 MHz
+      set rfcode = 1000
+    else
+      let dps = dsum / 2 * 1e12
+    end
+    set d{$code}{$k} = "$&dps"
+    set v{$k} = $vcx
+    echo cell at code $code, VC $vcx V, 400 MHz: $&dps ps
+
+    foreach stage 1 2 3 4
+      if $stage = 1
+        let sin = v(c2p)
+        let sout = v(xline.xc3.midn)
+      end
+      if $stage = 2
+        let sin = v(c2n)
+        let sout = v(xline.xc3.midp)
+      end
+      if $stage = 3
+        let sin = v(xline.xc3.midn)
+        let sout = v(c3p)
+      end
+      if $stage = 4
+        let sin = v(xline.xc3.midp)
+        let sout = v(c3n)
+      end
+      let ti = -1
+      let tf = -1
+      let tj = -1
+      let tr = -1
+      meas tran ti when sin=$&half rise=1 from=$&tfrom
+      meas tran tf when sout=$&half fall=1 from=$&ti
+      meas tran tj when sin=$&half fall=1 from=$&tfrom
+      meas tran tr when sout=$&half rise=1 from=$&tj
+      if ti > 0 & tf > ti & tj > 0 & tr > tj
+        let dfp = (tf - ti) * 1e12
+        let drp = (tr - tj) * 1e12
+        let mis = abs(drp - dfp) / (drp + dfp) * 200
+        echo stage $stage at code $code, VC $vcx V: rise $&drp ps, fall $&dfp ps
+        if mis > $rfcode
+          set rfcode = "$&mis"
+        end
+      else
+        echo swing: stage $stage has no edge at VC $vcx V
+        set rfcode = 1000
+      end
+    end
+    destroy all
+    let tmp = $k + 1
+    set k = "$&tmp"
   end
-  destroy all
-  let tmp = $k + 1
-  set k = "$&tmp"
+  echo rise_fall_pct_code{$code} = $rfcode
+  let tmp = $rfcode
+  if tmp > $rfworst
+    set rfworst = $rfcode
+  end
 end
 echo rise_fall_pct = $rfworst
 
 * VC search for the target delay at each frequency, then the worst swing there
 * The search starts from the 400 MHz curve and steps with its slope. A run that does not
 * switch counts as too long, so VC moves up until the line switches again.
+* Each point runs at the code the control block picks there, and the search follows that
+* code's 400 MHz curve.
 foreach point 800 546
   if $point = 800
     set f = 800e6
     set target = 550
+    set code = 3
+    set d1 = $d31
+    set d2 = $d32
+    set d3 = $d33
   else
     set f = 546e6
     set target = 806
+    set code = 0
+    set d1 = $d01
+    set d2 = $d02
+    set d3 = $d03
   end
   alterparam fin = $f
+  alterparam code = $code
   let tmp = $v1
   if $target >= $d1
     let tmp = $v1
@@ -281,6 +301,7 @@ foreach point 800 546
       echo swing_{$point}_pct = $&worst
       echo swing_{$point}_cell_ps = $dnow
       echo swing_{$point}_vc = $vrun
+      echo swing_{$point}_code = $code
     end
     destroy all
   end

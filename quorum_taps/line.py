@@ -1,4 +1,4 @@
-"""Band reach, gain ratio and cell delay table from the line bench."""
+"""Band reach, gain ratio and cell delay table from the line bench, over the range codes."""
 
 import argparse
 import os
@@ -20,14 +20,17 @@ from .measure import (
 from .waveform import WaveformError, read_wrdata
 
 BANDS = {"t": "T", "t2": "2T"}
-FILE_NAME = re.compile(r"^line_(t|t2)_(\d+)\.txt$")
+FILE_NAME = re.compile(r"^line_(t|t2)_(\d)_(\d+)\.txt$")
 GRID_FILE = "line_grid.txt"
-GRID_HEADER = ["band", "point", "vc", "fin"]
+GRID_HEADER = ["band", "code", "point", "vc", "fin"]
 TAPS = [(f"c{k}p", f"c{k}n") for k in range(6)]
 VECTORS = ["time", "vc", "vdd"] + [name for pair in TAPS for name in pair]
 
+CODES = (0, 1, 2, 3)
+NOMINAL_CODE = 2
 VC_LOW = 0.3
-VC_STEP = 0.1
+# Code 2 keeps the fine grid, the other codes share a coarse one.
+VC_STEPS = {0: 0.3, 1: 0.3, 2: 0.1, 3: 0.3}
 HEADROOM = 0.4
 GAIN_LOW = 0.3
 GAIN_HIGH = 1.5
@@ -39,13 +42,14 @@ FREQUENCY_TOLERANCE = 0.02
 
 class GridPoint(NamedTuple):
     band: str
+    code: int
     point: str
     vc: float
     fin: float
 
     @property
     def file_name(self):
-        return f"line_{self.band}_{self.point}.txt"
+        return f"line_{self.band}_{self.code}_{self.point}.txt"
 
 
 class Band(NamedTuple):
@@ -73,11 +77,16 @@ def read_grid(folder):
         if not fields or (fields == GRID_HEADER and not points):
             continue
         try:
-            if len(fields) != 4 or fields[0] not in BANDS or not fields[1].isdigit():
+            if (
+                len(fields) != 5 or fields[0] not in BANDS or fields[1] not in [str(code) for code in CODES]
+                or not fields[2].isdigit()
+            ):
                 raise ValueError
-            point = GridPoint(fields[0], fields[1], float(fields[2]), float(fields[3]))
+            point = GridPoint(fields[0], int(fields[1]), fields[2], float(fields[3]), float(fields[4]))
         except ValueError:
-            raise MeasurementError(f"{path}: line {number} is not 'band point vc fin': {text!r}") from None
+            raise MeasurementError(
+                f"{path}: line {number} is not 'band code point vc fin' with a code of 0 to 3: {text!r}"
+            ) from None
         if not (np.isfinite(point.vc) and np.isfinite(point.fin) and point.fin > 0):
             raise MeasurementError(f"{path}: line {number} has an impossible VC or frequency")
         points.append(point)
@@ -89,6 +98,9 @@ def read_grid(folder):
     for band, name in BANDS.items():
         if not any(point.band == band for point in points):
             raise MeasurementError(f"{path}: no points for the {name} band")
+        for code in CODES:
+            if not any(point.band == band and point.code == code for point in points):
+                raise MeasurementError(f"{path}: no points for code {code} in the {name} band")
 
     # a line file the grid does not list belongs to another run
     strays = sorted(
@@ -100,12 +112,12 @@ def read_grid(folder):
     return points
 
 
-def bench_grid(vdd):
-    # The deck steps VC by 0.1 V from 0.3 V and replaces any step above VDD - 50 mV by VDD.
+def bench_grid(vdd, step=VC_STEPS[NOMINAL_CODE]):
+    # The deck steps VC from 0.3 V and replaces any step above VDD - 50 mV by VDD.
     grid = []
     k = 0
     while True:
-        vc = round(VC_LOW + k * VC_STEP, 6)
+        vc = round(VC_LOW + k * step, 6)
         if vc > vdd - 0.05 + 1e-6:
             break
         grid.append(vc)
@@ -113,11 +125,11 @@ def bench_grid(vdd):
     return np.array(grid + [vdd])
 
 
-def check_grid(band, vc, vdd):
-    expected = bench_grid(vdd)
+def check_grid(band, code, vc, vdd):
+    expected = bench_grid(vdd, VC_STEPS[code])
     if vc.size != expected.size or np.any(np.abs(vc - expected) > VC_TOLERANCE):
         raise MeasurementError(
-            f"{BANDS[band]} band VC points {np.round(vc, 3).tolist()} are not the bench grid "
+            f"{BANDS[band]} band VC points at code {code} {np.round(vc, 3).tolist()} are not the bench grid "
             f"{np.round(expected, 3).tolist()} at VDD {vdd:.3f} V"
         )
 
@@ -152,20 +164,25 @@ def read_band(folder, points):
 
 
 def read_bands(folder, corner_vdd=None):
+    """Bands keyed by code, then by "t" and "t2"."""
     points = read_grid(folder)
-    bands = {}
-    for band in BANDS:
-        bands[band] = read_band(folder, [point for point in points if point.band == band])
+    codes = {}
+    for code in CODES:
+        codes[code] = {}
+        for band in BANDS:
+            chosen = [point for point in points if point.band == band and point.code == code]
+            codes[code][band] = read_band(folder, chosen)
 
-    # Every band sees the same supply, and it must be the corner's.
-    supplies = [band.vdd for band in bands.values()]
+    # Every band and code sees the same supply, and it must be the corner's.
+    supplies = [band.vdd for bands in codes.values() for band in bands.values()]
     if corner_vdd is not None:
         supplies.append(corner_vdd)
     if np.ptp(supplies) > VDD_TOLERANCE:
-        raise MeasurementError(f"VDD differs between bands or from the corner: {np.round(supplies, 4)}")
-    for key, band in bands.items():
-        check_grid(key, band.vc, band.vdd)
-    return bands
+        raise MeasurementError(f"VDD differs between bands, codes or from the corner: {np.round(supplies, 4)}")
+    for code, bands in codes.items():
+        for key, band in bands.items():
+            check_grid(key, code, band.vc, band.vdd)
+    return codes
 
 
 def cell_spread(bands):
@@ -194,11 +211,12 @@ def vc_label(vc):
     return f"{vc:.2f}".replace("-", "m").replace(".", "p")
 
 
-def figures(bands):
-    """Figures in print order from Bands keyed "t" and "t2", and the reasons for any left out.
+def figures(codes):
+    """Figures in print order from Bands keyed by code, then "t" and "t2", and the reasons for any left out.
 
-    A figure that cannot be computed is left out with its reason, so that the others are
-    still printed and judged.
+    Band reach and gain ratio are taken over every code, each code's curve judged alone; the
+    cell match and the delay figures without a code suffix are those of code 2. A figure that
+    cannot be computed is left out with its reason, so that the others are still printed and judged.
     """
     result = {}
     problems = []
@@ -210,56 +228,82 @@ def figures(bands):
             problems.append(f"{name}: {error}")
             return None
 
-    # band reach
-    for key, band in bands.items():
-        reach = attempt(f"{key} band reach", lambda: band_reach(band.vc, band.cell_delay, *band.usable, BANDS[key]))
-        if reach is not None:
-            result[f"{key}_fmax_mhz"] = reach[1] / 1e6
-            result[f"{key}_fmin_mhz"] = reach[0] / 1e6
+    # band reach, every code
+    reach = {}
+    for code, bands in codes.items():
+        for key, band in bands.items():
+            reach[key, code] = attempt(
+                f"{key} band reach at code {code}",
+                lambda: band_reach(band.vc, band.cell_delay, *band.usable, BANDS[key]),
+            )
+    for key in BANDS:
+        found = [reach[key, code] for code in codes]
+        if None in found:
+            problems.append(f"{key}_fmax_mhz, {key}_fmin_mhz: not printed, because a code has no reach")
+            continue
+        result[f"{key}_fmax_mhz"] = max(high for low, high in found) / 1e6
+        result[f"{key}_fmin_mhz"] = min(low for low, high in found) / 1e6
+    for code in codes:
+        for key in BANDS:
+            if reach[key, code] is not None:
+                result[f"{key}_fmax_mhz_code{code}"] = reach[key, code][1] / 1e6
+                result[f"{key}_fmin_mhz_code{code}"] = reach[key, code][0] / 1e6
 
-    # gain ratio, worst band
+    # gain ratio, worst code and band
     ratios = {}
-    for key, band in bands.items():
-        ratios[key] = attempt(
-            f"{key}_gain_ratio",
-            lambda: gain_ratio(band.vc, 5 * band.cell_delay, GAIN_LOW, GAIN_HIGH),
-        )
+    for code, bands in codes.items():
+        for key, band in bands.items():
+            ratios[key, code] = attempt(
+                f"{key}_gain_ratio_code{code}",
+                lambda: gain_ratio(band.vc, 5 * band.cell_delay, GAIN_LOW, GAIN_HIGH),
+            )
     if None in ratios.values():
-        problems.append("gain_ratio: not printed, because a band has no gain ratio")
+        problems.append("gain_ratio: not printed, because a code or band has no gain ratio")
     else:
         result["gain_ratio"] = max(ratios.values())
-    for key, ratio in ratios.items():
-        if ratio is not None:
-            result[f"{key}_gain_ratio"] = ratio
+    for key in BANDS:
+        found = [ratios[key, code] for code in codes]
+        if None not in found:
+            result[f"{key}_gain_ratio"] = max(found)
+    for code in codes:
+        for key in BANDS:
+            if ratios[key, code] is not None:
+                result[f"{key}_gain_ratio_code{code}"] = ratios[key, code]
 
-    spread = attempt("cell_spread_ps", lambda: cell_spread(bands.values()))
+    nominal = codes[NOMINAL_CODE]
+    spread = attempt("cell_spread_ps", lambda: cell_spread(nominal.values()))
     if spread is not None:
         result["cell_spread_ps"] = spread * 1e12
 
-    for key, band in bands.items():
+    for key, band in nominal.items():
         dmin, dmax = delay_range(band)
         result[f"{key}_dmin_ps"] = dmin * 1e12
         result[f"{key}_dmax_ps"] = dmax * 1e12
 
-    for key, band in bands.items():
-        labels = [vc_label(vc) for vc in band.vc]
-        if len(set(labels)) != len(labels):
-            problems.append(f"{key} cell delays: VC points closer than 10 mV cannot be labelled")
-            continue
-        for label, delay in zip(labels, band.cell_delay):
-            result[f"{key}_cell_ps_vc{label}"] = delay * 1e12
+    # cell delay per VC point, code 2 without a suffix
+    for code, bands in codes.items():
+        suffix = "" if code == NOMINAL_CODE else f"_code{code}"
+        for key, band in bands.items():
+            labels = [vc_label(vc) for vc in band.vc]
+            if len(set(labels)) != len(labels):
+                problems.append(f"{key} cell delays at code {code}: VC points closer than 10 mV cannot be labelled")
+                continue
+            for label, delay in zip(labels, band.cell_delay):
+                result[f"{key}_cell_ps{suffix}_vc{label}"] = delay * 1e12
     return result, problems
 
 
-def write_table(path, bands):
+def write_table(path, codes):
     with open(path, "w") as table:
         cells = ",".join(f"cell{k}_ps" for k in range(1, 6))
-        table.write(f"band,vc,cell_delay_ps,{cells},cell_gain_ps_per_v\n")
-        for key, band in bands.items():
-            gain = delay_gain(band.vc, band.cell_delay)
-            for vc, delay, cells_row, slope in zip(band.vc, band.cell_delay, band.cells, gain):
-                values = ",".join(f"{d * 1e12:.4f}" for d in cells_row)
-                table.write(f"{key},{vc:.4f},{delay * 1e12:.4f},{values},{slope * 1e12:.4f}\n")
+        table.write(f"band,code,vc,cell_delay_ps,{cells},cell_gain_ps_per_v\n")
+        for key in BANDS:
+            for code, bands in codes.items():
+                band = bands[key]
+                gain = delay_gain(band.vc, band.cell_delay)
+                for vc, delay, cells_row, slope in zip(band.vc, band.cell_delay, band.cells, gain):
+                    values = ",".join(f"{d * 1e12:.4f}" for d in cells_row)
+                    table.write(f"{key},{code},{vc:.4f},{delay * 1e12:.4f},{values},{slope * 1e12:.4f}\n")
 
 
 def main(argv=None):
@@ -272,9 +316,9 @@ def main(argv=None):
     try:
         corner_vdd = os.environ.get("SIGNOFF_VDD")
         corner_vdd = None if corner_vdd is None else float(corner_vdd)
-        bands = read_bands(args.folder, corner_vdd)
-        result, problems = figures(bands)
-        write_table(Path(args.folder) / "line_table.csv", bands)
+        codes = read_bands(args.folder, corner_vdd)
+        result, problems = figures(codes)
+        write_table(Path(args.folder) / "line_table.csv", codes)
     except (OSError, ValueError, WaveformError, MeasurementError) as error:
         print(f"quorum_taps.line: {error}", file=sys.stderr)
         return 1
