@@ -103,3 +103,47 @@ then counts from the second edge and pairs edges one input period apart. The con
 restarts on its lock timeout, but the same start repeats. This is open. It goes away with a
 cell that switches fully at 800 MHz, and a start-up that does not rely on the first pulse (for
 example a divider release a whole number of line delays after clk_en) would also cure it.
+
+## No lock at the slow corner at code 3: still the first pulse
+
+Raising the range code to 3 did not cure the ss loop (loop bench, ss, schematic, run folder
+build/loopss_ss). The detector starts at +1060 ps and holds +1117 ps from about 300 ns on. VC
+falls from 1.73 V at the start to 1.649 V and stays there, although every comparison carries a
+1.26 ns up pulse against a 0.14 ns down pulse, because 61 mV under VDD the pump's up source has no
+headroom left.
+
+The line is not the limit. At that VC the record shows cells of 471 to 475 ps (in the 2T band c0
+to c4 appear on ph0, ph4, ph8, ph2 and ph6), and every output swings from rail to rail, so the
+line is about 25 ps a cell faster than the 500 ps it needs and the right move would be down. An
+open line at ss and code 3, with the real reference and both band dividers on its taps, gives 512
+ps at VC = 1.0 V, 489 ps at 1.2 V and 469 ps at VDD at 800 MHz, which puts the lock point near 1.1
+V (schematic, build/loopss_open). At 400 MHz the same line gives 499 ps at 1.31 V, the line
+bench's 796 MHz reach. At 800 MHz the nodes no longer swing fully, and each cell is about 20 ps
+shorter.
+
+The pairing is what fails, as it did at code 2. The first pulse after clk_en narrows from cell to
+cell (high for 580, 550, 518, 466 and 252 ps at c0 to c4) and never reaches c5. The reference
+divider rises on it at 209.44 ns and the feedback divider on the second pulse at 212.97 ns, so the
+detector compares edges one input period apart and reads 5 x 474 - 1250 ps, about +1120 ps, which
+asks for a shorter line. The harmonic flag is high from 210.8 ns, as it should be, because the
+line itself runs at the right multiple. A second run of the same deck gave the same record to the
+picosecond (build/loopss_probe).
+
+We tried a clock gate that stretches the first pulse, on copies of clkin and of the bench (the
+netlist is build/loopss_proposed_clkin.spice). inp rises as soon as the retimed enable arrives,
+and a third flop, clocked by the next rising input edge, hands inp back to the clock, so the first
+pulse is about 450 ps longer and every later pulse is untouched. In the open line at ss it reaches
+c5 at 985 ps and both dividers count it at VC = 1.71, 1.5 and 1.3 V (build/loopss_exp). At 1.1 V
+the low pulse behind it dies at c5 instead, so the stretch only covers a start from the top of VC,
+which is where the control block starts. With it the ss loop pairs correctly (first feedback edge
+from the first pulse, c5 high for 987 ps) and settles at VC = 1.20 V with a static error of 8.7 ps
+(schematic, build/loopss_wide2_sslong, run on to 800 ns without ripple). It enters the 25 ps band
+at 424.5 ns, though, so the 660 ns acquisition of the loop bench holds only 95 comparisons, five
+short of a lock. At tt the same copy locks with a static error of 6.6 ps and lock after 137 input
+cycles (build/loopss_wide2_tt). At ff it pairs correctly too, but the loop settles at -34 ps with
+VC at 0.27 V, below the usable range (build/loopss_wide2_ff). That error comes after acquisition,
+at the bottom of VC, and not from the start. The stretch costs the clkin bench its first-pulse
+figure (453 to 519 ps against 5 ps, by design) and raises duty distortion at ss from 0.2 to 2.2 ps
+(build/loopss_clkin_wide2_ss). We have not put it into the clkin block, because it needs the
+first-pulse row restated and an acquisition that runs to about 675 ns at ss. A start that does not
+depend on a pulse crossing an idle line would need neither, so this stays open.
