@@ -34,6 +34,13 @@ so a comparison with error :math:`e = t_{fed} - t_{ref}` moves VC by about
 the first reference edge is ignored, so feedback edge n meets reference edge n+1 (T band) or n+2
 (2T band). A cell longer than 0.88 of the half period stops the line and its edges are dropped.
 
+The line's curve depends on the range code as well as the band. A code change acts on the bias
+nodes as VC does, so the model carries it through the same lag: the delay the line has is each
+code's curve weighted by how far the bias has moved towards that code, and the weights relax
+towards the new code with the lag's time constant. ``PhaseLoop.code`` may be set at any time;
+``acquire`` starts with the code already settled, since the control block sets it before preset
+falls.
+
 Near lock the loop is first order and sampled, with per-comparison gain
 :math:`G = \bar I K_{dl} / C`, where :math:`K_{dl}` is the gain of the five cells in s/V at the
 lock point. We take the closed-loop bandwidth from
@@ -61,11 +68,15 @@ are templates in ``benches/model/`` that include the corner's ``$SIGNOFF_HEADER`
      - How it is measured
      - Deck
    * - ``delay_t``, ``delay_2t``
-     - Cell delay from c0 to c5 over five, VC from 0.3 V to VDD in 0.1 V steps, each point run from
-       its own operating point at 400 MHz and fitted to its settled value
+     - One row per range code, 0 to 3. Cell delay from c0 to c5 over five, each point run from
+       its own operating point at 400 MHz and fitted to its settled value. Code 2 is measured at
+       VC from 0.3 V to VDD in 0.1 V steps. Other codes are measured at 0.5, 0.9, 1.3 V and VDD
+       only, and carried onto the full grid as their ratio to code 2, interpolated linearly in
+       VC and held below 0.5 V. A code that is not measured stays a row of nan.
      - ``line.spice``: vcdl fed through clkin, with its muxes and tap loads
    * - ``lag``
-     - First-order fit to the cell delay after a VC step from 1.05 V to 0.95 V in the T band
+     - First-order fit to the cell delay after a VC step from 1.05 V to 0.95 V in the T band at
+       code 2
      - ``line.spice``, T band
    * - ``i_up_*``, ``i_dn_*``
      - Pump held up or down, DC, VC swept over the same grid, both bands
@@ -87,6 +98,22 @@ point runs 35 ns (T band) or 70 ns (2T band) and we fit an exponential to it, le
 first four edges. Neighbouring edges are averaged first, because at the fast corner alternate
 edges differ by a few ps. A fit that leaves more than 2 ps rms, or a run that ends more than 5%
 short of its fitted value, stops the bench.
+
+The other codes cost CPU time, so the model bench measures in each band only the codes that the
+control block picks at that band's edges (codes 1 and 3 in the T band, codes 0 and 3 in the 2T
+band, where code 0 also serves 574 MHz when the T band falls back to the 2T band). If the search
+steps an edge to a code that has not been measured, the bench runs that code's deck then and
+prints that it did. The option ``--every-code`` of ``python3 -m quorum_taps.agree model``
+measures all four codes in both bands, and the typed-in figures below were made that way.
+The coarse grid leans on the codes sharing the shape of their curves, since a code only scales
+the bias current. A sweep of all four codes at 0.2 V steps, made while the range code was added and
+not kept as a bench, showed the ratio to code 2 moving smoothly but by up to 0.3 over VC; four
+points reproduced it within about 5%, which is the accuracy to expect of the other codes' curves
+between the measured points. Shorter 2T points do not save time safely: at 50 ns the code-1
+point at 0.3 V ended 58 ps short of its fit at tt (``build/model_run_tt``), so every 2T point
+keeps 70 ns. The coarse grid starts at 0.5 V because at 0.3 V in the 2T band code 0 is close to
+stopping, and its edges scatter so much that the settling fit left 2.2 ps rms at tt
+(``build/model_run_tt2``). The control block keeps VC above 0.35 V in any case.
 
 The cell delay depends on the input frequency as well as on VC. In two single-point runs of the
 line deck at VC = 1.3 V in the 2T band (tt, 60 ns each) a cell settled to 484 ps at 400 MHz and
@@ -117,102 +144,194 @@ Benches
 
 Both are command benches in ``signoff/quorum_taps.toml`` with every leaf block in ``cell``.
 
-``model`` measures the parameters and prints the model rows: ``lock_cycles`` (worst lock from
-start at 400 and 574 MHz in the T band and 546 and 800 MHz in the 2T band, lock being an error
-within 25 ps for 100 comparisons, counted in input cycles from the first compared edge),
-``bw_ratio`` (worst over 400 to 800 MHz in both bands), ``overshoot_pct``, ``rj_ps`` and one
-gain, overshoot and lock time per band edge. A band edge that the line cannot reach leaves
-``lock_cycles`` and ``bw_ratio`` unprinted, so their rows fail.
+``model`` measures the parameters and starts the model at the four band edges, 400 and 574 MHz
+in the T band and 546 and 800 MHz in the 2T band. Each edge runs at the code the control block
+picks from its count (count = 0.32 f in MHz; T band: below 142 code 1, 142 to 169 code 2, 170
+and up code 3; 2T band: below 195 code 0, 195 to 221 code 1, 222 to 244 code 2, 245 and up code
+3). Where the line cannot lock at that code, the bench steps one code towards the frequency, as
+the VC comparators would, and prints the code each edge used. It prints the gain, bandwidth,
+overshoot and lock time of each edge, and ``gain_cap``, the G at which that start-up overshoots
+by 10%. The cap is found by scaling both pump currents, so the line, the lag and the start error
+stay as measured, and it is a figure for the design rather than a limit. It then prints
+``lock_cycles`` (lock being an error within 25 ps for 100 comparisons, counted in input cycles
+from the first compared edge), ``bw_ratio`` and ``overshoot_pct``, each the worst of the four
+edges. An edge that no code reaches leaves
+these unprinted, so their rows fail, and the bench prints how far the band does reach. Where the
+T band cannot reach 574 MHz, the control block falls back to the 2T band, and the bench prints
+that start-up as separate figures with the suffix ``_in_2t``. ``rj_ps`` is estimated at 800 MHz
+in the 2T band at the code found for that edge. ``cpu_s`` is the CPU time of the ngspice decks
+and ``model_cpu_s`` that of the script, model runs included.
 
-``agree`` measures the parameters at the loop's input frequency and starts the transistor loop
-(``loop.spice``, the dll with the drivers of the loop bench) 300 ps short of lock by the model's
-curve, with ``.ic`` on the loop capacitor and preset low. Where the line cannot get that short at
-the corner it starts 300 ps long instead. The run lasts 300 ns after clk_en, and the model starts
-from the same VC. Each settling time runs from the first comparison until the detector error
-stays within 25 ps, and it must then stay there for at least 30 comparisons. The bench prints
-``settle_error_pct`` as ``100 * abs(t_model - t_transistor) / t_transistor``, with both times
-and the transistor run's CPU time. Frequency, band and offset are options of
-``python3 -m quorum_taps.agree agree``. The configuration runs the T band at 440 MHz, where
-today's line can lock at every corner with 300 ps to spare on one side. The 2T band at 800 MHz
-is not used, because the loop bench shows that today's line stops switching there on the way
-into lock.
+``agree`` measures the blocks and the T band's line at code 2 only, at the loop's input
+frequency, and starts the transistor loop (``loop.spice``, the dll with the drivers of the loop
+bench, at code 2) 300 ps short of lock by the model's curve, with ``.ic`` on the loop capacitor
+and preset low. Where the line cannot get that short at the corner it starts 300 ps long
+instead. The run lasts 300 ns after clk_en, and the model starts from the same VC. Each settling
+time runs from the first comparison until the detector error stays within 25 ps, and it must
+then stay there for at least 30 comparisons. The bench prints ``settle_error_pct`` as
+``100 * abs(t_model - t_transistor) / t_transistor``, with both times and the transistor run's
+CPU time. Frequency, band and offset are options of ``python3 -m quorum_taps.agree agree``; the
+configuration runs the T band at 440 MHz.
 
 Results
 -------
 
-Every figure below comes from ``signoff sim`` runs of the two benches on the schematic blocks,
-one corner at a time. The folder of each run is given. The line was the one in ``circuits/``
-at the time, which is being redesigned.
+The tt figures come from one ``signoff sim`` run of the model bench at tt on the schematic
+blocks (``build/model_tt``), which measured codes 1 and 3 in the T band and codes 0 and 3 in the
+2T band. The ss figures come from a run that measured every code (``build/model_ss``). That run
+predates ``gain_cap``, so its caps were computed afterwards from the parameters it saved
+(``loop_parameters.json``), with the bench's own function.
 
-.. list-table:: Model bench
+.. list-table:: Model bench, every band edge (schematic blocks)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 22 10 17 17 17 17
 
    * - Figure
-     - tt (``build/model_plot``)
-     - ss (``build/model_model_ss3``)
-     - ff (``build/model_model_ff2``)
-   * - Lag from VC to the delay (ns)
-     - 16.7
-     - 20.8
-     - 14.8
-   * - Cell delay, T band at 400 MHz (ps)
-     - 319 to 529
-     - 428 to 591
-     - 241 to 466
-   * - Cell delay, 2T band at 400 MHz (ps)
-     - 405 to 685
-     - 511 to 758
-     - 316 to 630
-   * - Reach, T band (MHz)
-     - 378 to 626
-     - 338 to 467
-     - 429 to 829
-   * - Reach, 2T band (MHz)
-     - 584 to 987
-     - 528 to 784
-     - 635 to 1265
-   * - G at 400 / 574 MHz (T band)
-     - 0.025 / 0.035
-     - 0.031 / not reached
-     - not reached / 0.037
-   * - G at 546 / 800 MHz (2T band)
-     - not reached / 0.105
-     - 0.062 / not reached
-     - not reached / 0.079
-   * - Overshoot at each edge reached (%)
-     - 0.0, 1.5, 16.2 (800 MHz)
-     - 0.2, 2.1
-     - 0.6, 7.9 (800 MHz)
-   * - Lock from start at each edge reached (input cycles)
-     - 83, 97, 98
-     - 91, 66
-     - 58, 94
-   * - Worst bandwidth over the frequencies reached (f)
-     - 0.0091
-     - 0.0077
-     - 0.0083
-   * - ``lock_cycles``, ``bw_ratio``
-     - not printed (546 MHz not reached)
-     - not printed (574 and 800 MHz not reached)
-     - not printed (400 and 546 MHz not reached)
-   * - Random jitter estimate (ps rms): cells, bias generator, pump, total
-     - 1.61, 0.95, 0.34, 1.89
-     - not printed (800 MHz not reached)
-     - 1.65, 0.99, 0.25, 1.94
-   * - CPU time (s)
-     - 455
-     - 451
-     - 1399
+     - Corner
+     - T, 400 MHz
+     - T, 574 MHz
+     - 2T, 546 MHz
+     - 2T, 800 MHz
+   * - Code used (the control block's)
+     - tt
+     - 1
+     - 3
+     - 0
+     - 3
+   * - G
+     - tt
+     - 0.049
+     - 0.025
+     - 0.165
+     - 0.079
+   * - G at 10% overshoot (``gain_cap``)
+     - tt
+     - 0.093
+     - 0.054
+     - 0.139
+     - 0.088
+   * - Bandwidth (f)
+     - tt
+     - 0.0080
+     - 0.0040
+     - 0.0144
+     - 0.0065
+   * - Overshoot (%)
+     - tt
+     - 0.4
+     - 0.0
+     - 15.3
+     - 7.2
+   * - Lock from start (input cycles)
+     - tt
+     - 59
+     - 98
+     - 66
+     - 110
+   * - Code used (the control block's)
+     - ss
+     - 1
+     - none reaches 574 MHz, 0 in the 2T band
+     - 0
+     - 3
+   * - G
+     - ss
+     - 0.041
+     - 0.153 (2T)
+     - 0.159
+     - 0.035
+   * - G at 10% overshoot (``gain_cap``)
+     - ss
+     - 0.072
+     - 0.105 (2T)
+     - 0.106
+     - 0.004
+   * - Bandwidth (f)
+     - ss
+     - 0.0067
+     - 0.0133 (2T)
+     - 0.0139
+     - 0.0029
+   * - Overshoot (%)
+     - ss
+     - 1.3
+     - 20.3 (2T)
+     - 20.7
+     - 15.2
+   * - Lock from start (input cycles)
+     - ss
+     - 75
+     - 110 (2T)
+     - 110
+     - 132
 
-The lock and bandwidth rows therefore stay unmet at every corner. The figures that do exist
-meet their limits with a wide margin (a bandwidth of f/110 against f/20, lock within 98 cycles
-against 400), but the 2T band overshoots 16% at 800 MHz at tt, beyond the 10% that the
-architecture allows. The ff bench took 23 CPU-minutes against the 8 we aim for, because the
-line decks run about four times slower there. The random jitter estimate at tt is plotted by
-source below.
+At tt every edge locks at the code the control block picks, so ``lock_cycles`` (110) and
+``bw_ratio`` (0.0144) are printed and meet their limits. The lag came out at 16.9 ns and the loop
+capacitor at 0.512 pF. At ss the T band reaches only 276 to 484 MHz over the four codes, so the
+574 MHz edge has no figure in its own band and the two rows are not printed. The ss figures in
+the 574 MHz column are that edge's start-up in the 2T band, which the bench prints with the
+suffix ``_in_2t``. The lag at ss is 21.7 ns. The ff corner has no figures yet (next section).
+
+The 2T band at 546 MHz on code 0 overshoots by 15.3% at tt and 20.7% at ss, beyond the 10% that
+acquisition from VDD may take, and its G is above the cap at both corners (0.165 against 0.139,
+0.159 against 0.106). The ss start-up at 574 MHz in the 2T band, also on code 0, is over its
+cap as well (0.153 against 0.105). The other edges are under their caps, except 800 MHz at ss.
+There the
+start error is only 56 ps, because code 3 at VDD is just 11 ps a cell short of 500 ps, and the
+loop settles to +8.4 ps, the static error from the pump's up and down currents (33.8 and
+35.8 uA at the lock point) over the reset pulse. That static error is 15% of the start error
+whatever the pump current, so the cap printed there (0.004) only reflects a loop too slow to
+settle within the 2000 cycles of the run. We read it as a static error and not as a lag
+overshoot.
+
+Two changes would bring the 546 MHz edge under 10%, and both are design decisions that have not
+been made. Scaling the 2T band's pump current in the model gives 8.5% at tt with 0.8 of the
+present current, but ss needs 0.6 of it (7.7% at 546 MHz, 7.3% at 574 MHz in the 2T band), and
+with 0.6 the slowest 2T lock is 210 cycles (800 MHz at ss), inside 400. Picking code 1 at
+546 MHz instead of code 0 gives 9.4% at tt but 12.8% at ss, so a code change alone is not
+enough. Finding and removing the slow element in the lag would help every edge at once.
+
+The random jitter estimate at 800 MHz on code 3 is 1.59 ps from the cells, 0.85 ps from the
+bias generator and 0.27 ps from the pump, 1.83 ps in all at tt, and 1.53 ps at ss. The plot is
+made from the tt run by ``make jitter-plot``.
 
 .. image:: jitter_by_source.png
+
+The tt run spent 2213 CPU seconds in ngspice and 28 s in the script, on a host shared with
+other ngspice runs. The code-2 decks with the blocks and noise decks, which are the one-code
+bench, took 1523 s of it and the four coarse decks 690 s, so measuring only the edge codes costs
+1.45 times the one-code bench in the same run. The earlier run that measured every code at tt
+took 2.2 times. The absolute figure is well above the 455 s that the one-code bench took on a
+quieter host, so CPU seconds from different runs should not be compared directly.
+
+Fast corner
+-----------
+
+The ff figures are not in this document yet. A run of the bench's script by hand at ff stopped on
+the PDK's BSIM parameter check in the pump (Dsub negative in ``XMTN0``), but that run lacked the
+kit's ngspice initialisation (``ngbehavior=hsa`` and ``ng_nomodcheck``), which every ``signoff``
+run loads. With it the same pump deck runs at ff, as the cp bench does, so this was not a fault
+of the pump. The ff line decks are the slowest of the three corners, so the bench's time limit
+is 60 minutes.
+
+Typed-in figures
+----------------
+
+``design_parameters`` gives the model's parameters without ngspice, for the control block's
+bench. Its tables are typed in from model bench runs that measured every code: tt from
+``build/model_run_tt3`` and ss from ``build/model_ss``. The tt run of the present bench
+(``build/model_tt``) reproduces the tt table's figures to within 0.1 ps.
+
+Agreement with the transistor loop
+----------------------------------
+
+The agreement bench now measures only the T band's line at code 2, at the loop's input
+frequency, with the blocks deck. At tt and 440 MHz (``build/agree_tt``) the model settled in
+118.2 ns and the transistor loop in 123.1 ns from -300 ps and -324 ps, a
+``settle_error_pct`` of 4.0. The bench took 1041 CPU seconds, 434 of them in the transistor
+loop run, on the same shared host as the model bench.
+
+The figures below were measured before the range code, when the bench still swept both bands.
 
 .. list-table:: Agreement bench, T band
    :header-rows: 1

@@ -15,9 +15,12 @@ from scipy.optimize import curve_fit
 from .measure import MeasurementError
 from .model import (
     CELLS,
+    CODES,
+    NOMINAL_CODE,
     LoopParameters,
     ModelError,
     bandwidth_ratio,
+    check_code,
     currents,
     delay,
     line_gain,
@@ -33,6 +36,9 @@ SWEEP_FIN = 400e6
 # After the cells start switching the 2T band's delay settles more slowly (up to about 30 ns at
 # low VC at tt), so its points run longer.
 POINT_TIME = {0: 35e-9, 1: 70e-9}
+# The other codes are measured on a coarse grid, to hold the bench's CPU time, and carried onto
+# the full grid as their ratio to code 2.
+COARSE_VC = (0.5, 0.9, 1.3)
 FILL_TIME = 8e-9
 START_EDGES = 4
 STEP_TIME = 40e-9
@@ -73,6 +79,10 @@ class Corner:
             )
         except KeyError as missing:
             raise BlockError(f"{missing.args[0]} is not set; run through signoff") from None
+
+
+def coarse_grid(vdd):
+    return np.array(list(COARSE_VC) + [vdd])
 
 
 def vc_grid(vdd):
@@ -313,28 +323,70 @@ def parse_blocks(log, grid):
 
 # the whole measurement
 
-def measure(corner, fin=SWEEP_FIN):
-    """Run the block decks at this corner; returns LoopParameters and each deck's CPU seconds."""
+def line_deck(corner, kit, fin, band, code, grid, lag_step):
+    values = {
+        "KITCELLS": kit,
+        "BAND": f"{corner.vdd if band else 0:g}",
+        "CODE": code,
+        "INDEX": f"{band}_{code}",
+        "FIN": f"{fin:g}",
+        "VCLIST": " ".join(f"{v:g}" for v in grid),
+        "TPOINT": f"{POINT_TIME[band]:g}",
+        "TMAX": f"{min(50e-12, 1 / fin / 50):.3g}",
+        "TSTEP": f"{STEP_TIME:g}",
+        "TLAG": f"{STEP_STOP:g}",
+        "VCFROM": STEP_FROM,
+        "VCTO": STEP_TO,
+        "LAGSTEP": 1 if lag_step else 0,
+    }
+    return fill("line.spice", corner, f"model_line_band{band}_code{code}.spice", values)
+
+
+def read_curve(corner, band, code, grid):
+    fits = []
+    for k in range(grid.size):
+        times, values = line_delays(corner.directory / f"line_band{band}_{code}_{k}.txt")
+        fits.append(settled_delay(times, values))
+    return np.array([fit[0] for fit in fits]), [fit[1] for fit in fits]
+
+
+def carry_onto_grid(grid, nominal, coarse, coarse_delays):
+    """A coarse curve carried onto the full grid as its ratio to the nominal curve, the ratio
+    held outside the coarse points."""
+    ratio = np.asarray(coarse_delays) / np.interp(coarse, grid, nominal)
+    return nominal * np.interp(grid, coarse, ratio)
+
+
+def measure(corner, fin=SWEEP_FIN, plan=None, workers=2):
+    """Run the block decks at this corner; returns LoopParameters and each deck's CPU seconds.
+
+    plan maps each band to the codes measured besides code 2, which is measured on the full grid
+    in every band named; None measures every code in both bands. The other codes run on the
+    coarse grid, and curves not measured are left as nan rows. The lag step runs in the T band at
+    code 2, so that band always runs.
+    """
+    if plan is None:
+        plan = {band: range(CODES) for band in (0, 1)}
+    plan = {band: sorted(set(codes) | {NOMINAL_CODE}) for band, codes in plan.items()}
+    plan.setdefault(0, [NOMINAL_CODE])
+    for band, codes in plan.items():
+        if band not in (0, 1):
+            raise BlockError(f"no band {band}")
+        for code in codes:
+            check_code(code)
     grid = vc_grid(corner.vdd)
+    coarse = coarse_grid(corner.vdd)
     kit = kit_cells(corner)
-    decks = []
-    for band in (0, 1):
-        values = {
-            "KITCELLS": kit,
-            "BAND": f"{corner.vdd if band else 0:g}",
-            "INDEX": band,
-            "FIN": f"{fin:g}",
-            "VCLIST": " ".join(f"{v:g}" for v in grid),
-            "TPOINT": f"{POINT_TIME[band]:g}",
-            "TMAX": f"{min(50e-12, 1 / fin / 50):.3g}",
-            "TSTEP": f"{STEP_TIME:g}",
-            "TLAG": f"{STEP_STOP:g}",
-            "VCFROM": STEP_FROM,
-            "VCTO": STEP_TO,
-            "LAGSTEP": 1 if band == 0 else 0,
-        }
-        decks.append(fill("line.spice", corner, f"model_line_band{band}.spice", values))
-    blocks_deck = fill(
+
+    decks = {}
+    for band, codes in sorted(plan.items()):
+        for code in codes:
+            nominal = code == NOMINAL_CODE
+            points = grid if nominal else coarse
+            decks[f"line_{band}_{code}"] = line_deck(
+                corner, kit, fin, band, code, points, lag_step=nominal and band == 0
+            )
+    decks["blocks"] = fill(
         "blocks.spice",
         corner,
         "model_blocks.spice",
@@ -345,19 +397,28 @@ def measure(corner, fin=SWEEP_FIN):
         },
     )
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_deck, deck, 1200) for deck in decks]
-        blocks_log, blocks_cpu = run_deck(blocks_deck, 300)
-        line_cpu = [job.result()[1] for job in jobs]
+    # the long code-2 decks go first, so that the two workers finish together
+    order = sorted(decks, key=lambda name: not name.endswith(f"_{NOMINAL_CODE}"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {
+            name: pool.submit(run_deck, decks[name], 300 if name == "blocks" else 1500)
+            for name in order
+        }
+        results = {name: job.result() for name, job in jobs.items()}
+    blocks_log = results["blocks"][0]
+    cpu = {name: result[1] for name, result in results.items()}
 
-    delays, settling = {}, {}
-    for band in (0, 1):
-        fits = []
-        for k in range(grid.size):
-            times, values = line_delays(corner.directory / f"line_band{band}_{k}.txt")
-            fits.append(settled_delay(times, values))
-        delays[band] = np.array([fit[0] for fit in fits])
-        settling[band] = [fit[1] for fit in fits]
+    curves = {band: np.full((CODES, grid.size), np.nan) for band in (0, 1)}
+    settling = {}
+    for band, codes in plan.items():
+        curves[band][NOMINAL_CODE], settling[band] = read_curve(corner, band, NOMINAL_CODE, grid)
+        for code in codes:
+            if code == NOMINAL_CODE:
+                continue
+            coarse_delays, _ = read_curve(corner, band, code, coarse)
+            curves[band][code] = carry_onto_grid(
+                grid, curves[band][NOMINAL_CODE], coarse, coarse_delays
+            )
     times, values = line_delays(corner.directory / "line_step.txt")
     lag = fit_lag(times, values, STEP_TIME)
     table, reset_pulse, c_loop = parse_blocks(blocks_log, grid)
@@ -368,8 +429,8 @@ def measure(corner, fin=SWEEP_FIN):
         corner=corner.name,
         vdd=corner.vdd,
         vc=grid,
-        delay_t=delays[0],
-        delay_2t=delays[1],
+        delay_t=curves[0],
+        delay_2t=curves[1],
         i_up_t=table[0][:, 0],
         i_dn_t=table[0][:, 1],
         i_up_2t=table[1][:, 0],
@@ -379,9 +440,28 @@ def measure(corner, fin=SWEEP_FIN):
         leak=leak,
         lag=lag,
     )
-    parameters.sources = {"sweep_fin": fin, "settling_t": settling[0], "settling_2t": settling[1]}
-    cpu = {"line_t": line_cpu[0], "line_2t": line_cpu[1], "blocks": blocks_cpu}
+    parameters.sources = {
+        "sweep_fin": fin,
+        "coarse_vc": coarse.tolist(),
+        "settling_t": settling.get(0),
+        "settling_2t": settling.get(1),
+    }
     return parameters, cpu
+
+
+def add_code(corner, parameters, band, code):
+    """Measure one more code on the coarse grid and carry it into parameters; returns CPU s."""
+    table = parameters.delay_2t if band else parameters.delay_t
+    if np.all(np.isnan(table[NOMINAL_CODE])):
+        raise BlockError(f"band {band} has no code-2 curve to carry code {code} on")
+    coarse = coarse_grid(corner.vdd)
+    fin = parameters.sources.get("sweep_fin", SWEEP_FIN)
+    deck = line_deck(corner, kit_cells(corner), fin, band, code, coarse, lag_step=False)
+    _, cpu = run_deck(deck, 1500)
+    coarse_delays, _ = read_curve(corner, band, code, coarse)
+    table[code] = carry_onto_grid(parameters.vc, table[NOMINAL_CODE], coarse, coarse_delays)
+    parameters.check()
+    return cpu
 
 
 # random jitter estimate
@@ -404,9 +484,9 @@ def read_noise(path, column):
     return f, v
 
 
-def jitter(corner, parameters, fin_hz=800e6, band=True):
+def jitter(corner, parameters, fin_hz=800e6, band=True, code=NOMINAL_CODE):
     """Random jitter estimate at fin_hz from .noise at the lock point; seconds rms by source."""
-    vc = lock_vc(parameters, fin_hz, band)
+    vc = lock_vc(parameters, fin_hz, band, code)
     if vc is None:
         raise ModelError(f"the line does not reach lock at {fin_hz / 1e6:.0f} MHz in this band")
     kit = kit_cells(corner)
@@ -417,6 +497,7 @@ def jitter(corner, parameters, fin_hz=800e6, band=True):
         {
             "KITCELLS": kit,
             "VCLOCK": f"{vc:.4f}",
+            "CODE": code,
             "BAND": corner.vdd if band else 0,
             "AUX": 0 if band else corner.vdd,
         },
@@ -432,8 +513,8 @@ def jitter(corner, parameters, fin_hz=800e6, band=True):
         raise MeasurementError(f"stage or pump current not positive: {i_stage}, {i_pump}")
 
     compare_ratio = 0.5 if band else 1.0
-    gain_cell = line_gain(parameters, vc, band) / CELLS
-    cell = delay(parameters, vc, band)
+    gain_cell = line_gain(parameters, vc, band, code) / CELLS
+    cell = delay(parameters, vc, band, code)
     low = fin_hz / 20
 
     # cells: each stage charges its node for about half a cell delay
@@ -471,16 +552,11 @@ def jitter(corner, parameters, fin_hz=800e6, band=True):
     return {"cells": cells, "bias": bias, "pump": pump_jitter}, vc, cpu
 
 
-def bandwidth_points(parameters, frequencies, band):
-    """Bandwidth over input frequency at each point, None where the line cannot lock."""
-    ratios = []
-    compare_ratio = 0.5 if band else 1.0
-    for f in frequencies:
-        vc = lock_vc(parameters, f, band)
-        if vc is None:
-            ratios.append(None)
-            continue
-        up, down = currents(parameters, vc, band)
-        gain = max(up, down) * line_gain(parameters, vc, band) / parameters.c_loop
-        ratios.append(bandwidth_ratio(gain, compare_ratio))
-    return ratios
+def edge_bandwidth(parameters, fin_hz, band, code):
+    """Bandwidth over input frequency at the lock point, None where the line cannot lock."""
+    vc = lock_vc(parameters, fin_hz, band, code)
+    if vc is None:
+        return None
+    up, down = currents(parameters, vc, band)
+    gain = max(up, down) * line_gain(parameters, vc, band, code) / parameters.c_loop
+    return bandwidth_ratio(gain, 0.5 if band else 1.0)

@@ -1,19 +1,27 @@
 """Phase-domain model of the quorum-taps loop, stepped edge by edge."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from .measure import lock_point
 
 CELLS = 5
+CODES = 4
+NOMINAL_CODE = 2
 TOLERANCE = 25e-12
 HOLD = 100
 
 
 class ModelError(Exception):
     pass
+
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ModelError(f"range code {code!r} is not one of 0 to {CODES - 1}")
+    return int(code)
 
 
 @dataclass
@@ -46,7 +54,20 @@ class LoopParameters:
             raise ModelError("VC grid needs at least three points")
         if np.any(np.diff(grid) <= 0):
             raise ModelError("VC grid is not ascending")
-        for name in ("delay_t", "delay_2t", "i_up_t", "i_dn_t", "i_up_2t", "i_dn_2t"):
+        # A row left wholly unmeasured (nan) is allowed, and any use of it raises; a single
+        # missing point is an error.
+        for name in ("delay_t", "delay_2t"):
+            values = getattr(self, name)
+            if values.shape != (CODES, grid.size):
+                raise ModelError(
+                    f"{name} has shape {values.shape}, not {CODES} codes by {grid.size} VC points"
+                )
+            measured = np.all(np.isfinite(values), axis=1)
+            if not np.all(measured | np.all(np.isnan(values), axis=1)):
+                raise ModelError(f"{name} holds a missing figure")
+        if np.all(np.isnan(self.delay_t)) and np.all(np.isnan(self.delay_2t)):
+            raise ModelError("no delay curve in either band")
+        for name in ("i_up_t", "i_dn_t", "i_up_2t", "i_dn_2t"):
             values = getattr(self, name)
             if values.shape != grid.shape:
                 raise ModelError(f"{name} has {values.size} points for {grid.size} VC points")
@@ -71,9 +92,20 @@ class LoopParameters:
             raise ModelError(f"leak = {self.leak!r} is not a figure")
 
 
-def delay(parameters, vc, band):
-    curve = parameters.delay_2t if band else parameters.delay_t
-    return float(np.interp(vc, parameters.vc, curve))
+def measured(parameters, band, code):
+    table = parameters.delay_2t if band else parameters.delay_t
+    return not np.isnan(table[check_code(code)][0])
+
+
+def delay_curve(parameters, band, code=NOMINAL_CODE):
+    curve = (parameters.delay_2t if band else parameters.delay_t)[check_code(code)]
+    if np.isnan(curve[0]):
+        raise ModelError(f"no delay curve at code {code} in the {'2T' if band else 'T'} band")
+    return curve
+
+
+def delay(parameters, vc, band, code=NOMINAL_CODE):
+    return float(np.interp(vc, parameters.vc, delay_curve(parameters, band, code)))
 
 
 def currents(parameters, vc, band):
@@ -84,17 +116,17 @@ def currents(parameters, vc, band):
     return float(np.interp(vc, parameters.vc, up)), float(np.interp(vc, parameters.vc, down))
 
 
-def line_gain(parameters, vc, band):
+def line_gain(parameters, vc, band, code=NOMINAL_CODE):
     """Delay gain of the five cells at vc, s/V (positive: delay falls as VC rises)."""
-    curve = parameters.delay_2t if band else parameters.delay_t
+    curve = delay_curve(parameters, band, code)
     slope = np.gradient(curve, parameters.vc)
     return -CELLS * float(np.interp(vc, parameters.vc, slope))
 
 
-def lock_vc(parameters, fin_hz, band, offset=0.0):
+def lock_vc(parameters, fin_hz, band, code=NOMINAL_CODE, offset=0.0):
     """VC at which the line is N input periods plus offset long, or None if it cannot get there."""
     target = ((2 if band else 1) / fin_hz + offset) / CELLS
-    curve = parameters.delay_2t if band else parameters.delay_t
+    curve = delay_curve(parameters, band, code)
     difference = curve - target
     for k in range(difference.size - 1):
         if difference[k] == 0:
@@ -107,13 +139,13 @@ def lock_vc(parameters, fin_hz, band, offset=0.0):
     return None
 
 
-def loop_gain(parameters, fin_hz, band):
+def loop_gain(parameters, fin_hz, band, code=NOMINAL_CODE):
     """Per-comparison gain G = Icp Kdl / C at the lock point, with Icp the mean of up and down."""
-    vc = lock_vc(parameters, fin_hz, band)
+    vc = lock_vc(parameters, fin_hz, band, code)
     if vc is None:
         return None
     up, down = currents(parameters, vc, band)
-    return 0.5 * (up + down) * line_gain(parameters, vc, band) / parameters.c_loop
+    return 0.5 * (up + down) * line_gain(parameters, vc, band, code) / parameters.c_loop
 
 
 # sampled first-order loop
@@ -162,13 +194,14 @@ def overshoot_pct(errors):
 class PhaseLoop:
     """Input clock, line, band dividers, detector, pump and loop capacitor, edge by edge."""
 
-    def __init__(self, parameters: LoopParameters, fin_hz: float):
+    def __init__(self, parameters: LoopParameters, fin_hz: float, code: int = NOMINAL_CODE):
         self.parameters = parameters
         self.preset = False
         self.run = False
         self.band = False
         self.clk_en = False
         self.freeze = False
+        self.code = check_code(code)
 
         self.up_wide = False
         self.dn_wide = False
@@ -176,6 +209,7 @@ class PhaseLoop:
         self.harm = False
         self.vc = parameters.vdd
         self.vc_line = parameters.vdd
+        self.code_line = np.eye(CODES)[self.code]
         self.error_s = 0.0
         self.time_s = 0.0
 
@@ -203,6 +237,18 @@ class PhaseLoop:
         period = 1.0 / fin_hz
         start = self._last_input + period if self._last_input is not None else self.time_s + period
         self._next_input = max(start, self.time_s)
+
+    def cell_delay(self, vc=None, weights=None):
+        """Cell delay the line has now: each code's curve weighted by how far the bias has moved
+        towards it."""
+        vc = self.vc_line if vc is None else vc
+        weights = self.code_line if weights is None else weights
+        total = 0.0
+        for code, weight in enumerate(weights):
+            if weight > 1e-12:
+                curve = delay_curve(self.parameters, self.band, code)
+                total += weight * float(np.interp(vc, self.parameters.vc, curve))
+        return total
 
     def drop_feedback_edge(self):
         self._drop_pending += 1
@@ -235,7 +281,7 @@ class PhaseLoop:
     def _next_event(self):
         candidates = [(self._next_input, "input")]
         if self._line:
-            transit = CELLS * delay(self.parameters, self.vc_line, self.band)
+            transit = CELLS * self.cell_delay()
             remaining = max(0.0, 1.0 - self._line[0][0]) * transit
             candidates.append((self.time_s + max(remaining, 1e-16), "fed"))
         if self._reset_at is not None:
@@ -246,6 +292,7 @@ class PhaseLoop:
 
     def _integrate(self, t_end):
         p = self.parameters
+        target = np.eye(CODES)[check_code(self.code)]
         while self.time_s < t_end:
             step = min(t_end - self.time_s, 1e-9)
             start = self.vc
@@ -261,12 +308,20 @@ class PhaseLoop:
             decay = math.exp(-step / p.lag)
             line_start = self.vc_line
             self.vc_line = end - slope * p.lag + (self.vc_line - start + slope * p.lag) * decay
+
+            # A code change reaches the line through the same lag as VC, since both act on the
+            # bias nodes.
+            code_start = self.code_line
+            self.code_line = target + (code_start - target) * decay
             self.vc = end
             self.time_s += step
 
             # edges in flight move along the line at the delay of the moment
             if self._line:
-                rate = step / (CELLS * delay(p, 0.5 * (line_start + self.vc_line), self.band))
+                middle = self.cell_delay(
+                    0.5 * (line_start + self.vc_line), 0.5 * (code_start + self.code_line)
+                )
+                rate = step / (CELLS * middle)
                 for edge in self._line:
                     edge[0] += rate
 
@@ -283,7 +338,7 @@ class PhaseLoop:
             return
 
         p = self.parameters
-        cell = delay(p, self.vc_line, self.band)
+        cell = self.cell_delay()
         period = 1.0 / self._fin if self._fin > 0 else math.inf
         phase = ((-2.0 * cell) / period) % 1.0
         self.harm = phase < 0.5
@@ -383,12 +438,15 @@ class PhaseLoop:
 
 # start-up runs
 
-def acquire(parameters, fin_hz, band, cycles=2000, start_vc=None, preset_time=20e-9):
-    """Start-up as the control block runs it, from VC preset (or start_vc) with the clock gated.
+def acquire(
+    parameters, fin_hz, band, code=NOMINAL_CODE, cycles=2000, start_vc=None, preset_time=20e-9
+):
+    """Start-up as the control block runs it, from VC preset (or start_vc) with the clock gated
+    and the range code already settled.
 
     Returns the comparison times (s, from the first compared edge), the errors (s) and the VC trace.
     """
-    loop = PhaseLoop(parameters, fin_hz)
+    loop = PhaseLoop(parameters, fin_hz, code)
     loop.band = band
     period = 1.0 / fin_hz
     if start_vc is None:
@@ -435,47 +493,207 @@ def settle_time(times, errors, tolerance=TOLERANCE):
     return float(times[outside[-1] + 1] - times[0])
 
 
+def scaled_pump(parameters, scale):
+    """The same loop with both pump currents of both bands scaled."""
+    return replace(
+        parameters,
+        i_up_t=scale * parameters.i_up_t,
+        i_dn_t=scale * parameters.i_dn_t,
+        i_up_2t=scale * parameters.i_up_2t,
+        i_dn_2t=scale * parameters.i_dn_2t,
+    )
+
+
+def gain_at_overshoot(
+    parameters, fin_hz, band, code=NOMINAL_CODE, limit_pct=10.0, cycles=2000, steps=7
+):
+    """G at the lock point for which start-up from VC preset overshoots by limit_pct.
+
+    The pump currents are scaled, so the line, the lag and the start error stay as measured.
+    Returns None where the line cannot lock, or where no scale from 1/16 to 16 crosses the limit.
+    """
+    gain = loop_gain(parameters, fin_hz, band, code)
+    if gain is None:
+        return None
+
+    def overshoot(scale):
+        _, errors, _ = acquire(scaled_pump(parameters, scale), fin_hz, band, code, cycles=cycles)
+        return overshoot_pct(errors)
+
+    # bracket by factors of 2, then halve the bracket in log scale
+    scale = 1.0
+    above = overshoot(scale) >= limit_pct
+    while True:
+        next_scale = scale / 2 if above else scale * 2
+        if not 1 / 16 <= next_scale <= 16:
+            return None
+        if (overshoot(next_scale) >= limit_pct) != above:
+            break
+        scale = next_scale
+    low, high = sorted((scale, next_scale))
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if overshoot(middle) >= limit_pct:
+            high = middle
+        else:
+            low = middle
+    return gain * math.sqrt(low * high)
+
+
 # figures for runs without ngspice
 
-def design_parameters(corner: str = "tt") -> LoopParameters:
-    """Typed-in tt figures for benches that run without ngspice. The model rows never use them."""
-    if corner != "tt":
-        raise ModelError(f"no typed-in figures for corner {corner}")
-    vc = np.round(np.arange(0.3, 1.8001, 0.1), 2)
-    ps, ua = 1e-12, 1e-6
-
-    # model bench run at tt (build/model_plot), line decks at 400 MHz, settled cell delay
-    delay_t = ps * np.array([529.3, 517.7, 505.6, 494.4, 477.0, 457.5, 437.4, 418.0,
-                             400.7, 383.3, 363.3, 341.6, 329.2, 324.6, 321.8, 319.4])
-    delay_2t = ps * np.array([684.9, 672.4, 661.0, 648.2, 631.5, 604.4, 575.5, 553.0,
-                              533.8, 513.8, 485.7, 450.9, 427.6, 417.1, 410.9, 405.4])
-
-    # the same run, blocks deck, pump held up or down (DC)
-    i_up_t = ua * np.array([20.06, 20.05, 20.05, 20.04, 20.02, 19.99, 19.95, 19.90,
-                            19.84, 19.75, 19.63, 19.43, 18.89, 16.33, 9.75, 0.0])
-    i_dn_t = ua * np.array([20.02, 20.04, 20.05, 20.05, 20.03, 20.01, 19.97, 19.92,
-                            19.85, 19.76, 19.65, 19.50, 19.34, 19.23, 19.18, 19.16])
-    i_up_2t = ua * np.array([39.87, 39.86, 39.85, 39.82, 39.78, 39.73, 39.64, 39.53,
-                             39.37, 39.13, 38.70, 37.58, 33.57, 25.24, 13.77, 0.0])
-    i_dn_2t = ua * np.array([39.80, 39.85, 39.86, 39.85, 39.82, 39.76, 39.68, 39.57,
-                             39.40, 39.18, 38.82, 38.18, 37.37, 36.92, 36.75, 36.68])
-
-    return LoopParameters(
-        corner="tt",
+TYPED = {
+    "tt": dict(
+        # model bench run at tt (build/model_run_tt3), schematic
         vdd=1.8,
-        vc=vc,
-        delay_t=delay_t,
-        delay_2t=delay_2t,
-        i_up_t=i_up_t,
-        i_dn_t=i_dn_t,
-        i_up_2t=i_up_2t,
-        i_dn_2t=i_dn_2t,
-        # the same run, blocks deck, AC on the capacitor lines of dll
-        c_loop=0.512e-12,
-        # the same run, blocks deck, detector
-        reset_pulse=112e-12,
-        # the same run, blocks deck, frozen pump and bias generator, worst over 0.3 to 1.4 V
-        leak=-2.9e-12,
-        # the same run, T-band line deck, VC step from 1.05 to 0.95 V
-        lag=16.7e-9,
+        vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8],
+        # line decks at 400 MHz, settled cell delay (ps), rows codes 0 to 3
+        delay_t=[
+            [
+                700.3, 682.6, 667.5, 649.8, 624.8, 596.6, 567.7, 537.8,
+                511.7, 484.1, 453.9, 414.7, 388.0, 370.9, 356.0, 341.8,
+            ],
+            [
+                615.8, 600.2, 586.9, 570.7, 547.9, 522.5, 496.4, 472.7,
+                452.0, 430.0, 405.3, 375.5, 356.7, 346.3, 337.9, 330.0,
+            ],
+            [
+                531.9, 518.5, 507.0, 495.1, 477.4, 457.3, 436.4, 417.1,
+                400.3, 382.2, 361.5, 340.1, 328.1, 323.7, 320.9, 318.6,
+            ],
+            [
+                458.5, 446.9, 437.0, 427.6, 413.2, 396.6, 379.3, 366.9,
+                356.4, 344.3, 329.5, 313.5, 305.7, 304.8, 305.5, 306.4,
+            ],
+        ],
+        delay_2t=[
+            [
+                972.4, 953.5, 936.8, 899.6, 857.2, 802.0, 746.1, 708.6,
+                675.4, 641.4, 598.7, 545.6, 506.7, 484.9, 467.6, 452.1,
+            ],
+            [
+                812.1, 796.3, 782.4, 759.2, 731.4, 692.0, 651.3, 622.9,
+                598.0, 572.0, 537.8, 495.2, 464.9, 449.8, 438.7, 429.2,
+            ],
+            [
+                687.3, 674.0, 662.2, 649.3, 632.0, 604.3, 574.8, 552.1,
+                532.3, 511.5, 483.0, 448.8, 425.1, 415.0, 408.5, 403.4,
+            ],
+            [
+                596.1, 584.5, 574.3, 566.1, 553.9, 532.4, 509.1, 489.1,
+                471.8, 453.4, 428.3, 402.0, 384.7, 379.4, 377.2, 376.2,
+            ],
+        ],
+        # blocks deck, pump held up or down (DC, uA)
+        i_up_t=[
+            20.06, 20.05, 20.05, 20.04, 20.02, 19.99, 19.95, 19.90,
+            19.84, 19.75, 19.63, 19.43, 18.89, 16.33, 9.75, 0.00,
+        ],
+        i_dn_t=[
+            20.02, 20.04, 20.05, 20.05, 20.03, 20.01, 19.97, 19.92,
+            19.85, 19.76, 19.65, 19.50, 19.34, 19.23, 19.18, 19.16,
+        ],
+        i_up_2t=[
+            39.87, 39.86, 39.85, 39.82, 39.79, 39.73, 39.64, 39.53,
+            39.37, 39.13, 38.70, 37.58, 33.57, 25.24, 13.77, 0.00,
+        ],
+        i_dn_2t=[
+            39.80, 39.85, 39.86, 39.85, 39.82, 39.76, 39.68, 39.57,
+            39.40, 39.18, 38.82, 38.18, 37.37, 36.92, 36.75, 36.68,
+        ],
+        # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA)
+        c_loop=0.5118,
+        reset_pulse=112,
+        leak=-2.944,
+        # T-band line deck at code 2, VC step from 1.05 to 0.95 V (ns)
+        lag=16.89,
+    ),
+    "ss": dict(
+        # model bench run at ss (build/model_ss), schematic
+        vdd=1.71,
+        vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.71],
+        # line decks at 400 MHz, settled cell delay (ps), rows codes 0 to 3
+        delay_t=[
+            [
+                725.0, 714.8, 703.2, 688.2, 670.2, 649.6, 627.9, 598.6,
+                567.2, 537.3, 507.4, 487.7, 474.5, 463.2, 451.3,
+            ],
+            [
+                654.6, 645.4, 634.9, 620.4, 603.1, 583.7, 563.2, 541.4,
+                517.4, 494.5, 471.1, 457.6, 450.0, 444.1, 438.1,
+            ],
+            [
+                582.9, 574.8, 565.4, 554.9, 541.9, 526.8, 510.6, 495.6,
+                478.2, 461.5, 444.1, 434.5, 430.5, 428.1, 426.0,
+            ],
+            [
+                521.8, 514.5, 506.2, 499.4, 490.3, 479.2, 467.0, 458.1,
+                446.7, 435.7, 423.6, 416.2, 414.0, 413.3, 413.0,
+            ],
+        ],
+        delay_2t=[
+            [
+                1003.8, 981.6, 962.7, 927.2, 890.1, 850.4, 809.7, 765.1,
+                718.6, 674.0, 630.8, 600.4, 580.2, 562.9, 545.1,
+            ],
+            [
+                860.4, 841.4, 825.2, 797.9, 769.0, 737.7, 705.4, 673.9,
+                640.2, 607.4, 575.3, 554.7, 543.3, 534.5, 525.8,
+            ],
+            [
+                742.1, 725.7, 711.7, 695.5, 677.5, 657.1, 635.2, 611.6,
+                585.6, 560.0, 534.7, 520.2, 514.2, 510.6, 507.4,
+            ],
+            [
+                658.2, 643.6, 631.2, 618.4, 604.0, 587.2, 569.1, 555.0,
+                538.2, 521.2, 503.7, 492.8, 489.7, 488.9, 488.7,
+            ],
+        ],
+        # blocks deck, pump held up or down (DC, uA)
+        i_up_t=[
+            20.95, 20.94, 20.93, 20.92, 20.89, 20.85, 20.79, 20.72,
+            20.60, 20.43, 20.03, 18.63, 14.85, 8.77, 0.00,
+        ],
+        i_dn_t=[
+            20.99, 21.02, 21.03, 21.03, 21.01, 20.97, 20.92, 20.85,
+            20.74, 20.57, 20.23, 19.49, 18.68, 18.26, 18.09,
+        ],
+        i_up_2t=[
+            41.50, 41.47, 41.44, 41.39, 41.31, 41.19, 41.01, 40.70,
+            40.08, 38.49, 34.85, 28.97, 21.23, 11.90, 0.00,
+        ],
+        i_dn_2t=[
+            41.57, 41.63, 41.63, 41.59, 41.52, 41.41, 41.24, 40.94,
+            40.35, 38.98, 36.35, 33.54, 31.90, 31.22, 30.93,
+        ],
+        # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA)
+        c_loop=0.5771,
+        reset_pulse=135.4,
+        leak=28.58,
+        # T-band line deck at code 2, VC step from 1.05 to 0.95 V (ns)
+        lag=21.69,
+    ),
+}
+
+
+def design_parameters(corner: str = "tt") -> LoopParameters:
+    """Typed-in figures for benches that run without ngspice. The model rows never use them."""
+    if corner not in TYPED:
+        raise ModelError(f"no typed-in figures for corner {corner}")
+    figures = TYPED[corner]
+    ps, ua = 1e-12, 1e-6
+    return LoopParameters(
+        corner=corner,
+        vdd=figures["vdd"],
+        vc=np.array(figures["vc"]),
+        delay_t=ps * np.array(figures["delay_t"]),
+        delay_2t=ps * np.array(figures["delay_2t"]),
+        i_up_t=ua * np.array(figures["i_up_t"]),
+        i_dn_t=ua * np.array(figures["i_dn_t"]),
+        i_up_2t=ua * np.array(figures["i_up_2t"]),
+        i_dn_2t=ua * np.array(figures["i_dn_2t"]),
+        c_loop=ps * figures["c_loop"],
+        reset_pulse=ps * figures["reset_pulse"],
+        leak=ps * figures["leak"],
+        lag=1e-9 * figures["lag"],
     )

@@ -5,7 +5,7 @@ import pytest
 from conftest import write_wrdata
 
 from quorum_taps import blocks
-from quorum_taps.agree import worst
+from quorum_taps.agree import control_code, edge_code, edge_plan, worst
 from quorum_taps.measure import MeasurementError
 from quorum_taps.model import (
     LoopParameters,
@@ -13,17 +13,26 @@ from quorum_taps.model import (
     PhaseLoop,
     acquire,
     bandwidth_ratio,
+    delay,
+    design_parameters,
+    gain_at_overshoot,
+    line_gain,
     lock_vc,
     loop_gain,
     overshoot_pct,
     sampled_response,
+    scaled_pump,
     settle_time,
 )
 from quorum_taps.waveform import WaveformError
 
 
+CODE_SCALE = np.array([1.5, 1.2, 1.0, 0.8])
+
+
 def linear_parameters(gain_2t=0.05, lag=0.2e-9, **changes):
-    """A line whose delay falls 100 ps a volt from 700 ps, and a pump sized for a chosen G."""
+    """A line whose code-2 delay falls 100 ps a volt from 700 ps, the other codes scaled from it,
+    and a pump sized for a chosen G at code 2."""
     vc = np.round(np.arange(0.3, 1.8001, 0.1), 2)
     delay_2t = 700e-12 - 100e-12 * (vc - 0.3)
     current = 40e-6
@@ -32,8 +41,8 @@ def linear_parameters(gain_2t=0.05, lag=0.2e-9, **changes):
         corner="tt",
         vdd=1.8,
         vc=vc,
-        delay_t=0.7 * delay_2t,
-        delay_2t=delay_2t,
+        delay_t=0.7 * np.outer(CODE_SCALE, delay_2t),
+        delay_2t=np.outer(CODE_SCALE, delay_2t),
         i_up_t=np.full(vc.size, current / 2),
         i_dn_t=np.full(vc.size, current / 2),
         i_up_2t=np.full(vc.size, current),
@@ -125,6 +134,197 @@ def test_loop_gain_of_the_linear_line():
     assert loop_gain(parameters, 2 / (5 * 600e-12), True) == pytest.approx(0.05, rel=1e-6)
 
 
+# range code
+
+@pytest.mark.parametrize("code", range(4))
+def test_each_code_reads_its_own_curve(code):
+    parameters = linear_parameters()
+    scale = CODE_SCALE[code]
+    assert delay(parameters, 0.8, True, code) == pytest.approx(scale * 650e-12, rel=1e-9)
+    assert delay(parameters, 0.8, False, code) == pytest.approx(0.7 * scale * 650e-12, rel=1e-9)
+    assert line_gain(parameters, 0.8, True, code) == pytest.approx(5 * scale * 100e-12, rel=1e-6)
+
+
+def test_lock_vc_and_gain_follow_the_code():
+    parameters = linear_parameters(gain_2t=0.05)
+    # 540 ps a cell is 675 ps on the code-2 scale for code 3, so 0.55 V; code 2 would need 1.9 V
+    fin = 2 / (5 * 540e-12)
+    assert lock_vc(parameters, fin, True, 3) == pytest.approx(0.55, abs=1e-9)
+    assert lock_vc(parameters, fin, True, 2) is None
+    assert loop_gain(parameters, fin, True, 3) == pytest.approx(0.05 * 0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 4, 2.0, True, None])
+def test_code_out_of_range_fails(code):
+    parameters = linear_parameters()
+    with pytest.raises(ModelError):
+        delay(parameters, 0.8, True, code)
+    with pytest.raises(ModelError):
+        PhaseLoop(parameters, 500e6, code)
+
+
+def test_unmeasured_code_is_allowed_but_cannot_be_used():
+    parameters = linear_parameters()
+    table = parameters.delay_2t.copy()
+    table[0] = np.nan
+    thin = linear_parameters(delay_2t=table)
+    assert delay(thin, 0.8, True, 2) == pytest.approx(650e-12)
+    with pytest.raises(ModelError):
+        delay(thin, 0.8, True, 0)
+    t_only = linear_parameters(delay_2t=np.full(table.shape, np.nan))
+    assert delay(t_only, 0.8, False, 2) == pytest.approx(0.7 * 650e-12)
+    with pytest.raises(ModelError):
+        empty = np.full(table.shape, np.nan)
+        linear_parameters(delay_t=empty, delay_2t=empty)
+
+
+def test_loop_follows_a_code_change_through_the_lag():
+    lag = 10e-9
+    parameters = linear_parameters(lag=lag)
+    loop = PhaseLoop(parameters, 500e6)
+    loop.band = True
+    loop.preset = True
+    loop.advance(30e-9)
+    d2 = delay(parameters, 1.8, True, 2)
+    d0 = delay(parameters, 1.8, True, 0)
+    assert loop.cell_delay() == pytest.approx(d2, rel=1e-9)
+
+    loop.code = 0
+    loop.advance(30e-9 + 1e-12)
+    assert loop.cell_delay() == pytest.approx(d2, rel=1e-3)
+    loop.advance(30e-9 + lag)
+    assert loop.cell_delay() == pytest.approx(d2 + (d0 - d2) * (1 - math.exp(-1)), rel=1e-6)
+    loop.advance(30e-9 + 20 * lag)
+    assert loop.cell_delay() == pytest.approx(d0, rel=1e-6)
+
+    # and back the other way
+    loop.code = 3
+    loop.advance(30e-9 + 21 * lag)
+    d3 = delay(parameters, 1.8, True, 3)
+    assert loop.cell_delay() == pytest.approx(d3 + (d0 - d3) * math.exp(-1), rel=1e-6)
+
+
+def test_loop_with_a_bad_code_fails():
+    loop = PhaseLoop(linear_parameters(), 500e6)
+    loop.code = 5
+    with pytest.raises(ModelError):
+        loop.advance(10e-9)
+
+
+@pytest.mark.parametrize(
+    "fin, band, code",
+    [(400e6, False, 1), (443e6, False, 1), (444e6, False, 2), (531e6, False, 2),
+     (532e6, False, 3),
+     (574e6, False, 3), (546e6, True, 0), (609e6, True, 0), (610e6, True, 1),
+     (694e6, True, 2), (766e6, True, 3), (800e6, True, 3)],
+)
+def test_control_code_from_the_count(fin, band, code):
+    assert control_code(fin, band) == code
+
+
+def test_edge_falls_back_to_the_neighbouring_code():
+    parameters = linear_parameters()
+    # picked code reaches: T 400 MHz wants 500 ps (code 1, 462 to 588 ps), 2T 800 MHz wants
+    # 500 ps (code 3, 440 to 560 ps)
+    assert edge_code(parameters, 400e6, False) == 1
+    assert edge_code(parameters, 800e6, True) == 3
+    # 2T 546 MHz wants 733 ps, too short for code 0 (825 ps at least): one code up
+    assert edge_code(parameters, 546e6, True) == 1
+    # a code-1 row as fast as code 3 cannot make 500 ps: one code down
+    table = parameters.delay_t.copy()
+    table[0], table[1] = table[1].copy(), table[3].copy()
+    assert edge_code(linear_parameters(delay_t=table), 400e6, False) == 0
+    # T 800 MHz wants 250 ps, beyond code 3 (308 ps at least)
+    assert edge_code(parameters, 800e6, False) is None
+
+
+def test_bench_measures_the_codes_picked_at_the_band_edges():
+    # 400 and 574 MHz in the T band, 546 and 800 MHz in the 2T band, and 574 MHz in the 2T band
+    assert edge_plan() == {0: {1, 3}, 1: {0, 3}}
+
+
+def test_search_measures_a_code_when_it_reaches_it():
+    full = linear_parameters()
+    table = full.delay_2t.copy()
+    table[1] = np.nan
+    thin = linear_parameters(delay_2t=table)
+    with pytest.raises(ModelError):
+        edge_code(thin, 546e6, True)
+
+    asked = []
+
+    def fetch(band, code):
+        asked.append((band, code))
+        thin.delay_2t[code] = full.delay_2t[code]
+
+    assert edge_code(thin, 546e6, True, fetch) == 1
+    assert asked == [(1, 1)]
+    assert edge_code(thin, 800e6, True, fetch) == 3
+    assert asked == [(1, 1)]
+
+
+def test_gain_cap_gives_the_overshoot_it_was_asked_for():
+    parameters = linear_parameters(gain_2t=0.1, lag=20e-9)
+    gain = loop_gain(parameters, 700e6, True)
+    cap = gain_at_overshoot(parameters, 700e6, True, cycles=400)
+    assert 0.05 < cap < gain
+    _, errors, _ = acquire(scaled_pump(parameters, cap / gain), 700e6, True, cycles=400)
+    assert overshoot_pct(errors) == pytest.approx(10.0, abs=0.5)
+    # a shorter lag allows a larger G
+    shorter = gain_at_overshoot(linear_parameters(gain_2t=0.1, lag=5e-9), 700e6, True, cycles=400)
+    assert shorter > 2 * cap
+
+
+def test_gain_cap_where_the_line_cannot_lock_is_missing():
+    assert gain_at_overshoot(linear_parameters(), 800e6, False) is None
+
+
+def test_scaled_pump_scales_every_current():
+    parameters = linear_parameters()
+    scaled = scaled_pump(parameters, 0.5)
+    for name in ("i_up_t", "i_dn_t", "i_up_2t", "i_dn_2t"):
+        assert getattr(scaled, name) == pytest.approx(0.5 * getattr(parameters, name))
+    assert loop_gain(scaled, 700e6, True) == pytest.approx(0.5 * loop_gain(parameters, 700e6, True))
+
+
+NO_FAST_FIGURES = pytest.mark.xfail(
+    raises=ModelError,
+    strict=True,
+    reason="no model run at ff has been typed in yet",
+)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=NO_FAST_FIGURES)])
+def test_typed_in_figures_cover_every_code(corner):
+    parameters = design_parameters(corner)
+    assert parameters.corner == corner
+    assert parameters.delay_t.shape == (4, parameters.vc.size)
+    assert parameters.vc[-1] == parameters.vdd
+    for code in range(4):
+        assert np.all(np.diff(parameters.delay_2t[code]) < 0)
+
+
+def test_no_typed_in_figures_for_an_unknown_corner():
+    with pytest.raises(ModelError):
+        design_parameters("sf")
+
+
+def test_coarse_curve_carried_as_a_ratio():
+    grid = np.round(np.arange(0.3, 1.8001, 0.1), 2)
+    nominal = 700e-12 - 100e-12 * (grid - 0.3) ** 2
+    coarse = np.array([0.3, 0.8, 1.3, 1.8])
+    carried = blocks.carry_onto_grid(grid, nominal, coarse, 1.3 * np.interp(coarse, grid, nominal))
+    assert carried == pytest.approx(1.3 * nominal, rel=1e-12)
+
+    # a ratio rising from 1.1 at 0.5 V to 1.5 at 1.3 V, held below 0.5 V
+    coarse = np.array([0.5, 0.9, 1.3, 1.8])
+    ratio = np.array([1.1, 1.3, 1.5, 1.5])
+    measured = ratio * np.interp(coarse, grid, nominal)
+    carried = blocks.carry_onto_grid(grid, nominal, coarse, measured)
+    assert carried[grid == 0.3] == pytest.approx(1.1 * nominal[grid == 0.3], rel=1e-12)
+    assert carried[grid == 0.7] == pytest.approx(1.2 * nominal[grid == 0.7], rel=1e-12)
+
+
 # edge-by-edge loop
 
 @pytest.mark.parametrize("band, periods", [(False, 1), (True, 2)])
@@ -132,7 +332,7 @@ def test_first_comparison_pairs_the_right_edges(band, periods):
     parameters = linear_parameters()
     fin = 400e6
     times, errors, _ = acquire(parameters, fin, band, cycles=20)
-    cell = np.interp(1.8, parameters.vc, parameters.delay_2t if band else parameters.delay_t)
+    cell = np.interp(1.8, parameters.vc, (parameters.delay_2t if band else parameters.delay_t)[2])
     assert errors[0] == pytest.approx(5 * cell - periods / fin, abs=0.5e-12)
 
 
@@ -188,15 +388,21 @@ def test_prescaler_divides_by_eight():
 
 def test_missing_delay_figure_fails():
     parameters = linear_parameters()
-    delay = parameters.delay_t.copy()
-    delay[4] = np.nan
+    table = parameters.delay_t.copy()
+    table[1, 4] = np.nan
     with pytest.raises(ModelError):
-        linear_parameters(delay_t=delay)
+        linear_parameters(delay_t=table)
 
 
 def test_short_curve_fails():
     with pytest.raises(ModelError):
-        linear_parameters(delay_2t=np.full(5, 500e-12))
+        linear_parameters(delay_2t=np.full((4, 5), 500e-12))
+
+
+@pytest.mark.parametrize("shape", [(16,), (3, 16), (5, 16), (16, 4)])
+def test_delay_table_of_the_wrong_shape_fails(shape):
+    with pytest.raises(ModelError):
+        linear_parameters(delay_t=np.full(shape, 500e-12))
 
 
 def test_negative_pump_current_fails():

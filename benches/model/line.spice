@@ -4,7 +4,7 @@ model line: vcdl cell delay against VC in one band, and the delay after a VC ste
 .include @KITCELLS@
 .include @ROOT@/circuits/vcdl.spice
 
-.param vcv=0.9 vcw=0.9 bandv=@BAND@ fin=@FIN@ tstep=@TSTEP@
+.param vcv=0.9 vcw=0.9 bandv=@BAND@ fin=@FIN@ tstep=@TSTEP@ code=@CODE@
 Vdd vdd 0 {vdd}
 Vvc vc 0 pwl(0 {vcv} {tstep} {vcv} {tstep+0.2n} {vcw})
 
@@ -20,10 +20,10 @@ Xbandbuf bandsrc 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 Xiref ibias_cp ibias vdd 0 iref
 Rcp ibias_cp vdd 20k
 Xclkin clk_in clk_en inp inn vdd 0 clkin
-* range code 2, the nominal bias
-Vrng0 rng0 vdd 0
-Vrng1 rng1 vdd 0
-Vrng2 rng2 0 0
+* range code, thermometer coded
+Vrng0 rng0 0 {code > 0 ? vdd : 0}
+Vrng1 rng1 0 {code > 1 ? vdd : 0}
+Vrng2 rng2 0 {code > 2 ? vdd : 0}
 Xline inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
 Xtl0 tap0 0 0 vdd vdd tapl0 sky130_fd_sc_hd__inv_1
 Xtl5 tap5 0 0 vdd vdd tapl5 sky130_fd_sc_hd__inv_1

@@ -4,7 +4,7 @@ model noise: bias generator, one cell stage of each kind and the pump at the loc
 .include @KITCELLS@
 .include @ROOT@/circuits/vcdl.spice
 
-.param vcv=@VCLOCK@ bandv=@BAND@ auxv=@AUX@
+.param vcv=@VCLOCK@ bandv=@BAND@ auxv=@AUX@ code=@CODE@
 Vdd vdd 0 {vdd}
 Vband band 0 {bandv}
 
@@ -12,10 +12,10 @@ Vband band 0 {bandv}
 Vvc vc 0 dc {vcv} ac 1
 Xiref ibias_cp ibias vdd 0 iref
 Rlcp ibias_cp vdd 20k
-* range code 2, the nominal bias
-Vrng0 rng0 vdd 0
-Vrng1 rng1 vdd 0
-Vrng2 rng2 0 0
+* range code, thermometer coded
+Vrng0 rng0 0 {code > 0 ? vdd : 0}
+Vrng1 rng1 0 {code > 1 ? vdd : 0}
+Vrng2 rng2 0 {code > 2 ? vdd : 0}
 Xline vdd 0 vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
 
 * Each stage is held mid-swing through a noiseless resistor, on its own copy of the bias, so
