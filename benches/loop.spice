@@ -1,5 +1,8 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
-.param fin=800e6 bandlevel=1 ripple=9m tripple=660n code=3
+* The range code comes through the override, at the code where the VC comparators' search settles
+* at 800 MHz: 3 at tt and ss, 2 at ff, where code 3 settles with VC near 0.27 V, under the low
+* comparator. The header names no corner, so the fast corner is told by its 1.89 V supply.
+.param fin=800e6 bandlevel=1 ripple=9m tripple=660n code={vdd > 1.85 ? 2 : 3}
 .include loop_setup.spice
 
 .control

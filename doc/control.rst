@@ -64,7 +64,7 @@ Every restart goes back to step 1 with a fresh measurement. The causes are:
 * the harmonic sample disagreeing with the band for 2 cycles after lock (``harm`` must be high in
   the 2T band and low in the T band),
 * a window count outside the current band's range during acquisition or after lock,
-* no lock within 256 cycles of ``clk_en`` rising, which also raises ``lock_fail``,
+* no lock within 256 cycles of ``clk_en`` rising (the lock timeout, see below),
 * a write of the restart bit.
 
 When the count stops moving for 8 cycles the block enters LOST. It gates the clock and raises
@@ -78,6 +78,55 @@ without entering LOST.
 With the band override set the sequencer skips the measurement and takes the band from the
 register, and the count no longer restarts the loop. The d_cosim wrapper uses this for the loop
 bench, because a 2.56 us measurement is too long for a transistor run.
+
+Range code
+----------
+
+The bias generator takes a 2-bit range code as a thermometer on ``rng[2:0]`` (code 0 slowest,
+code 3 fastest, code 2 the original line). At the end of MEASURE the block takes the code from the
+window count, together with the band and with ``clk_en`` low, so ``rng`` never moves while the
+clock runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Counts per window
+     - Initial code
+   * - T
+     - below 142, 142 to 169, 170 and up
+     - 1, 2, 3
+   * - 2T
+     - below 195, 195 to 221, 222 to 244, 245 and up
+     - 0, 1, 2, 3
+
+The window flags never choose the code. On a lock timeout the block enters SENSE with ``clk_en``
+still high, raises ``vc_strobe`` for 2 cycles, and reads the synchronised ``vc_high`` and
+``vc_low`` 4 cycles after the strobe rose. A reading only steps the code when the previous timeout,
+at the same code and with a restart in between, gave the same reading. ``vc_high`` steps up and
+``vc_low`` steps down, and each step restarts from step 1. A lock, or a restart for any other
+cause, drops an unpaired reading, so an overshoot or a lost pairing never moves the code. For
+example, a feedback edge lost during acquisition at 700 MHz holds VC at VDD until the timeout.
+The reading says ``vc_high`` at 2T2, but the restart clears the lost pairing and the loop locks
+at 2T2 again, so the reading is dropped.
+
+A timeout raises ``lock_fail`` only where no search step can follow it:
+
+* a reading of neither comparator, or of both,
+* a confirmed reading that would leave the ends or enter a rejected position (the search stops),
+* a timeout with the range override set or after the search has stopped.
+
+``lock_fail`` stays high through the retries that follow and falls at the next lock.
+
+The positions run T0 to T3 and then 2T0 to 2T3, so ``vc_high`` at T3 falls back to 2T0 and
+``vc_low`` at 2T0 to T3. A step rejects the position it leaves and never enters a rejected one,
+which ends any search within seven steps. After a stopped search the loop keeps retrying at the
+last code with ``lock_fail`` high, as it would without the search. With the band override set the
+search stays in that band.
+
+The code found is kept per band (the band the count picks) and reused on a restart while the count
+stays in the same initial-code bin. A count in a new bin takes the table's code and clears the
+search. With the range override set, ``rng`` follows CTRL bits 6:5 and no strobe is raised.
 
 Ports
 -----
@@ -103,6 +152,15 @@ Ports
    * - ``harm``
      - in
      - c2 sampled at c0's rising edge
+   * - ``vc_high``, ``vc_low``
+     - in
+     - VC comparators, latched on ``vc_strobe`` (VC above VDD - 0.45 V, below 0.35 V)
+   * - ``rng[2:0]``
+     - out
+     - range code, thermometer
+   * - ``vc_strobe``
+     - out
+     - comparator strobe, 2 cycles a reading, low outside the search
    * - ``clk_en``
      - out
      - input clock gate enable (retimed again in ``clkin``)
@@ -142,13 +200,14 @@ Registers
    * - 0x0
      - CTRL
      - 0 enable, 1 band override enable, 2 override band (1 = 2T), 3 restart (write 1, reads 0),
-       15:8 preset hold in system cycles
+       4 range override enable, 6:5 override code, 15:8 preset hold in system cycles
      - 0x1001
      - A write of enable = 0 gates the clock, then holds the detector in reset with VC preset.
        The override is taken at the next MEASURE.
    * - 0x4
      - STATUS
-     - 0 locked, 1 band, 2 band_fail, 3 lock_fail, 4 ref_lost, 10:8 sequencer state
+     - 0 locked, 1 band, 2 band_fail, 3 lock_fail, 4 ref_lost, 5 search running, 7:6 range code,
+       11:8 sequencer state (SENSE is 8)
      - 0x0
      - read only, the flags follow the sequencer
    * - 0x8
@@ -156,13 +215,44 @@ Registers
      - 9:0 counts in the last finished window
      - 0x0
      - read only
+   * - 0xC
+     - RANGE
+     - 7:0 T-band entry, 15:8 2T-band entry (each 0 valid, 1 band found, 3:2 code, 5:4 bin),
+       23:16 rejected positions, 24 search stopped
+     - 0x0A08
+     - read only
 
-The d_cosim wrapper ``rtl/dll_ctrl_cosim.sv`` has one input vector (``clk``, ``rst_n``,
-``presc_clk``, ``up_wide``, ``dn_wide``, ``slip``, ``harm``, ``band_select``) and one output
-vector (``clk_en``, ``preset``, ``run``, ``band``, ``freeze``, ``locked``), in the order of the
-d_cosim node lists. A few cycles after reset it writes CTRL with the override set to
-``band_select`` and a preset hold of 1 cycle. ``benches/cosim_check.spice`` shows how to compile
-it into the run folder and connect it through bridges.
+d_cosim wrapper
+---------------
+
+The transistor loop benches run the RTL through ngspice's d_cosim, wrapped in
+``rtl/dll_ctrl_cosim.sv`` with one input and one output vector. The first node of each d_cosim
+node list is the top bit of its vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector
+     - Nodes, top bit first
+   * - ``inputs[11:0]``
+     - ``clk``, ``rst_n``, ``presc_clk``, ``up_wide``, ``dn_wide``, ``slip``, ``harm``,
+       ``band_select``, ``vc_high``, ``vc_low``, ``range_select1``, ``range_select0``
+   * - ``outputs[9:0]``
+     - ``clk_en``, ``preset``, ``run``, ``band``, ``freeze``, ``locked``, ``rng2``, ``rng1``,
+       ``rng0``, ``vc_strobe``
+
+A few cycles after reset the wrapper writes CTRL with the band override set to ``band_select``,
+the range override set to ``range_select`` and a preset hold of 1 cycle. The band measurement
+(2.56 us) and a range search are far too long for a transistor run, so the benches choose both.
+
+In ``benches/loop_setup.spice``, shared by lock_t and loop, the deck's ``code`` parameter sets
+``range_select1`` and ``range_select0``, and the RTL's ``rng`` outputs drive the line's range
+inputs through kit buffers, like the other controls. lock_t runs at code 2 and loop at code 3.
+The comparators are not yet on the line, so ``vc_high`` and ``vc_low`` are tied low, and
+``vc_strobe`` only drives a 2 fF load. Note that ``rng`` leaves its reset code (2) at the end of
+the wrapper's MEASURE, about 60 ns before ``clk_en`` rises, so at code 3 the bias has that long
+to settle while VC is preset. ``benches/cosim_check.spice`` runs the wrapper alone with band 2T
+and code 1.
 
 Verification
 ------------
@@ -173,20 +263,26 @@ warning or a Yosys warning counts as a failure.
 
 The cocotb bench (``tests/logic/bench.py``) drives the RTL in Icarus and closes its loops around
 ``PhaseLoop`` from ``quorum_taps.model``, stepping the model to each system clock edge. The model
-takes ``preset``, ``run``, ``band``, ``clk_en`` and ``freeze`` from the RTL and returns the window
-flags, ``slip``, ``harm`` and the prescaled edges. The parameters are the model's typed-in figures
-from ``design_parameters``, tt unless a case says otherwise. Every case also checks the order of
-the controls on every cycle (band, ``run`` and ``preset`` only move with ``clk_en`` low in both
-samples, ``clk_en`` rises only after ``run``) and that no output is unknown. A lock counts only if
-the model's last error is within the specification's 25 ps and the line delay is within 3% of T or
-2T. That is tighter than the 60 ps window behind the flags on purpose, because a line that ends
-just short of the lock point keeps both flags quiet.
+takes ``preset``, ``run``, ``band``, ``clk_en``, ``freeze`` and the range code from the RTL and
+returns the window flags, ``slip``, ``harm`` and the prescaled edges. The bench latches the
+comparators on the rising edge of ``vc_strobe`` from the model's VC, with trip points at
+VDD - 0.45 V and 0.35 V. The parameters are the model's typed-in figures from
+``design_parameters``, tt unless a case says otherwise. Every case also checks the order of the
+controls on every cycle (band, ``rng``, ``run`` and ``preset`` only move with ``clk_en`` low in
+both samples, ``clk_en`` rises only after ``run``, ``rng`` is a thermometer code, no strobe in
+lock) and that no output is unknown. A lock counts only if the model's last error is within the
+specification's 25 ps and the line delay is within 3% of T or 2T. That is tighter than the 60 ps
+window behind the flags on purpose, because a line that ends just short of the lock point keeps
+both flags quiet.
 
-The results below are from ``signoff sim signoff/quorum_taps.toml logic --corner tt`` on the RTL
-(Icarus 13, cocotb 2.1.0), with the model's typed-in tt figures as they stood at that run, so no
-schematic was simulated. The bench found 5 failed checks, all in cases that the line of those
-figures cannot lock. Its longest 2T-band cell delay is 686 ps, which reaches down to 583 MHz
-against the 546 MHz that the specification asks for.
+Results
+-------
+
+The results below come from ``signoff sim signoff/quorum_taps.toml logic --corner tt`` in the run
+folder ``build/logic_final``, on the RTL (Icarus 13, cocotb 2.1.0, ngspice 45 for the d_cosim
+check). The loops were closed around the model's typed-in figures for tt and ss (ss from the
+schematic block benches at every code), so no transistor was simulated in this run. The bench
+ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were clean.
 
 .. list-table::
    :header-rows: 1
@@ -194,19 +290,9 @@ against the 546 MHz that the specification asks for.
    * - Case
      - What it checks
      - Result
-   * - ``lock_400``, ``lock_546``, ``lock_555``
-     - lock in the T band, count read back, no failure flags
-     - pass (225 to 227 cycles)
-   * - ``lock_565``
-     - lock in the 2T band just above 560 MHz
-     - missed, the cell would need 708 ps, so the loop times out and raises ``lock_fail``
-   * - ``lock_574``
-     - lock in the 2T band at the top of the overlap
-     - missed, the line ends 56 ps short, inside the flags' window, so lock is declared with a
-       -56 ps error
-   * - ``lock_800``
-     - lock in the 2T band
-     - pass (224 cycles)
+   * - ``lock_400``, ``lock_546``, ``lock_555``, ``lock_565``, ``lock_574``, ``lock_800``
+     - lock in the band the count picks, count read back, no failure flags
+     - pass (223 to 227 cycles)
    * - ``lock_400_system_fast``, ``_slow``, ``lock_800_system_fast``, ``_slow``
      - band edges with the system clock 100 ppm off each way
      - pass
@@ -219,12 +305,9 @@ against the 546 MHz that the specification asks for.
    * - ``reference_gap_50ns``
      - 50 ns gap at 560 MHz, restart and relock at T without ``ref_lost``
      - pass
-   * - ``frequency_555_to_600``
-     - T band lock, then restart and relock in the 2T band
+   * - ``frequency_555_to_600``, ``frequency_565_to_480``
+     - restart on a band change and relock in the other band
      - pass
-   * - ``frequency_565_to_480``
-     - 2T band, then back to the T band and relock
-     - the first lock is missed as in ``lock_565``, the rest passes
    * - ``hysteresis_555_to_570``
      - a move inside the overlap keeps the lock and the band
      - pass
@@ -235,11 +318,12 @@ against the 546 MHz that the specification asks for.
      - one feedback edge dropped after lock, restart and relock at 2T
      - pass
    * - ``lost_pairing_acquiring_800``
-     - edge dropped during acquisition, stuck state with VC at a rail, ``lock_fail``, relock
-     - pass
+     - edge dropped during acquisition, VC at a rail with a constant error, a comparator reading
+       after the timeout, relock without ``lock_fail``
+     - pass (VC 1.759 V, +633 ps)
    * - ``harmonic_546_fast_corner``
      - override to 2T with ``design_parameters("ff")``, dropped edge, relock at 2T
-     - missed, the model has no ff figures yet
+     - missed, the model has no ff figures
    * - ``harmonic_forced``
      - one wrong ``harm`` cycle ignored, three restart the loop
      - pass
@@ -252,25 +336,89 @@ against the 546 MHz that the specification asks for.
    * - ``register_enable``
      - CTRL reset value, STATUS in lock, disable and enable again
      - pass
+   * - ``range_400_tt`` to ``range_800_tt``
+     - search from the table's code to a true lock at 400, 480, 546, 574 and 800 MHz
+     - pass, each at the table's code (T1, T2, T3, 2T0, 2T3)
+   * - ``range_400_ss``, ``range_546_ss``, ``range_574_ss``, ``range_800_ss``
+     - the same at ss
+     - pass, at T1, 2T0 (after two readings at T3), 2T0 and 2T3
+   * - ``range_480_ss``
+     - the same at 480 MHz, expecting the 2T band at ss
+     - missed (band, multiple), see below
+   * - ``range_400_ff`` to ``range_800_ff``
+     - the same at ff
+     - missed, the model has no ff figures
+   * - ``range_initial_code``
+     - the table's code is on ``rng`` when the clock opens
+     - pass
+   * - ``range_override``
+     - CTRL bits 6:5 hold the code, no strobe
+     - pass
+   * - ``range_lost_pairing``
+     - edge dropped during acquisition at 700 MHz, a reading towards an open position (2T3),
+       relock with the code held and no rejected position
+     - pass (``vc_high`` at 2T2)
+   * - ``range_overshoot``
+     - a start 10% past the lock point locks again without a reading or a code change
+     - pass
+   * - ``range_new_bin``
+     - a move from 800 to 700 MHz takes the new bin's code
+     - pass
+
+``range_480_ss`` stays a listed miss. The search starts at T2, which cannot reach 480 MHz at ss,
+takes two ``vc_high`` readings and steps to T3, where the loop locks in the T band after 1031
+cycles with a 5.2 ps error. The case expects the 2T band. In the ss figures T3 reaches 480 MHz
+only at VC = 1.39 V, above the comparator's trip point (1.26 V at a 1.71 V supply) and outside
+the usable range, which ends at 1.31 V. 2T0 would lock there at 0.84 V. The search reads the
+comparators only after a timeout, so a lock at T3 is never read. Whether such a lock should stand
+or be stepped on to 2T is a decision for the range search and not for the case, so the case keeps
+its expectation.
 
 The model raises ``slip`` only together with a held window flag, so ``slip_while_acquiring``
 drives the input for one cycle itself. ``harmonic_forced`` does the same for ``harm``, because
-with the present figures the restart after a lost edge may come from a held window flag before
-the harmonic check sees a wrong sample.
+the restart after a lost edge may come from a held window flag before the harmonic check sees a
+wrong sample. A feedback edge lost in the T band only slips the detector by one cycle and the
+loop locks as usual, so both lost-pairing cases during acquisition run in the 2T band.
 
 The reset test (``tests/logic/reset_tb.sv``, Icarus) holds reset with no reference, releases it,
 runs 200 cycles without and 400 cycles with a reference, and reads every register. No output bit
 was unknown (``unknown_outputs = 0``) in the same run.
 
-The d_cosim check ran ngspice 45 with ``dll_ctrl_cosim`` in Icarus in the same run. After reset
-release at 45 ns the band rose at 190 ns, ``preset`` fell and ``run`` rose at 230 ns, ``clk_en``
-rose at 250 ns, and ``locked`` rose 66 cycles after ``dn_wide`` cleared.
+The d_cosim check ran ``benches/cosim_check.spice`` with ``dll_ctrl_cosim`` in Icarus in the same
+run. After reset release at 45 ns, the band and the range code (code 1) were set at 190 ns,
+``preset`` fell and ``run`` rose at 230 ns, ``clk_en`` rose at 250 ns, and ``locked`` rose 66
+cycles after ``dn_wide`` cleared. ``vc_strobe`` stayed low with the range override set.
 
-The planted fault ``tests/faults/band_follows_count.patch`` loads the band from every finished
-window. Applied to a copy by hand, it raised the count from 5 to 11 failed checks
-(``hysteresis_555_to_570``, ``reference_gap_50ns`` and ``frequency_565_to_480`` saw the band move
-with ``clk_en`` high). The sign-off faults check needs the bench to pass without the fault first, which it does
-not do while the misses above stand.
+Through ``benches/loop_setup.spice`` the RTL drives the range code of the transistor loop.
+lock_t at tt (run folder ``build/logic_lock_t_tt``, schematic, code 2 from the override) locked
+in 98 cycles from a -511 ps start with no overshoot, 7.3 ps of static error at VC = 0.970 V and
+3.50 mW.
 
-The range-code search of the architecture's fallback is not built, so its cases are not in the
-bench. The block has not been through the OpenROAD flow here.
+Planted faults
+--------------
+
+Each fault was applied to a copy of the tree and the same bench run there at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Run folder
+     - Failed checks
+     - Cases that caught it
+   * - none
+     - ``build/logic_final``
+     - 8
+     -
+   * - ``range_single_reading`` (a single reading steps the code)
+     - ``build/logic_fault_range_single_reading/run``
+     - 10
+     - ``range_lost_pairing`` (code moved from 2T2), ``lost_pairing_acquiring_800`` (``lock_fail``
+       raised at 2T3)
+   * - ``band_follows_count`` (the band loads from every window)
+     - ``build/logic_fault_band_follows_count/run``
+     - 15
+     - ``reference_gap_50ns``, ``hysteresis_555_to_570``, ``range_546_ss``
+
+The sign-off faults check needs the bench to pass without the fault first, which it does not do
+while the misses above stand. The block has not been through the OpenROAD flow here.

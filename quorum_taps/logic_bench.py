@@ -20,7 +20,7 @@ MINUTES = 20
 # d_cosim sequence, in system cycles of 20 ns
 SYSTEM_PERIOD = 20e-9
 COSIM_FIGURES = ("reset_release", "band_rise", "preset_fall", "run_rise", "clk_en_rise", "dn_wide_fall",
-                 "lock_rise", "freeze_max")
+                 "lock_rise", "freeze_max", "rng1_fall", "rng0_min", "rng2_max", "strobe_max")
 COSIM_START_LIMIT = 12
 LOCK_CYCLES = 64
 
@@ -192,6 +192,12 @@ def cosim_faults(figures):
         faults.append(f"clk_en rose {gap / cycle:.2f} cycles after run")
     if figures["freeze_max"] > 0.9:
         faults.append("freeze rose with the prescaled clock running")
+    if not figures["reset_release"] < figures["rng1_fall"] < figures["clk_en_rise"]:
+        faults.append("rng1 did not fall to range code 1 between reset release and clk_en")
+    if figures["rng0_min"] < 0.9 or figures["rng2_max"] > 0.9:
+        faults.append("rng0 or rng2 did not hold range code 1")
+    if figures["strobe_max"] > 0.9:
+        faults.append("vc_strobe rose with the range override set")
     wait = (figures["lock_rise"] - figures["dn_wide_fall"]) / cycle
     if not LOCK_CYCLES <= wait <= LOCK_CYCLES + 4:
         faults.append(f"lock {wait:.1f} cycles after the flags cleared")

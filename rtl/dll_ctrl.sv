@@ -2,7 +2,9 @@
 // It counts the prescaled clock (fin/8) over 128 system cycles to pick the band, then gates the
 // clock, presets VC, releases the detector, opens the gate and declares lock after 64 quiet cycles.
 // After that it restarts from the gated state on a held window flag, slip, a wrong harmonic sample
-// or a count outside the band, and it freezes the pump when the reference stops.
+// or a count outside the band, and it freezes the pump when the reference stops. The range code
+// starts from a table on the count, and after a lock timeout the VC comparators step it, but only
+// when two successive timeouts at the same code give the same reading.
 
 `timescale 1ns / 1ps
 
@@ -18,12 +20,16 @@ module dll_ctrl #(
     input  logic        dn_wide,
     input  logic        slip,
     input  logic        harm,
+    input  logic        vc_high,
+    input  logic        vc_low,
 
     output logic        clk_en,
     output logic        preset,
     output logic        run,
     output logic        band,
     output logic        freeze,
+    output logic [2:0]  rng,
+    output logic        vc_strobe,
 
     output logic        locked,
     output logic        band_fail,
@@ -52,8 +58,18 @@ module dll_ctrl #(
     localparam int T2_COUNT_MIN = 173;
     localparam int TIMER_BITS   = $clog2(LOCK_TIMEOUT + 1);
 
-    typedef enum logic [2:0] {
-        IDLE, STOP, MEASURE, HOLD, ARM, ACQUIRE, LOCKED, LOST
+    // initial range code from the count, lower edge of each code's bin
+    localparam int T_CODE2_MIN  = 142;
+    localparam int T_CODE3_MIN  = 170;
+    localparam int T2_CODE1_MIN = 195;
+    localparam int T2_CODE2_MIN = 222;
+    localparam int T2_CODE3_MIN = 245;
+    localparam logic [1:0] RESET_CODE = 2'd2;
+    // strobe on the first two cycles, read on the fourth after the two-flop synchroniser
+    localparam int SENSE_CYCLES = 4;
+
+    typedef enum logic [3:0] {
+        IDLE, STOP, MEASURE, HOLD, ARM, ACQUIRE, LOCKED, LOST, SENSE
     } state_t;
 
     state_t state;
@@ -89,6 +105,8 @@ module dll_ctrl #(
     logic                  dn_sync;
     logic                  slip_sync;
     logic                  harm_sync;
+    logic                  high_sync;
+    logic                  low_sync;
 
     dll_sync #(.WIDTH(COUNT_BITS)) count_sync (
         .clk(clk), .rst_n(sys_rst_n), .d(presc_gray), .q(gray_sync)
@@ -97,6 +115,9 @@ module dll_ctrl #(
         .clk(clk), .rst_n(sys_rst_n),
         .d({up_wide, dn_wide, slip, harm}),
         .q({up_sync, dn_sync, slip_sync, harm_sync})
+    );
+    dll_sync #(.WIDTH(2)) compare_sync (
+        .clk(clk), .rst_n(sys_rst_n), .d({vc_high, vc_low}), .q({high_sync, low_sync})
     );
 
     function automatic logic [COUNT_BITS-1:0] gray_to_bin(input logic [COUNT_BITS-1:0] gray);
@@ -112,6 +133,8 @@ module dll_ctrl #(
     logic       enable;
     logic       override_en;
     logic       override_band;
+    logic       range_override_en;
+    logic [1:0] range_override_code;
     logic [7:0] hold_cycles;
     logic       restart_request;
     logic       ctrl_write;
@@ -123,15 +146,19 @@ module dll_ctrl #(
             enable          <= 1'b1;
             override_en     <= 1'b0;
             override_band   <= 1'b0;
+            range_override_en   <= 1'b0;
+            range_override_code <= '0;
             hold_cycles     <= 8'(PRESET_HOLD);
             restart_request <= 1'b0;
         end else begin
             restart_request <= ctrl_write && pwdata[3];
             if (ctrl_write) begin
-                enable        <= pwdata[0];
-                override_en   <= pwdata[1];
-                override_band <= pwdata[2];
-                hold_cycles   <= pwdata[15:8];
+                enable              <= pwdata[0];
+                override_en         <= pwdata[1];
+                override_band       <= pwdata[2];
+                range_override_en   <= pwdata[4];
+                range_override_code <= pwdata[6:5];
+                hold_cycles         <= pwdata[15:8];
             end
         end
     end
@@ -159,11 +186,25 @@ module dll_ctrl #(
     logic count_in_range;
     logic count_2t;
     logic count_in_band;
+    logic home_band;
 
     assign count_in_range = measured >= COUNT_BITS'(COUNT_MIN) && measured <= COUNT_BITS'(COUNT_MAX);
     assign count_2t       = measured >= COUNT_BITS'(COUNT_2T);
-    assign count_in_band  = band ? measured >= COUNT_BITS'(T2_COUNT_MIN) && measured <= COUNT_BITS'(COUNT_MAX)
+    assign count_in_band  = home_band ? measured >= COUNT_BITS'(T2_COUNT_MIN) && measured <= COUNT_BITS'(COUNT_MAX)
                                  : measured >= COUNT_BITS'(COUNT_MIN) && measured <= COUNT_BITS'(T_COUNT_MAX);
+
+    // range code table
+    function automatic logic [1:0] table_code(input logic two_t, input logic [COUNT_BITS-1:0] count);
+        if (two_t) begin
+            if (count >= COUNT_BITS'(T2_CODE3_MIN)) return 2'd3;
+            if (count >= COUNT_BITS'(T2_CODE2_MIN)) return 2'd2;
+            if (count >= COUNT_BITS'(T2_CODE1_MIN)) return 2'd1;
+            return 2'd0;
+        end
+        if (count >= COUNT_BITS'(T_CODE3_MIN)) return 2'd3;
+        if (count >= COUNT_BITS'(T_CODE2_MIN)) return 2'd2;
+        return 2'd1;
+    endfunction
 
     // sequencer
     logic [7:0]            hold_count;
@@ -175,11 +216,17 @@ module dll_ctrl #(
     logic                  harm_wrong;
     logic                  timed_out;
     logic                  loop_fault;
+    logic [1:0]            sense_count;
+    logic                  sense_done;
+    logic                  search_enabled;
+    logic                  search_done;
 
     assign window_flag = up_sync || dn_sync;
     assign harm_wrong  = harm_sync != band;
     assign timed_out   = lock_timer == TIMER_BITS'(LOCK_TIMEOUT - 1);
     assign loop_fault  = slip_sync || (window_done && !override_en && !count_in_band);
+    assign sense_done  = sense_count == 2'(SENSE_CYCLES - 1);
+    assign search_enabled = !range_override_en && !search_done;
 
     // IDLE waits for the count to move, so that the first window never starts while the prescaled
     // counter is still held in reset. After edges return from a loss, MEASURE runs its whole window
@@ -207,15 +254,19 @@ module dll_ctrl #(
                 HOLD: if (hold_count >= hold_cycles) next_state = ARM;
                 ARM: next_state = ACQUIRE;
                 ACQUIRE: begin
-                    if (loop_fault || timed_out) next_state = STOP;
+                    if (loop_fault) next_state = STOP;
+                    else if (timed_out && search_enabled) next_state = SENSE;
+                    else if (timed_out) next_state = STOP;
                     else if (!window_flag && clean_cycles == 7'(LOCK_CYCLES - 1)) next_state = LOCKED;
                 end
+                SENSE: if (sense_done) next_state = STOP;
                 LOCKED: begin
                     if (loop_fault) next_state = STOP;
                     else if (window_flag && flag_cycles == 2'(FLAG_CYCLES - 1)) next_state = STOP;
                     else if (harm_wrong && harm_cycles == 2'(FLAG_CYCLES - 1)) next_state = STOP;
                 end
                 LOST: if (count_moved) next_state = MEASURE;
+                default: next_state = STOP;
             endcase
         end
     end
@@ -235,6 +286,7 @@ module dll_ctrl #(
             clean_cycles  <= '0;
             flag_cycles   <= '0;
             harm_cycles   <= '0;
+            sense_count   <= '0;
         end else begin
             state      <= next_state;
             count_now  <= gray_to_bin(gray_sync);
@@ -256,6 +308,7 @@ module dll_ctrl #(
 
             hold_count <= state == HOLD ? hold_count + 1'b1 : '0;
             lock_timer <= state == ACQUIRE ? lock_timer + 1'b1 : '0;
+            sense_count <= state == SENSE ? sense_count + 1'b1 : '0;
 
             if (state == ACQUIRE && !window_flag) clean_cycles <= clean_cycles + 1'b1;
             else clean_cycles <= '0;
@@ -288,7 +341,7 @@ module dll_ctrl #(
                 want_run    = 1'b1;
                 want_preset = 1'b0;
             end
-            ACQUIRE, LOCKED: begin
+            ACQUIRE, SENSE, LOCKED: begin
                 want_clk_en = 1'b1;
                 want_run    = 1'b1;
                 want_preset = 1'b0;
@@ -301,12 +354,121 @@ module dll_ctrl #(
         endcase
     end
 
+    // range search
+    // Positions run T0 to T3, then 2T0 to 2T3, in order of the frequency each one reaches. A step
+    // rejects the position it leaves and may not enter a rejected one, so a search ends after at
+    // most seven steps.
+    logic [7:0] rejected;
+    logic       pending;
+    logic       pending_high;
+    logic       entry_valid [2];
+    logic [1:0] entry_bin [2];
+    logic       entry_band [2];
+    logic [1:0] entry_code [2];
+    logic [1:0] range_code;
+    logic       searching;
+
+    logic       reading_high;
+    logic       reading_low;
+    logic       confirmed;
+    logic [2:0] position;
+    logic [2:0] target;
+    logic       target_blocked;
+
+    logic       next_home;
+    logic [1:0] next_bin;
+    logic       reuse;
+
+    assign reading_high = high_sync && !low_sync;
+    assign reading_low  = low_sync && !high_sync;
+    assign confirmed    = pending && pending_high == reading_high;
+    assign position     = {band, range_code};
+    assign target       = reading_high ? position + 3'd1 : position - 3'd1;
+    assign target_blocked = (reading_high && position == 3'd7) || (reading_low && position == 3'd0)
+                         || (override_en && target[2] != band) || rejected[target];
+
+    assign next_home = override_en ? override_band : count_2t;
+    assign next_bin  = table_code(next_home, measured);
+    assign reuse     = entry_valid[next_home] && (override_en || entry_bin[next_home] == next_bin);
+    assign searching = !search_done && (state == SENSE || pending || rejected != '0);
+
+    always_ff @(posedge clk or negedge sys_rst_n) begin
+        if (!sys_rst_n) begin
+            rejected     <= '0;
+            pending      <= 1'b0;
+            pending_high <= 1'b0;
+            search_done  <= 1'b0;
+            home_band    <= 1'b0;
+            for (int i = 0; i < 2; i++) begin
+                entry_valid[i] <= 1'b0;
+                entry_bin[i]   <= '0;
+                entry_band[i]  <= 1'(i);
+                entry_code[i]  <= RESET_CODE;
+            end
+        end else if (state == MEASURE && next_state == HOLD) begin
+            home_band <= next_home;
+            if (range_override_en || !reuse || next_home != home_band) begin
+                rejected    <= '0;
+                pending     <= 1'b0;
+                search_done <= 1'b0;
+            end
+            if (!range_override_en && !reuse) begin
+                entry_valid[next_home] <= 1'b1;
+                entry_bin[next_home]   <= next_bin;
+                entry_band[next_home]  <= next_home;
+                entry_code[next_home]  <= override_en ? RESET_CODE : next_bin;
+            end
+        end else if (state == SENSE && sense_done) begin
+            if (!reading_high && !reading_low) begin
+                pending <= 1'b0;
+            end else if (!confirmed) begin
+                pending      <= 1'b1;
+                pending_high <= reading_high;
+            end else if (target_blocked) begin
+                pending     <= 1'b0;
+                search_done <= 1'b1;
+            end else begin
+                pending                <= 1'b0;
+                rejected[position]     <= 1'b1;
+                entry_band[home_band]  <= target[2];
+                entry_code[home_band]  <= target[1:0];
+            end
+        end else if (next_state == LOCKED || (state == ACQUIRE && next_state == STOP && !timed_out)) begin
+            pending <= 1'b0;
+            if (next_state == LOCKED) rejected <= '0;
+        end else if (restart_request) begin
+            rejected    <= '0;
+            pending     <= 1'b0;
+            search_done <= 1'b0;
+        end
+    end
+
+    // Band and code move together at the end of MEASURE, where clk_en has been low since STOP.
+    logic       next_band;
+    logic [1:0] next_code;
+
+    always_comb begin
+        next_band = next_home;
+        next_code = next_bin;
+        if (range_override_en) begin
+            next_code = range_override_code;
+        end else if (reuse) begin
+            next_band = entry_band[next_home];
+            next_code = entry_code[next_home];
+        end else if (override_en) begin
+            next_code = RESET_CODE;
+        end
+    end
+
     always_ff @(posedge clk or negedge sys_rst_n) begin
         if (!sys_rst_n) begin
             clk_en    <= 1'b0;
             run       <= 1'b0;
             preset    <= 1'b1;
             band      <= 1'b0;
+            range_code <= RESET_CODE;
+            rng       <= {RESET_CODE == 2'd3, RESET_CODE >= 2'd2, RESET_CODE >= 2'd1};
+            vc_strobe <= 1'b0;
             freeze    <= 1'b0;
             locked    <= 1'b0;
             band_fail <= 1'b0;
@@ -322,11 +484,20 @@ module dll_ctrl #(
             ref_lost <= next_state == LOST;
             locked   <= next_state == LOCKED;
 
-            if (state == MEASURE && next_state == HOLD) band <= override_en ? override_band : count_2t;
+            if (state == MEASURE && next_state == HOLD) begin
+                band       <= next_band;
+                range_code <= next_code;
+                rng        <= {next_code == 2'd3, next_code >= 2'd2, next_code >= 2'd1};
+            end
+
+            vc_strobe <= next_state == SENSE && (state != SENSE || sense_count == '0);
 
             if (window_done) band_fail <= measured != '0 && !count_in_range;
 
-            if (state == ACQUIRE && timed_out) lock_fail <= 1'b1;
+            // A timeout counts as a lock failure only when no search step can follow it.
+            if (state == ACQUIRE && timed_out && !search_enabled) lock_fail <= 1'b1;
+            else if (state == SENSE && sense_done && !reading_high && !reading_low) lock_fail <= 1'b1;
+            else if (state == SENSE && sense_done && confirmed && target_blocked) lock_fail <= 1'b1;
             else if (next_state == LOCKED) lock_fail <= 1'b0;
         end
     end
@@ -338,14 +509,17 @@ module dll_ctrl #(
 
     always_comb begin
         case (read_index)
-            2'd0: prdata = {16'd0, hold_cycles, 5'd0, override_band, override_en, enable};
-            2'd1: prdata = {21'd0, state, 3'd0, ref_lost, lock_fail, band_fail, band, locked};
+            2'd0: prdata = {16'd0, hold_cycles, 1'b0, range_override_code, range_override_en, 1'b0,
+                            override_band, override_en, enable};
+            2'd1: prdata = {20'd0, state, range_code, searching, ref_lost, lock_fail, band_fail, band, locked};
             2'd2: prdata = {{(32 - COUNT_BITS){1'b0}}, last_count};
-            default: prdata = '0;
+            default: prdata = {7'd0, search_done, rejected,
+                               2'd0, entry_bin[1], entry_code[1], entry_band[1], entry_valid[1],
+                               2'd0, entry_bin[0], entry_code[0], entry_band[0], entry_valid[0]};
         endcase
     end
 
     logic unused;
-    assign unused = ^{paddr[1:0], pwdata[31:16], pwdata[7:4]};
+    assign unused = ^{paddr[1:0], pwdata[31:16], pwdata[7]};
 
 endmodule

@@ -1,7 +1,6 @@
-// dll_ctrl for ngspice d_cosim: one input vector, one output vector, band written at reset release
-// The band comes from the register override, because a 2.56 us band measurement is too long for a
-// transistor run. The first node of each d_cosim node list is the top bit of its vector, so the
-// concatenations below read in the order of the node lists.
+// dll_ctrl for ngspice d_cosim, with band and range code taken from the register overrides
+// The first node of each d_cosim node list is the top bit of its vector, so the concatenations
+// below read in the order of the node lists.
 
 `timescale 1ns / 1ps
 
@@ -9,8 +8,8 @@ module dll_ctrl_cosim #(
     parameter int PRESET_HOLD  = 1,
     parameter int LOCK_TIMEOUT = 256
 ) (
-    input  logic [7:0] inputs,
-    output logic [5:0] outputs
+    input  logic [11:0] inputs,
+    output logic [9:0]  outputs
 );
 
     logic clk;
@@ -21,8 +20,12 @@ module dll_ctrl_cosim #(
     logic slip;
     logic harm;
     logic band_select;
+    logic vc_high;
+    logic vc_low;
+    logic [1:0] range_select;
 
-    assign {clk, rst_n, presc_clk, up_wide, dn_wide, slip, harm, band_select} = inputs;
+    assign {clk, rst_n, presc_clk, up_wide, dn_wide, slip, harm, band_select, vc_high, vc_low,
+            range_select} = inputs;
 
     // override write, once the control block's reset synchroniser has released
     logic [2:0] write_step;
@@ -42,13 +45,15 @@ module dll_ctrl_cosim #(
 
     logic [31:0] ctrl_word;
 
-    assign ctrl_word = {16'd0, 8'(PRESET_HOLD), 5'd0, band_select, 1'b1, 1'b1};
+    assign ctrl_word = {16'd0, 8'(PRESET_HOLD), 1'b0, range_select, 1'b1, 1'b0, band_select, 1'b1, 1'b1};
 
     logic        clk_en;
     logic        preset;
     logic        run;
     logic        band;
     logic        freeze;
+    logic [2:0]  rng;
+    logic        vc_strobe;
     logic        locked;
     logic        band_fail;
     logic        lock_fail;
@@ -66,11 +71,15 @@ module dll_ctrl_cosim #(
         .dn_wide(dn_wide),
         .slip(slip),
         .harm(harm),
+        .vc_high(vc_high),
+        .vc_low(vc_low),
         .clk_en(clk_en),
         .preset(preset),
         .run(run),
         .band(band),
         .freeze(freeze),
+        .rng(rng),
+        .vc_strobe(vc_strobe),
         .locked(locked),
         .band_fail(band_fail),
         .lock_fail(lock_fail),
@@ -83,7 +92,7 @@ module dll_ctrl_cosim #(
         .prdata(prdata)
     );
 
-    assign outputs = {clk_en, preset, run, band, freeze, locked};
+    assign outputs = {clk_en, preset, run, band, freeze, locked, rng, vc_strobe};
 
     logic unused;
     assign unused = ^{band_fail, lock_fail, ref_lost, prdata};

@@ -129,3 +129,16 @@ def test_cosim_slow_start(cases):
 def test_cosim_missing_figure_fails(cases, name):
     with pytest.raises(BenchError):
         cosim_figures(text(cases, name))
+
+
+def test_cosim_range_code_after_clock(cases):
+    figures = cosim_figures(text(cases, "logic_cosim_good.log"))
+    figures["rng1_fall"] = figures["clk_en_rise"] + SYSTEM_PERIOD
+    assert cosim_faults(figures) == ["rng1 did not fall to range code 1 between reset release and clk_en"]
+
+
+@pytest.mark.parametrize("name, value", [("rng0_min", 0.0), ("rng2_max", 1.8), ("strobe_max", 1.8)])
+def test_cosim_range_code_held(cases, name, value):
+    figures = cosim_figures(text(cases, "logic_cosim_good.log"))
+    figures[name] = value
+    assert len(cosim_faults(figures)) == 1

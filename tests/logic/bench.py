@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
-from quorum_taps.model import PhaseLoop, design_parameters
+from quorum_taps.model import PhaseLoop, delay, design_parameters
 
 CELLS = 5
 SYSTEM_PERIOD_PS = 20000
@@ -20,12 +20,15 @@ LOCK_DEADLINE = 700
 LOCKED_ERROR_S = 25e-12
 MULTIPLE_TOLERANCE = 0.03
 
-CTRL, STATUS, COUNT = 0x0, 0x4, 0x8
-ENABLE, OVERRIDE, OVERRIDE_2T, RESTART = 0x1, 0x2, 0x4, 0x8
+CTRL, STATUS, COUNT, RANGE = 0x0, 0x4, 0x8, 0xC
+ENABLE, OVERRIDE, OVERRIDE_2T, RESTART, RANGE_OVERRIDE = 0x1, 0x2, 0x4, 0x8, 0x10
+# comparator trip points below VDD and above ground
+HIGH_MARGIN = 0.45
+LOW_TRIP = 0.35
 HOLD_DEFAULT = 16
 
 CONTROLS = ("clk_en", "preset", "run", "band", "freeze")
-OUTPUTS = CONTROLS + ("locked", "band_fail", "lock_fail", "ref_lost")
+OUTPUTS = CONTROLS + ("rng", "vc_strobe", "locked", "band_fail", "lock_fail", "ref_lost")
 
 
 class Harness:
@@ -48,6 +51,9 @@ class Harness:
         self.actions = []
         self.clock = None
         self.presc_task = None
+        self.vc_high = 0
+        self.vc_low = 0
+        self.strobe_was = 0
 
     # time and set-up
 
@@ -56,7 +62,8 @@ class Harness:
 
     async def start(self):
         dut = self.dut
-        for name in ("up_wide", "dn_wide", "slip", "harm", "presc_clk", "psel", "penable", "pwrite"):
+        for name in ("up_wide", "dn_wide", "slip", "harm", "vc_high", "vc_low", "presc_clk", "psel", "penable",
+                     "pwrite"):
             getattr(dut, name).value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
@@ -118,7 +125,18 @@ class Harness:
         sample = {name: self.read(name) for name in OUTPUTS}
         for name in CONTROLS:
             setattr(self.loop, name, bool(sample[name]))
+        sample["code"] = {0: 0, 1: 1, 3: 2, 7: 3}.get(sample["rng"], -1)
+        if sample["code"] >= 0:
+            self.loop.code = sample["code"]
         self.advance(t)
+
+        # comparators latch VC on the strobe's rising edge and hold until the next one
+        if sample["vc_strobe"] and not self.strobe_was:
+            self.vc_high = int(self.loop.vc > self.parameters.vdd - HIGH_MARGIN)
+            self.vc_low = int(self.loop.vc < LOW_TRIP)
+        self.strobe_was = sample["vc_strobe"]
+        self.dut.vc_high.value = self.vc_high
+        self.dut.vc_low.value = self.vc_low
 
         slip = self.loop.slip or self.force_slip > 0
         harm = self.loop.harm != (self.force_harm > 0)
@@ -202,9 +220,8 @@ class Harness:
 
     def multiple(self):
         """Line delay in input periods at the model's VC."""
-        parameters = self.parameters
-        curve = parameters.delay_2t if self.samples[-1]["band"] else parameters.delay_t
-        return CELLS * float(np.interp(self.loop.vc, parameters.vc, curve)) * self.fin
+        last = self.samples[-1]
+        return CELLS * delay(self.parameters, self.loop.vc, bool(last["band"]), last["code"]) * self.fin
 
     def check_true_lock(self, label, band):
         sample = self.samples[-1]
@@ -239,6 +256,12 @@ class Harness:
             when = f"{after['t'] * 1e9:.0f} ns"
             if before["band"] != after["band"] and not gated:
                 faults.append(f"band moved with clk_en high at {when}")
+            if before["rng"] != after["rng"] and not gated:
+                faults.append(f"rng moved with clk_en high at {when}")
+            if after["code"] < 0:
+                faults.append(f"rng {after['rng']:03b} is not a thermometer code at {when}")
+            if after["vc_strobe"] and after["locked"]:
+                faults.append(f"vc_strobe high in lock at {when}")
             if (before["run"], before["preset"]) != (after["run"], after["preset"]) and not gated:
                 faults.append(f"run or preset moved with clk_en high at {when}")
             if after["clk_en"] and not before["clk_en"] and not (before["run"] and not before["preset"]):
@@ -462,15 +485,24 @@ async def lost_pairing_locked_800(dut):
     h.finish()
 
 
+async def drop_edge_while_acquiring(h, wait=5):
+    """Index of the sample where the clock opened, with one feedback edge lost a few cycles later."""
+    opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
+    h.check("clock opened", opened is not None)
+    start = len(h.samples) - 1
+    await h.cycles(wait)
+    h.loop.drop_feedback_edge()
+    return start
+
+
 @cocotb.test()
 async def lost_pairing_acquiring_800(dut):
     # The edge is lost before lock, where the window flags cannot restart the loop and only the
-    # lock timeout clears the stuck state.
+    # lock timeout clears the stuck state. The timeout hands over to a comparator reading, and
+    # lock_fail is kept for a search that can go no further, because a lost pairing is a normal
+    # event and must not end as a failed calibration.
     h = await begin(dut, "lost_pairing_acquiring_800", 800e6)
-    opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
-    h.check("clock opened", opened is not None)
-    await h.cycles(5)
-    h.loop.drop_feedback_edge()
+    await drop_edge_while_acquiring(h)
     await h.cycles(150)
     vdd = h.parameters.vdd
     stuck = h.samples[-1]
@@ -478,10 +510,10 @@ async def lost_pairing_acquiring_800(dut):
     constant = max(abs(s["error"] - stuck["error"]) for s in h.samples[-20:]) < 5e-12
     h.check("stuck state", rail and constant and stuck["up_wide"] != stuck["dn_wide"],
             f"VC {stuck['vc']:.3f} V, error {stuck['error'] * 1e12:.0f} ps")
-    failed = await h.until(lambda s: s["lock_fail"], 300)
-    h.check("lock_fail", failed is not None, "no lock timeout")
+    read = await h.until(lambda s: s["vc_strobe"], 300)
+    h.check("reading taken", read is not None, "no comparator reading after the lock timeout")
     await h.expect_lock("relock", 1)
-    h.check("lock_fail cleared", not h.samples[-1]["lock_fail"])
+    h.check("no lock_fail", not ever(h, "lock_fail"))
     h.finish()
 
 
@@ -573,4 +605,115 @@ async def register_enable(dut):
     h.check("disabled", not last["clk_en"] and not last["run"] and last["preset"] and not last["locked"])
     await h.write(CTRL, ENABLE | HOLD_DEFAULT << 8)
     await h.expect_lock("relock", 0)
+    h.finish()
+
+
+# range code
+
+def bins(fin_hz, band):
+    count = fin_hz / 8 * 128 * SYSTEM_PERIOD_PS * 1e-12
+    if band:
+        return 3 if count >= 245 else 2 if count >= 222 else 1 if count >= 195 else 0
+    return 3 if count >= 170 else 2 if count >= 142 else 1
+
+
+SEARCH_DEADLINE = 6000
+
+
+async def corner_lock_case(dut, name, fin_hz, corner, band):
+    h = await begin(dut, name, fin_hz, corner)
+    await h.expect_lock("lock", band, limit=SEARCH_DEADLINE)
+    h.check("no lock_fail", not h.samples[-1]["lock_fail"])
+    status = await h.read_register(STATUS)
+    code = h.samples[-1]["code"]
+    h.check("status code", status is not None and (status >> 6) & 3 == code and not status & 0x20,
+            f"STATUS {status}, code {code}")
+    h.dut._log.info("%s: locked at band %d code %d after %d cycles", name, h.samples[-1]["band"], code,
+                    len(h.samples))
+    h.finish()
+
+
+def add_corner_cases():
+    for corner in ("tt", "ss", "ff"):
+        for mhz, band in ((400, 0), (480, 0), (546, 0), (574, 1), (800, 1)):
+            if corner == "ss" and mhz in (480, 546):
+                band = 1
+            name = f"range_{mhz}_{corner}"
+
+            async def case(dut, name=name, mhz=mhz, corner=corner, band=band):
+                await corner_lock_case(dut, name, mhz * 1e6, corner, band)
+
+            case.__name__ = case.__qualname__ = name
+            globals()[name] = cocotb.test()(case)
+
+
+add_corner_cases()
+
+
+@cocotb.test()
+async def range_initial_code(dut):
+    h = await begin(dut, "range_initial_code", 480e6)
+    opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
+    h.check("clock opened", opened is not None)
+    h.check("table code", h.samples[-1]["code"] == bins(480e6, 0), f"code {h.samples[-1]['code']}")
+    h.finish()
+
+
+@cocotb.test()
+async def range_override(dut):
+    h = await begin(dut, "range_override", 480e6)
+    await h.cycles(3)
+    await h.write(CTRL, ENABLE | RANGE_OVERRIDE | 3 << 5 | HOLD_DEFAULT << 8)
+    await h.cycles(1500)
+    h.check("code forced", all(s["code"] == 3 for s in h.samples[-1000:]))
+    h.check("no strobe", not ever(h, "vc_strobe"))
+    h.finish()
+
+
+@cocotb.test()
+async def range_lost_pairing(dut):
+    # A lost edge in the T band only slips one cycle, so the pairing is lost in the 2T band, at
+    # 700 MHz where the table starts at code 2. The stuck VC reads as a step up to 2T3, which a
+    # single reading would take. The restart clears the lost pairing, so no second reading comes.
+    h = await begin(dut, "range_lost_pairing", 700e6)
+    opened = await drop_edge_while_acquiring(h)
+    code = h.samples[opened]["code"]
+    read = await h.until(lambda s: s["vc_strobe"], 600)
+    if h.check("reading taken", read is not None, "no comparator reading after the lock timeout"):
+        await h.cycles(3)
+        high, low = int(h.dut.vc_high.value), int(h.dut.vc_low.value)
+        open_step = (high and code < 3) or (low and code > 0)
+        h.check("reading towards an open position", high != low and open_step,
+                f"vc_high {high}, vc_low {low} at T band code {code}")
+        h.dut._log.info("range_lost_pairing: reading vc_high %d vc_low %d at code %d", high, low, code)
+    await h.expect_lock("relock", 1, limit=2000)
+    h.check("code held", all(s["code"] == code for s in h.samples[opened:]), f"code moved from {code}")
+    search = await h.read_register(RANGE)
+    h.check("search cleared", search is not None and (search >> 16) & 0x1FF == 0, f"RANGE {search}")
+    h.finish()
+
+
+@cocotb.test()
+async def range_overshoot(dut):
+    # A start 10% past the lock point overshoots and locks before the timeout, with no reading.
+    h = await begin(dut, "range_overshoot", 480e6)
+    await h.expect_lock("lock", 0)
+    code = h.samples[-1]["code"]
+    h.loop.vc = h.loop.vc_line = h.loop.vc * 0.9
+    await h.cycles(300)
+    h.check("no strobe", not ever(h, "vc_strobe"))
+    h.check("code held", all(s["code"] == code for s in h.samples), f"code moved from {code}")
+    h.finish()
+
+
+@cocotb.test()
+async def range_new_bin(dut):
+    h = await begin(dut, "range_new_bin", 800e6)
+    await h.expect_lock("lock", 1)
+    h.set_frequency(700e6)
+    await h.expect_restart("restart", 140)
+    opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
+    h.check("clock opened", opened is not None)
+    h.check("new bin code", h.samples[-1]["code"] == bins(700e6, 1), f"code {h.samples[-1]['code']}")
+    await h.expect_lock("relock", 1, limit=SEARCH_DEADLINE)
     h.finish()

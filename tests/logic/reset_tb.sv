@@ -12,6 +12,8 @@ module reset_tb;
     logic        dn_wide = 1'b0;
     logic        slip = 1'b0;
     logic        harm = 1'b0;
+    logic        vc_high = 1'b0;
+    logic        vc_low = 1'b0;
     logic        psel = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite = 1'b0;
@@ -23,6 +25,8 @@ module reset_tb;
     logic        run;
     logic        band;
     logic        freeze;
+    logic [2:0]  rng;
+    logic        vc_strobe;
     logic        locked;
     logic        band_fail;
     logic        lock_fail;
@@ -34,16 +38,17 @@ module reset_tb;
     always #10 clk = ~clk;
     always #5 if (presc_running) presc_clk = ~presc_clk;
 
-    localparam int BITS = 41;
+    localparam int BITS = 45;
 
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] ever_unknown = '0;
 
-    assign outputs = {clk_en, preset, run, band, freeze, locked, band_fail, lock_fail, ref_lost, prdata};
+    assign outputs = {clk_en, preset, run, band, freeze, rng, vc_strobe, locked, band_fail, lock_fail, ref_lost,
+                      prdata};
 
     function automatic string bit_name(int index);
-        string names [9] = '{"clk_en", "preset", "run", "band", "freeze", "locked", "band_fail",
-                             "lock_fail", "ref_lost"};
+        string names [13] = '{"clk_en", "preset", "run", "band", "freeze", "rng[2]", "rng[1]", "rng[0]",
+                              "vc_strobe", "locked", "band_fail", "lock_fail", "ref_lost"};
         if (index >= 32) return names[BITS - 1 - index];
         return $sformatf("prdata[%0d]", index);
     endfunction
