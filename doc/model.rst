@@ -312,7 +312,9 @@ the PDK's BSIM parameter check in the pump (Dsub negative in ``XMTN0``), but tha
 kit's ngspice initialisation (``ngbehavior=hsa`` and ``ng_nomodcheck``), which every ``signoff``
 run loads. With it the same pump deck runs at ff, as the cp bench does, so this was not a fault
 of the pump. The ff line decks are the slowest of the three corners, so the bench's time limit
-is 60 minutes.
+is 75 minutes, with up to an hour for any one deck. A run of every code at ff
+(build/model_every_ff) stopped when its 2T code-2 deck passed the earlier 1500 s limit on a
+loaded host.
 
 Typed-in figures
 ----------------

@@ -151,6 +151,11 @@ def fill(template, corner, name, values):
     return path
 
 
+# A line deck at ff took over 25 minutes on a loaded host, so each deck may take most of the
+# bench's time limit.
+DECK_SECONDS = 3600
+
+
 def run_deck(deck, timeout_s):
     """Run ngspice in the deck's folder; returns the log text and the CPU seconds it took."""
     # ngspice's notes on stderr can land inside a line echoed on stdout, so the two are kept apart
@@ -401,7 +406,7 @@ def measure(corner, fin=SWEEP_FIN, plan=None, workers=2):
     order = sorted(decks, key=lambda name: not name.endswith(f"_{NOMINAL_CODE}"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {
-            name: pool.submit(run_deck, decks[name], 300 if name == "blocks" else 1500)
+            name: pool.submit(run_deck, decks[name], 300 if name == "blocks" else DECK_SECONDS)
             for name in order
         }
         results = {name: job.result() for name, job in jobs.items()}
@@ -457,7 +462,7 @@ def add_code(corner, parameters, band, code):
     coarse = coarse_grid(corner.vdd)
     fin = parameters.sources.get("sweep_fin", SWEEP_FIN)
     deck = line_deck(corner, kit_cells(corner), fin, band, code, coarse, lag_step=False)
-    _, cpu = run_deck(deck, 1500)
+    _, cpu = run_deck(deck, DECK_SECONDS)
     coarse_delays, _ = read_curve(corner, band, code, coarse)
     table[code] = carry_onto_grid(parameters.vc, table[NOMINAL_CODE], coarse, coarse_delays)
     parameters.check()
