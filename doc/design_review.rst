@@ -223,9 +223,13 @@ The third review worked through the first transistor loop and its CI run.
      - A range-code search driven by the window flags reads a normal overshoot, a long
        acquisition and a lost pairing as range faults.
      - S
-     - Two clocked comparators on VC choose the step after the acquisition timeout, if the
-       range code is built.
-     - None: the range code is not built, listed.
+     - Two clocked comparators on VC (circuits/vccmp.spice) choose the step after the lock
+       timeout, and the control block steps only when two successive timeouts at the same code
+       give the same reading.
+     - The vccmp bench's own rows at every corner, and the logic bench's cases with an
+       overshoot and with a lost pairing during acquisition, where the code holds
+       (range_overshoot, lost_pairing_acquiring_800, range_lost_pairing). The planted fault
+       range_single_reading, a step on one reading, is caught by them.
    * - DR21
      - A lost pairing can settle at D = T with quiet flags in the 2T band near 546 MHz at the
        fast corner, and the flag restart is armed only after lock.

@@ -98,37 +98,60 @@ Runs: every figure in both tables comes from one CI run (`.ci/run` on a clean cl
 `signoff run signoff/quorum_taps.toml`). The same benches run one at a time with `signoff sim`
 before it gave the same figures wherever both were run.
 
-The model rows print no lock time or bandwidth because the line cannot reach every band edge at
-any corner (546 MHz in the 2T band at tt, for example). At the edges it does reach, the model
-locks in 58 to 98 input cycles and the bandwidth is at most 0.0091 of the input frequency. The
-agreement row runs in the T band at 440 MHz, 300 ps off lock; at ss and ff the transistor loop's
-error never stays within 25 ps (+31 ps of static error at ss), so those corners print no figure.
-The logic bench's five failed checks are all cases whose frequency the model's line, typed in
-from the tt line bench, cannot reach; every other case, including the out-of-range inputs at
-300 MHz and 1 GHz, passes. The random-jitter figure is an estimate from .noise and delay
-sensitivities, split by source in `doc/jitter_by_source.png` (`make jitter-plot`).
+## Range code
+
+The line covers each band at a corner through a 2-bit range code. Three switched legs on the bias
+generator's summing diode scale the current that the cells mirror to about 0.65, 0.8, 1 and 1.3
+of the code-2 current. The control block picks the starting code from the frequency count, and
+after a lock timeout two clocked comparators on VC (trips at VDD - 0.45 V and 0.35 V) tell it
+whether the line is too slow or too fast at that code. It steps only when two successive
+timeouts give the same reading, so an overshoot, a long acquisition or a lost pairing cannot
+move the code (doc/control.rst). The code found is kept for each band.
+
+| code | rng2 rng1 rng0 | current, share of code 2 |
+|---|---|---|
+| 0 | 0 0 0 | about 0.65 |
+| 1 | 0 0 1 | about 0.8 |
+| 2 | 0 1 1 | 1 |
+| 3 | 1 1 1 | about 1.3 |
+
+The line, swing and model benches measure every code. The transistor loop benches set the code
+through the register override at the code where the search settles: code 2 for lock_t at
+480 MHz, and at 800 MHz code 3 at tt and ss and code 2 at ff, where code 3 leaves VC at 0.27 V
+under the low comparator (separate run, schematic). The comparators are built and benched but
+not yet on the top level, so the loop benches hold their readings low.
+
+## Status
+
+The model at tt locks at every band edge at the control block's code, in at most 110 input
+cycles, with a bandwidth of at most 0.0144 of the input frequency (model bench at tt, this
+session's separate run). The 2T band at 546 MHz on code 0 overshoots by 15.3%, above the 10%
+that a start from VDD may take, and the bench prints the gain at which each edge would reach
+10% (doc/model.rst). At ss the T band reaches only about 480 MHz at any code, so the control
+block falls back to the 2T band at 574 MHz. The cell's intrinsic delay with its starving devices
+fully on is the limit there (doc/failures/line.md). The random-jitter figure is an estimate from
+.noise and delay sensitivities, split by source in `doc/jitter_by_source.png` (`make jitter-plot`).
 
 The loop locks on transistors in both bands at the typical corner, with its start-up sequence
-taken from the control block's RTL through d_cosim. At 800 MHz it reaches the 25 ps window 115
-input cycles after the first comparison, overshoots its -518 ps start error by 11.6%, and holds a
-static error of 1.75 ps at VC = 1.006 V, with the ten phases within 3.9 ps of T/10 and 5.13 mW.
-In the T band at 480 MHz it locks in 100 cycles with no overshoot and 7.7 ps of static error.
-With 18 mV of 50 MHz ripple on the supply the worst phase moves 1.4 ps peak to peak.
+taken from the control block's RTL through d_cosim. At 800 MHz on code 3 it locks 137 input
+cycles after the first comparison with a static error of 11.5 ps at VC = 0.70 V, 7.9 ps of
+spacing error in lock, 5.11 mW, and 2.24 ps of peak-to-peak jitter with 18 mV of 50 MHz supply
+ripple (loop bench, tt, separate run with the code from bench sources, schematic). In the T band
+at 480 MHz it locks in 98 cycles with 7.3 ps of static error (lock_t, tt, separate run).
 
-At the slow corner the 2T loop does not lock: the feedback divider misses the first edge that
-leaves the line after clk_en, so the detector pairs edges one input period apart, holds up and
-drives VC to the rail with a constant +1.22 ns error (doc/failures/loop.md). The line's range
-misses at the slow and fast corners, and its gain ratio everywhere, because about 250 ps of each
-cell's delay does not follow the starved current and the cell stops switching at 800 MHz beyond
-about 0.8 of the half period. Three redesigns of the cell are recorded in doc/failures/line.md;
-none beat the present cell on both range and switching, so the range code of the architecture
-is the next step.
+At the slow corner the 2T loop still does not lock. The first pulse after clk_en dies between
+c4 and c5, so the feedback divider pairs edges one input period apart and the pump drives VC to
+its ceiling with about +1.1 ns of error. A clock gate that stretches the first pulse cured the
+pairing on copies but misses the clkin first-pulse row and needs a longer acquisition, so it was
+not taken (doc/failures/loop.md). At 800 MHz the line still stops switching beyond a cell of
+about 470 ps, short of the 550 ps that the swing row asks for, and its rise and fall delays
+differ by up to 43% on code 0. Three redesigns of the cell are recorded in doc/failures/line.md.
 
 ![lock transient](doc/lock_transient.png)
 
 VC and the detector's phase error in both bands at tt (lock_t and loop benches, schematic).
 
-### Run times
+## Run times
 
 | run | what | CPU time |
 |---|---|---|
