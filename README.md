@@ -59,11 +59,11 @@ reason.
 | power at 800 MHz (mW) | at most 8 | 5.13 | | | loop, schematic |
 | supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | 1.40 | no figure | 12.7 | loop, schematic |
 | spacing in lock at 800 MHz (ps, stretch) | at most 15 | 3.88 | no figure | 7.53 | loop, schematic |
-| T band top (MHz) | at least 574 | 590 | 449 | 761 | line, schematic |
-| T band bottom (MHz) | at most 400 | 389 | 343 | 432 | line, schematic |
-| 2T band top (MHz) | at least 800 | 900 | 755 | 1072 | line, schematic |
-| 2T band bottom (MHz) | at most 546 | 629 | 575 | 677 | line, schematic |
-| gain ratio, VC 0.3 to 1.5 V | at most 3 | 3.72 | 7.20 | no figure (2T gain changes sign) | line, schematic |
+| T band top (MHz), over codes 0 to 3 | at least 574 | 624 | 471 | 825 | line, schematic |
+| T band bottom (MHz), over codes 0 to 3 | at most 400 | 293 | 281 | 306 | line, schematic |
+| 2T band top (MHz), over codes 0 to 3 | at least 800 | 985 | 796 | 1240 | line, schematic |
+| 2T band bottom (MHz), over codes 0 to 3 | at most 546 | 470 | 450 | 446 | line, schematic |
+| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 19.0 | 6.27 | 2.97 | line, schematic |
 | spacing under mismatch at 800 MHz (ps) | at most 15 | 57.6 to 81.5 in 3 of 16 samples; 13 stopped before 2T | | | spacing, schematic |
 | lock time from start (input cycles) | at most 400 | no figure | no figure | no figure | model |
 | bandwidth over input frequency | at most 0.05 | no figure | no figure | no figure | model |
@@ -76,10 +76,10 @@ The own rows hold the budgets of the architecture and the design review on the b
 
 | own row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| node swing, 550 ps cell at 800 MHz (%) | at least 90 | 79.7 | 79.0 | 75.8 | swing |
-| node swing, 806 ps cell at 546 MHz (%) | at least 90 | 85.7 | 78.9 | 89.2 | swing |
-| stage rise and fall match, 2T band (%) | at most 10 | 16.5 | 13.2 | 29.6 | swing |
-| cell delay spread, cells 1 to 5 (ps) | at most 1 | 15.7 | | | line |
+| node swing, 550 ps cell at 800 MHz (%) | at least 90 | 78.2 | 71.0 | timed out | swing |
+| node swing, 806 ps cell at 546 MHz (%) | at least 90 | timed out | timed out | timed out | swing |
+| stage rise and fall match, 2T band, worst code (%) | at most 10 | 43.0 | 14.0 | timed out | swing |
+| cell delay spread, cells 1 to 5 (ps) | at most 1 | 15.5 | | | line |
 | clkin duty distortion (ps) | at most 3 | 0.13 | 0.20 | 0.82 | clkin |
 | clkin inp/inn skew (ps) | at most 5 | 0.45 | 1.59 | 2.60 | clkin |
 | clkin first pulse error (ps) | at most 5 | 0.13 | 0.35 | 0.05 | clkin |
@@ -93,10 +93,17 @@ The own rows hold the budgets of the architecture and the design review on the b
 | detector reset pulse (ps) | 100 to 150 | 118 | 148 | 95 | pfd |
 | up to dnb drive skew (ps) | at most 1 | 1.44 | 4.76 | 3.60 | pfd |
 | slip latch | 1 | 1 | 1 | 1 | pfd |
+| VC comparator trip error (mV) | at most 30 | 1.96 | 24.7 | 20.2 | vccmp |
+| VC comparator decision at 5 mV (ns) | at most 10 | 0.47 | 0.59 | 0.36 | vccmp |
+| VC comparator kick on VC (mV) | at most 1 | 0.31 | 0.22 | 0.47 | vccmp |
+| VC comparator supply current (uA) | at most 10 | 2.37 | 2.05 | 2.87 | vccmp |
 
-Runs: every figure in both tables comes from one CI run (`.ci/run` on a clean clone, 8 cores,
-`signoff run signoff/quorum_taps.toml`). The same benches run one at a time with `signoff sim`
-before it gave the same figures wherever both were run.
+Runs: the line, swing and vccmp figures come from the clean-clone CI run of commit 4388402
+(`.ci/run`, 8 cores, `signoff run signoff/quorum_taps.toml`). In that run the lock_t and loop
+benches stopped at their 30-minute limit at every corner on a loaded host, and the swing bench
+at its 10-minute limit (before its 546 MHz point at every corner, before any figure at ff), so the loop rows above still give the previous CI run's figures at
+code 2 and the Status section gives this session's separate loop runs. The two loop benches now
+have an hour each and swing half an hour; no CI run has checked that yet. The model rows are described under Status.
 
 ## Range code
 
