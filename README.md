@@ -166,9 +166,9 @@ VC and the detector's phase error in both bands at tt (lock_t and loop benches, 
 | loop, tt | the same at 800 MHz, 660 ns at 25 ps, then 100 ns at 200 points a cycle with supply ripple | 717 s |
 | loop, ss and ff | as above | 670 s (ss), 1022 s (ff) |
 | agree, tt | the model's block decks, then 300 ns of the transistor loop | 701 s, of which the loop 215 s |
-| CI | `.ci/run` on a clean clone with an empty HOME, 8 cores: 40 min 23 s of wall time | 227 CPU-minutes |
+| CI | `.ci/run` on a clean clone of 4388402 with an empty HOME, 8 cores: 94 min 47 s of wall time, SIGNOFF FAIL because lock_t and loop stopped at 30 minutes | 613 CPU-minutes |
 
-CI is over the 200 CPU-minutes that we aim at. Most of the time goes to the model and agree
+CI is three times over the 200 CPU-minutes that we aim at, and its wall time is close to CI's 120 minutes. The per-code line bench (47 CPU-minutes at tt in that run) and the model bench's per-code decks are the new cost, and eight benches side by side roughly double each one's CPU time against a quiet host. Most of the time goes to the model and agree
 benches, which measure the line point by point at every corner and run about four times slower
 at ff, and to the three loop runs.
 
