@@ -140,10 +140,12 @@ def edge_figures(parameters, label, fin, band, code):
 def model_figures(parameters, fetch=None):
     """Lock time, overshoot, G and bandwidth at each band edge at the control block's code."""
     locks, overshoots, ratios = [], [], []
+    unreached = []
     for label, fin, band in EDGES:
         code = edge_code(parameters, fin, band, fetch)
         picked = control_code(fin, band)
         if code is None:
+            unreached.append((label, fin, band))
             codes = [k for k in range(CODES) if measured(parameters, band, k)]
             highest = max(reach_hz(parameters, band, k)[1] for k in codes)
             lowest = min(reach_hz(parameters, band, k)[0] for k in codes)
@@ -165,8 +167,8 @@ def model_figures(parameters, fetch=None):
         ratios.append(ratio)
 
     # where the T band cannot reach its top edge the control block falls back to the 2T band
-    for label, fin, band in EDGES:
-        if band or edge_code(parameters, fin, band, fetch) is not None or fin < 546e6:
+    for label, fin, band in unreached:
+        if band or fin < 546e6:
             continue
         code = edge_code(parameters, fin, True, fetch)
         if code is None:

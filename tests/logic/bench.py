@@ -9,6 +9,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
+from quorum_taps.agree import control_code
 from quorum_taps.model import PhaseLoop, delay, design_parameters
 
 CELLS = 5
@@ -610,13 +611,6 @@ async def register_enable(dut):
 
 # range code
 
-def bins(fin_hz, band):
-    count = fin_hz / 8 * 128 * SYSTEM_PERIOD_PS * 1e-12
-    if band:
-        return 3 if count >= 245 else 2 if count >= 222 else 1 if count >= 195 else 0
-    return 3 if count >= 170 else 2 if count >= 142 else 1
-
-
 SEARCH_DEADLINE = 6000
 
 
@@ -655,7 +649,7 @@ async def range_initial_code(dut):
     h = await begin(dut, "range_initial_code", 480e6)
     opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
     h.check("clock opened", opened is not None)
-    h.check("table code", h.samples[-1]["code"] == bins(480e6, 0), f"code {h.samples[-1]['code']}")
+    h.check("table code", h.samples[-1]["code"] == control_code(480e6, False), f"code {h.samples[-1]['code']}")
     h.finish()
 
 
@@ -684,7 +678,7 @@ async def range_lost_pairing(dut):
         high, low = int(h.dut.vc_high.value), int(h.dut.vc_low.value)
         open_step = (high and code < 3) or (low and code > 0)
         h.check("reading towards an open position", high != low and open_step,
-                f"vc_high {high}, vc_low {low} at T band code {code}")
+                f"vc_high {high}, vc_low {low} at 2T band code {code}")
         h.dut._log.info("range_lost_pairing: reading vc_high %d vc_low %d at code %d", high, low, code)
     await h.expect_lock("relock", 1, limit=2000)
     h.check("code held", all(s["code"] == code for s in h.samples[opened:]), f"code moved from {code}")
@@ -714,6 +708,6 @@ async def range_new_bin(dut):
     await h.expect_restart("restart", 140)
     opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
     h.check("clock opened", opened is not None)
-    h.check("new bin code", h.samples[-1]["code"] == bins(700e6, 1), f"code {h.samples[-1]['code']}")
+    h.check("new bin code", h.samples[-1]["code"] == control_code(700e6, True), f"code {h.samples[-1]['code']}")
     await h.expect_lock("relock", 1, limit=SEARCH_DEADLINE)
     h.finish()
