@@ -11,7 +11,7 @@ import numpy as np
 from .measure import (
     MeasurementError,
     duty_error,
-    held_level,
+    first_comparison,
     lock_point,
     overshoot,
     phase_errors,
@@ -38,6 +38,10 @@ DUTY_CYCLES = 20
 RIPPLE_SKIP = 5
 RIPPLE_PERIOD = 20e-9
 
+# Compare period in input periods, and the harmonic sample in a true lock (c2 against c0's edge).
+BAND_CYCLES = {"t": 1, "2t": 2}
+HARMONIC_LEVEL = {"t": 0, "2t": 1}
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 TIME = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(f|p|n|u|m|)s?$")
 
@@ -50,6 +54,12 @@ def spice_time(text):
     if value <= 0:
         raise argparse.ArgumentTypeError(f"stop time {text!r} must be positive")
     return value
+
+
+def bench_name(text):
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a bench name")
+    return text
 
 
 def rising_edges(data, name):
@@ -89,7 +99,19 @@ def up_to(data, stop):
     return {name: values[:end] for name, values in data.items()}
 
 
-def analyse(data, stop):
+def harmonic_level(data, t0):
+    """1 or 0 when the harmonic sample holds high or low from t0 to the end, None when it changes."""
+    t = data["time"]
+    above = data["harm"] - 0.5 * data["vdd"]
+    values = np.concatenate([np.interp([t0], t, above), above[t > t0]])
+    if np.all(values > 0):
+        return 1
+    if np.all(values < 0):
+        return 0
+    return None
+
+
+def analyse(data, stop, band):
     check_record(data["time"], stop, "the record")
     # The loop bench runs on into its ripple window, which is judged apart.
     data = up_to(data, stop)
@@ -101,23 +123,40 @@ def analyse(data, stop):
     input_period = median_period(phase_edges[0], "ph0")
     ref = rising_edges(data, "ref")
     compare_period = median_period(ref, "ref")
+    cycles = compare_period / input_period
+    if abs(cycles - BAND_CYCLES[band]) > 0.1:
+        raise MeasurementError(
+            f"the reference period is {cycles:.2f} input periods, not {BAND_CYCLES[band]} as in the {band.upper()} band"
+        )
 
-    # comparisons from the first up or dn pulse
-    pulses = np.concatenate([rising_edges(data, "up"), rising_edges(data, "dn")])
-    if pulses.size == 0:
+    # comparisons in arrival order from the detector's first pulse
+    up = rising_edges(data, "up")
+    dn = rising_edges(data, "dn")
+    if up.size == 0 and dn.size == 0:
         raise MeasurementError("up and dn never rise, so the detector made no comparison")
-    first = pulses.min()
-
-    # The feedback edge of the first comparison comes a detector delay before its pulse.
     fed = rising_edges(data, "fed")
-    fed = fed[fed >= first - 0.5 * compare_period]
-    times, errors = phase_errors(ref, fed)
+    times, errors = phase_errors(ref, fed, first_comparison(ref, fed, up, dn))
 
     start_error, over = overshoot(errors)
     n0 = lock_point(times, errors, flag_intervals(data), TOLERANCE, HOLD, end=t[-1])
-    result["locked"] = 0 if n0 is None else 1
     result["start_error_ps"] = start_error * 1e12
     result["overshoot_pct"] = over * 100
+
+    # A settled error at the wrong multiple of the input period is no lock.
+    if n0 is not None:
+        level = harmonic_level(data, times[n0])
+        if level is not None:
+            result["harm_in_lock"] = level
+        if level != HARMONIC_LEVEL[band]:
+            reading = {None: "changes", 0: "reads low", 1: "reads high"}[level]
+            expected = "high" if HARMONIC_LEVEL[band] else "low"
+            print(
+                f"quorum_taps.loop: the error settles at {times[n0] * 1e9:.3f} ns, but the harmonic"
+                f" sample {reading} there, where a lock in the {band.upper()} band reads {expected}",
+                file=sys.stderr,
+            )
+            n0 = None
+    result["locked"] = 0 if n0 is None else 1
 
     clock_rises = rising_edges(data, "clk_in")
     clock_falls = falling_edges(data, "clk_in")
@@ -139,10 +178,7 @@ def analyse(data, stop):
         result["power_mw"] = watts * 1e3
         spacing = phase_spacing_error(phase_edges, input_period, anchors[0], anchors[-1])
         result["spacing_error_ps"] = spacing.worst * 1e12
-
         duty = duty_error(clock_rises, clock_falls, times[n0], t[-1])
-        level = held_level(t, data["harm"], 0.5 * data["vdd"], times[n0], t[-1])
-        result["harm_in_lock"] = level
 
     result["clk_in_duty_ps"] = duty * 1e12
     result["compare_period_ps"] = compare_period * 1e12
@@ -151,9 +187,14 @@ def analyse(data, stop):
     return result, times, errors
 
 
-def analyse_ripple(data, stop, start=0.0):
+def analyse_ripple(data, stop, start, lock_stop):
     t = data["time"]
     check_record(t, stop, "the ripple run")
+    # The ripple record starts with the acquisition, which the lock run judges.
+    if start < lock_stop:
+        raise MeasurementError(
+            f"the ripple run is judged from {start * 1e9:.3f} ns, before the lock run stops at {lock_stop * 1e9:.3f} ns"
+        )
     if stop - start < RIPPLE_PERIOD:
         raise MeasurementError(
             f"the ripple run is judged from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, under one ripple period"
@@ -163,7 +204,6 @@ def analyse_ripple(data, stop, start=0.0):
     if len(vc) != 1:
         raise MeasurementError(f"the ripple run needs exactly one of the vectors {', '.join(RIPPLE_VC)}")
 
-    # The record starts with the acquisition, so only edges after start are judged.
     edges = [rising_edges(data, name) for name in PHASES]
     edges = [phase[phase >= start] for phase in edges]
     for name, phase in zip(PHASES, edges):
@@ -191,24 +231,28 @@ def write_errors(path, times, errors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quorum_taps.loop")
-    parser.add_argument("bench", choices=["lock_t", "loop"])
+    parser.add_argument("bench", type=bench_name, help="the bench, whose record is <bench>.txt")
+    parser.add_argument("--band", choices=sorted(BAND_CYCLES), required=True, help="t or 2t, the band the bench runs in")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stop", type=spice_time, required=True, help="the deck's tran stop time")
     parser.add_argument("--ripple-stop", type=spice_time, help="stop time of the loop bench's ripple run")
-    parser.add_argument("--ripple-from", type=spice_time, default=0.0, help="first time judged in the ripple run")
+    parser.add_argument("--ripple-from", type=spice_time, help="first time judged in the ripple run")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("give the run folder or set SIGNOFF_DIR")
-    if (args.bench == "loop") != (args.ripple_stop is not None):
-        parser.error("--ripple-stop goes with the loop bench, and only with it")
+    ripple = [args.ripple_stop, args.ripple_from]
+    if args.bench == "loop" and None in ripple:
+        parser.error("the loop bench needs --ripple-stop and --ripple-from")
+    if args.bench != "loop" and ripple != [None, None]:
+        parser.error("--ripple-stop and --ripple-from go with the loop bench only")
     folder = Path(args.folder)
 
     try:
         data = read_wrdata(folder / f"{args.bench}.txt", VECTORS)
-        result, times, errors = analyse(data, args.stop)
+        result, times, errors = analyse(data, args.stop, args.band)
         if args.bench == "loop":
             ripple = read_wrdata(folder / "loop_ripple.txt", RIPPLE_VECTORS)
-            ripple = analyse_ripple(ripple, args.ripple_stop, args.ripple_from)
+            ripple = analyse_ripple(ripple, args.ripple_stop, args.ripple_from, args.stop)
             # Supply jitter is judged in lock, so a ripple run started from an unlocked VC
             # gives no jitter figure.
             if not result["locked"]:

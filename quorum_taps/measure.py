@@ -194,18 +194,71 @@ def phase_spacing_error(edges, period, t_start=None, t_stop=None):
     return SpacingError(abs(deviations[pair]), pair, deviations, len(spacings))
 
 
-def phase_errors(ref_edges, fed_edges):
+def first_comparison(ref_edges, fed_edges, up_rises, dn_rises):
+    """Reference and feedback edge of the detector's first comparison.
+
+    Both outputs of the tri-state detector pulse in every comparison, the lagging one for the
+    reset pulse only, so each first pulse names the last edge of its own input before it.
+    """
+    ref = np.sort(np.asarray(ref_edges, dtype=float))
+    fed = np.sort(np.asarray(fed_edges, dtype=float))
+    up = np.asarray(up_rises, dtype=float)
+    dn = np.asarray(dn_rises, dtype=float)
+    if up.size == 0 or dn.size == 0:
+        raise MeasurementError("up or dn never rises, so the detector made no whole comparison")
+
+    edges = []
+    for name, inputs, pulse in (("reference", ref, up.min()), ("feedback", fed, dn.min())):
+        before = inputs[inputs <= pulse]
+        if before.size == 0:
+            raise MeasurementError(
+                f"the first detector pulse at {pulse * 1e9:.3f} ns has no {name} edge before it"
+            )
+        edges.append(before[-1])
+    return tuple(edges)
+
+
+def phase_errors(ref_edges, fed_edges, first=None):
+    """Feedback minus reference edge time of each comparison.
+
+    first is the (reference, feedback) pair of the first comparison, from which edges pair in
+    arrival order, as the detector pairs them. An error beyond half a compare period is refused,
+    because it means a lost edge or a lost pairing. Without first, each feedback edge pairs with
+    the nearest reference edge, which reads a lag beyond half a compare period as a lead.
+    """
     ref = np.sort(np.asarray(ref_edges, dtype=float))
     fed = np.sort(np.asarray(fed_edges, dtype=float))
     if ref.size == 0 or fed.size == 0:
         raise MeasurementError("phase errors need reference and feedback edges")
 
-    after = np.minimum(np.searchsorted(ref, fed), ref.size - 1)
-    before = np.maximum(after - 1, 0)
-    nearest = np.where(
-        np.abs(fed - ref[before]) <= np.abs(fed - ref[after]), before, after
-    )
-    return fed, fed - ref[nearest]
+    if first is None:
+        after = np.minimum(np.searchsorted(ref, fed), ref.size - 1)
+        before = np.maximum(after - 1, 0)
+        nearest = np.where(
+            np.abs(fed - ref[before]) <= np.abs(fed - ref[after]), before, after
+        )
+        return fed, fed - ref[nearest]
+
+    # arrival order from the first comparison
+    if ref.size < 2:
+        raise MeasurementError("phase errors need two reference edges for the compare period")
+    period = float(np.median(np.diff(ref)))
+    ref = ref[ref >= first[0]]
+    fed = fed[fed >= first[1]]
+    count = min(ref.size, fed.size)
+    if count == 0:
+        raise MeasurementError("no reference or feedback edge from the first comparison on")
+    times = fed[:count]
+    errors = times - ref[:count]
+
+    beyond = np.flatnonzero(np.abs(errors) > 0.5 * period)
+    if beyond.size:
+        n = beyond[0]
+        raise MeasurementError(
+            f"comparison {n} at {times[n] * 1e9:.3f} ns has an error of {errors[n] * 1e12:.1f} ps,"
+            f" beyond half the {period * 1e12:.1f} ps compare period (a lost edge or pairing)"
+        )
+    return times, errors
 
 
 def lock_point(times, errors, flag_times=(), tolerance=25e-12, hold=100, end=None):

@@ -8,18 +8,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from .measure import phase_errors
+from .measure import first_comparison, phase_errors
 from .waveform import crossings, read_wrdata
 
 
 def lock_transient(runs, out, netlist="schematic"):
     figure, (vc_axis, error_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
     for label, path in runs:
-        data = read_wrdata(path, ["time", "ref", "fed", "vc", "vdd"])
+        data = read_wrdata(path, ["time", "ref", "fed", "up", "dn", "vc", "vdd"])
         t, half = data["time"], 0.5 * data["vdd"]
-        ref = crossings(t, data["ref"] - half, 0.0, "rise")
-        fed = crossings(t, data["fed"] - half, 0.0, "rise")
-        times, errors = phase_errors(ref, fed)
+        ref, fed, up, dn = (
+            crossings(t, data[name] - half, 0.0, "rise") for name in ("ref", "fed", "up", "dn")
+        )
+        times, errors = phase_errors(ref, fed, first_comparison(ref, fed, up, dn))
         vc_axis.plot(t * 1e9, data["vc"], label=label)
         error_axis.plot(times * 1e9, errors * 1e12, ".", markersize=3, label=label)
 

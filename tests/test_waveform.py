@@ -34,10 +34,11 @@ def test_read_good_table(cases):
     np.testing.assert_allclose(data["vsup#branch"], [-1e-3, -2e-3, -3e-3, -2e-3])
 
 
-def test_scale_is_always_time(tmp_path):
+@pytest.mark.parametrize("scale", ["TIME", "v(t)"])
+def test_scale_is_always_time(tmp_path, scale):
     path = tmp_path / "scale.txt"
-    path.write_text(" TIME v(a)\n 0 1\n 1e-9 2\n")
-    assert "time" in read_wrdata(path)
+    path.write_text(f" {scale} v(a)\n 0 1\n 1e-9 2\n")
+    np.testing.assert_allclose(read_wrdata(path, ["time", "a"])["time"], [0, 1e-9])
 
 
 def test_missing_file_fails(tmp_path):
@@ -46,19 +47,29 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "case",
+    "case, reason",
     [
-        "wrdata_empty.txt",
-        "wrdata_no_header.txt",
-        "wrdata_header_only.txt",
-        "wrdata_short_row.txt",
-        "wrdata_text_value.txt",
-        "wrdata_nan.txt",
+        ("wrdata_empty.txt", "file is empty"),
+        ("wrdata_no_header.txt", "not a header"),
+        ("wrdata_header_only.txt", "no data rows"),
+        ("wrdata_short_row.txt", "row 3 has 2 values, header has 3"),
+        ("wrdata_long_rows.txt", "row 2 has 4 values, header has 3"),
+        ("wrdata_text_value.txt", "row 3 is not numeric"),
+        ("wrdata_nan.txt", "nan or inf"),
+        ("wrdata_inf.txt", "nan or inf"),
+        ("wrdata_time_backwards.txt", "time scale goes backwards"),
+        ("wrdata_duplicate_conflict.txt", "two different columns are both named c0p"),
     ],
 )
-def test_garbled_file_fails(cases, case):
-    with pytest.raises(WaveformError):
+def test_garbled_file_fails(cases, case, reason):
+    with pytest.raises(WaveformError, match=reason):
         read_wrdata(cases / case)
+
+
+def test_repeated_time_point_is_kept(cases):
+    # a repeated time point puts no sample out of order, so only a step below zero is refused
+    data = read_wrdata(cases / "wrdata_time_repeated.txt", ["c0p"])
+    np.testing.assert_allclose(data["time"], [0, 1e-10, 2e-10, 2e-10, 3e-10])
 
 
 def test_missing_vector_fails(cases):
@@ -66,11 +77,9 @@ def test_missing_vector_fails(cases):
         read_wrdata(cases / "wrdata_good.txt", ["c0p", "c1p"])
 
 
-def test_conflicting_duplicate_fails(tmp_path):
-    path = tmp_path / "duplicate.txt"
-    path.write_text(" time v(a) a\n 0 1 1\n 1e-9 2 3\n")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
+def test_agreeing_duplicate_is_kept(cases):
+    data = read_wrdata(cases / "wrdata_duplicate_agrees.txt", ["c0p", "c0n"])
+    np.testing.assert_allclose(data["c0p"], [1.8, 1.2, 0.6])
 
 
 def test_crossings_on_triangle():
@@ -106,3 +115,37 @@ def test_high_intervals_with_open_ends():
     t = np.arange(7.0)
     v = np.array([1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 1.0])
     np.testing.assert_allclose(high_intervals(t, v, 0.5), [[0.0, 1.5], [3.5, 6.0]])
+
+
+def test_two_point_trace_is_enough():
+    np.testing.assert_allclose(crossings([0.0, 1.0], [0.0, 1.0], 0.25, "rise"), [0.25])
+    np.testing.assert_allclose(high_intervals([0.0, 1.0], [1.0, 0.0], 0.5), [[0.0, 0.5]])
+
+
+@pytest.mark.parametrize(
+    "t, v",
+    [
+        ([0.0], [1.0]),
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+        ([0.0, 1.0], [0.0, 1.0, 0.0]),
+        ([0.0, 1.0, 2.0, 3.0], [[0.0, 1.0], [0.0, 1.0]]),
+        ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [0.0, 1.0]]),
+        ([], []),
+    ],
+)
+def test_garbled_trace_fails(t, v):
+    with pytest.raises(WaveformError):
+        crossings(t, v, 0.5, "rise")
+    with pytest.raises(WaveformError):
+        high_intervals(t, v, 0.5)
+
+
+def test_high_intervals_from_a_start_on_the_level():
+    # the first samples sit on the level and rise after, so the record starts high
+    t = np.arange(5.0)
+    np.testing.assert_allclose(high_intervals(t, [0.5, 0.5, 1.0, 1.0, 0.0], 0.5), [[0.0, 3.5]])
+    np.testing.assert_allclose(high_intervals(t, [0.5, 0.5, 0.0, 0.0, 1.0], 0.5), [[3.5, 4.0]])
+    # a start on the level that rises and falls at once is no rising edge
+    np.testing.assert_allclose(high_intervals(t, [0.5, 1.0, 0.0, 0.0, 1.0], 0.5), [[0.0, 1.5], [3.5, 4.0]])
+    np.testing.assert_allclose(crossings(t, [0.5, 1.0, 0.0, 0.0, 1.0], 0.5, "rise"), [3.5])
+    assert high_intervals(t, np.full(5, 0.5), 0.5).shape == (0, 2)

@@ -82,3 +82,78 @@ edges, so the fitted edge deviation was 40 to 73 ps for reasons other than rippl
 now prints `ripple_jitter_pp_ps` only after a locked acquisition, and says why on stderr
 otherwise. The ripple run has since become a window at the end of the acquisition's own
 transient, which starts in lock (loop failure notes).
+
+## Lock criterion set by the test's flag, not by 25 ps
+
+With the loop post's limit changed to 12.5 or 30 ps, or its hold to 50 comparisons, every test
+still passed. The locking test placed a window flag a few comparisons after the error came
+inside 25 ps, so the flag alone set the expected lock point. The loop tests now include a
+settle with no flag that reads -28 ps at comparison 29 and -14 ps at comparison 31, so only a
+25 ps limit gives a lock point of 30, and records that hold 99 and 100 comparisons inside the
+limit after it (no lock and lock).
+
+## A lock at the wrong multiple read as locked
+
+The post printed the harmonic sample in lock but never judged it, and the test expected it high
+for lock_t, which runs in the T band, where a true lock samples c2 low against c0. A loop that
+settled at D = T in the 2T band printed `locked = 1`. The post now takes the band
+(`--band t` or `--band 2t`), refuses a record whose reference period is not 1 or 2 input periods
+as that band says, and counts a lock only when the sample holds the band's level (low in the T
+band, high in the 2T band) from the lock point to the end. Otherwise it prints `locked = 0` and
+says on stderr whether the sample read the other level or changed.
+
+## Phase error of a lag over half a compare period
+
+Each feedback edge was paired with the nearest reference edge, so a lag of 1.3 ns at the 2T
+band's 2.5 ns compare period read as a lead of 1.2 ns. Edges now pair in arrival order from the
+detector's first comparison. Both detector outputs pulse in every comparison (the lagging one
+for the reset pulse), so the first up pulse names that comparison's reference edge and the
+first dn pulse its feedback edge (`first_comparison`). An error beyond half a compare period is
+refused, because from there a lost edge and a long lag cannot be told apart. Tests read a
+start error of 0.45 of the compare period with both signs, and refuse 0.52 and 0.6 of it and a
+lost feedback edge. The lock plot pairs the same way. The model-agreement post still
+uses the nearest-edge pairing, which reads the same below half a compare period.
+
+## Ripple window that could include the acquisition
+
+The ripple window's start defaulted to 0, so only the configuration kept the acquisition out of
+the supply-jitter figure. `--ripple-from` is now required with the loop bench and must not come
+before `--stop`, the end of the judged acquisition.
+
+## More guards that no test held
+
+A second set of one-line changes to a scratch copy of the measurement code left the tests
+passing for, among others, the one-edge-per-phase check in the spacing figure, the
+time-backwards check in the wrdata reader, the trace shape and length checks, the strictly
+rising VC grid, the 1.5-period gap and record-end margins of the lock point, the record's
+last-20-cycle input duty, and the 1.5-period ph0 check in lock. Each now has a test just inside
+and just outside its limit where it has one, and a garbled input that must fail (for example
+`wrdata_time_backwards.txt`, whose time steps back by 0.1 fs, against `wrdata_time_repeated.txt`,
+whose repeated time point is accepted).
+
+The garbled wrdata tests only asked for some error, so a file refused for the wrong reason still
+passed. Each case now has to give its own message, and `wrdata_inf.txt` and a pair of duplicate
+columns that disagree joined them. The other limits that had a test on one side only now have
+one on each side: a tap lag of 0.49 and 0.51 of a period, VC grid ends 0.9 and 1.1 mV short of
+the range, 10 and 9 edges for the edge jitter and a step of 1.45 and 1.55 periods, a flag ending
+0.9 and 1.1 ns before a comparison, a reference period 0.08 and 0.12 input periods off its band,
+a record 0.5 and 2 ppm short of its stop time, and ph0 ending 1.4 and 1.6 periods before the end
+of the lock run (1.39 and 1.61 in the ripple run). Applied to a scratch copy, each of the changes named in this
+note (the limit at 12.5 or 30 ps, a hold of 50, the harmonic sample left unjudged, nearest-edge
+pairing, a ripple window from 0) and each of these limits moved past its tested case now fails
+at least one test.
+
+We then swept the wrdata reader, the measurements and the loop post with every comparison moved
+to its neighbour (`<` to `<=`, `==` to `!=` and so on) and every constant moved by one or by 20%,
+353 changes in all. 90 survived the tests as they stood during the sweep. The new tests for them
+cover a glitch on c0 just after the first judged edge, a first pulse that dies after c0,
+gain_ratio with one and with two points in its range, a spacing window of a single cycle,
+overshoot from two comparisons, duty from exactly the cycles asked for, a runt window flag at
+0.55 and 0.45 of VDD, the f, p and m suffixes of the stop time, and a supply current that creeps
+over the lock so that the power shows its window. 69 changes still pass. Of those, 45 flip a
+comparison between two times, voltages or signs that are never exactly equal in a record. Most
+of the rest give the same answer on any record (the period taken from ph1 instead of ph0, an
+exit code of 2 instead of 1) or move a level by 1 pV, the record's end by one sample, or a
+window by one whole cycle of a periodic test signal. The harmonic sample judged at 0.6 of VDD,
+the tap glitch limit at 0.6 of a period and a lock span that needs three ph0 edges instead of
+two also pass, because no test record comes near them.
