@@ -18,9 +18,9 @@ Xbias vc ibias rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 * stage 1 starving pair of one cell, on its own supply
 Vddr vddr 0 {vdd}
 Vmn mn 0 0.9
-XMN mn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN mn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmp mp 0 0.9
-XMP mp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP mp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * the eight cells of the line as gate load on vbp and vbn
 Xl1 vdd 0 l1p l1n vbp vbn 0 vdd 0 dcell

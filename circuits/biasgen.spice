@@ -13,19 +13,19 @@ XMR4 vbf vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMK1 vbp vdd sum vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt, holds the branch drains near 1.2 V
 
 * floor current
-XMF1 sum vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  ; floor, sets the longest delay
+XMF1 sum vbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  ; floor, narrowed so that code 0 reaches the 2T band's long end
 
 * small W/L branch
 XMG1 sum vc vss vss sky130_fd_pr__nfet_01v8 L=5.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; low gain, on from 0.6 V, about 13 uA at 1.5 V
 
 * diode-stacked branch, on above about two thresholds
-XMT1 sum vc stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.6 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78  ; on near 1.2 V, steepens the top end
-XMT2 stack stack vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; diode under the stacked device
+XMT1 sum vc stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98  ; on near 1.2 V, steepens the top end, sized for the supply limit at ff
+XMT2 stack stack vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; diode under the stacked device, half its width
 
 * body-driven branch in deep n-well
 * VC sees only the gate of XMB4. The p-well is half of a buffered copy of VC, and the follower
 * current limit times XRB2 caps it below 0.4 V, so the source junction of XMB1 never conducts.
-XMB1 sum vbf vss pwell sky130_fd_pr__nfet_01v8 L=1 W=1.52 nf=1 ad=0.4408 as=0.4408 pd=3.66 ps=3.66  ; 6 to 12 uA as the p-well rises to its ceiling
+XMB1 sum vbf vss pwell sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; 5 to 9 uA as the p-well rises to its ceiling
 XMB4 shift vc vss vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; shifts VC up by one Vsg
 XMB2 flim shift copy vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; shifts back down, copy within 0.2 V of VC
 XRB1 copy pwell vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5  ; divider top, about 200 kohm
@@ -33,26 +33,27 @@ XRB2 pwell vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5  ; divider bottom, equ
 
 * summing diode and vbn copy
 * vbp and vbn carry about 2 pF of cell gates, and their time constant sets how fast the delay
-* follows VC. The branches therefore sum the full stage 1 current rather than half of it.
-XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=1.54 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66  ; the diode left at code 3, cells run 1.3 times their code 2 current
+* follows VC. The diodes have the starving devices' own lengths, because at these short lengths a
+* diode of another length lets the cell current drift away from the branch current at low bias.
+XMD1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.54 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66  ; the diode left at code 3, with the code 2 legs half the cells' main leg
 
 * range legs
 * The range code widens the summing diode, so the cells mirror a smaller share of the branch
 * current: codes 0 to 3 give about 0.65, 0.8, 1 and 1.3 of the code 2 current. Each rng bit high
 * turns its leg off (thermometer, rngK = code > K), and vbn follows because XMD2 copies vbp.
-XMD1A vbp vbp legs2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.46 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  ; with XMD1 gives the W 2 diode of code 2
+XMD1A vbp vbp legs2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.46 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  ; with XMD1 gives the W 2 diode of code 2
 XMS1A legs2 rng2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, its drop small against the diode's
-XMD1B vbp vbp legs1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; code 1, 0.8 of code 2
-XMS1B legs1 rng1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1C vbp vbp legs0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; code 0, 0.65 of code 2
-XMS1C legs0 rng0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1B vbp vbp legs1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; code 1, 0.8 of code 2
+XMS1B legs1 rng1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMS1A
+XMD1C vbp vbp legs0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; code 0, 0.65 of code 2
+XMS1C legs0 rng0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMS1A
 
-XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; equal to the stage 1 starving device
+XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; 0.8 of the code 2 diode, its larger drain voltage makes up the rest
+XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half the cells' n starving device, as on the p side
 
 * decoupling
 * Kept small because the cell gates already tie vbp to vdd and vbn to vss.
-XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5  ; 5 by 5 um, small against the cell gates
+XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5  ; as XC1
 
 .ends biasgen

@@ -20,17 +20,17 @@ Vst st 0 1.2
 Vsb sb 0 1.2
 
 * floor
-XMF1 sf vbf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMF1 sf vbf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * small W/L
 XMG1 sg vc 0 0 sky130_fd_pr__nfet_01v8 L=5.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * diode-stacked
-XMT1 st vc stack 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.6 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
-XMT2 stack stack 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMT1 st vc stack 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMT2 stack stack 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * body-driven, level shifter and divider
-XMB1 sb vbf 0 pwell sky130_fd_pr__nfet_01v8 L=1 W=1.52 nf=1 ad=0.4408 as=0.4408 pd=3.66 ps=3.66
+XMB1 sb vbf 0 pwell sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMB4 shift vc 0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 flim shift copy 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB1 copy pwell 0 sky130_fd_pr__res_xhigh_po_0p35 l=17.5

@@ -8,9 +8,9 @@ Vdd vdd 0 {vdd}
 
 * bias, diodes equal to the stage 1 starving pair
 Irefp vbp 0 {iref}
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.7 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Irefn vdd vbn {iref}
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band level
 Vauxsrc auxsrc 0 {auxv}
