@@ -41,18 +41,38 @@ Start-up sequence
 After reset the block waits until the count moves, so that the first window never starts while
 the prescaler's counter is still held in reset. The sequence is then:
 
-1. ``clk_en`` falls (state STOP). One cycle later ``run`` falls and ``preset`` rises, and a fresh
-   window starts (MEASURE). When the window ends in range, the band is set, still with ``clk_en``
-   low.
-2. After the preset hold (CTRL bits 15:8, 16 cycles by default) ``preset`` falls and ``run``
-   rises together (ARM).
-3. One cycle later ``clk_en`` rises (ACQUIRE).
-4. Lock is declared after 64 consecutive cycles with both synchronised window flags low (LOCKED).
+1. ``clk_en`` falls (STOP). One cycle later, with the line empty, ``run`` falls and ``preset``
+   rises, and a fresh window starts (MEASURE). When the window ends in range, the band and the
+   range code are set, still with ``clk_en`` low.
+2. HOLD strobes the VC comparators every 4 cycles. It ends on the first synchronised reading of
+   ``vc_high`` once the preset hold (CTRL bits 15:8, 16 cycles by default) has passed, so the
+   hold is a minimum and the comparator decides when VC has reached VDD.
+3. ``preset`` falls and ``clk_en`` rises on the same edge, with ``run`` still low (FILL). The line
+   fills and runs for 2 cycles (40 ns). After ``clkin``'s two retiming flops that leaves 14 input
+   pulses before ``run`` at 400 MHz and 30 at 800 MHz, against the 8 the line needs, so the first
+   pulse into a line at rest, which may die in cell 5, is never counted.
+4. ``run`` rises (ACQUIRE). In the fast domain it starts the feedback divider, which starts the
+   detector, and the reference divider follows on the first or second ``tap0`` edge after the
+   first feedback edge, as the D reading and ``swap`` select.
+5. Lock is declared after 64 consecutive cycles with both synchronised window flags low (LOCKED).
 
-``run`` and ``preset`` only move when ``clk_en`` has been low for a whole cycle, and the band only
-moves at the end of MEASURE, so a band switch can never glitch a divider or an output. From a
-power-up at tt the lock flag rises about 225 system cycles (4.5 us) after reset, of which
-128 cycles are the band measurement.
+``run`` falls and ``preset`` rises only once ``clk_en`` has been low for a whole cycle, and the
+band and code move only at the end of MEASURE, so a band switch can never glitch a divider or an
+output. With the band override, MEASURE takes one cycle. If VC never reads high, HOLD keeps
+strobing, and after 256 cycles ``lock_fail`` rises.
+
+The D reading and swap
+~~~~~~~~~~~~~~~~~~~~~~
+
+The reference divider's start depends on whether the line at VDD is longer than T, which flops
+on the tap buffers read during FILL. Near D = T that reading can be wrong, and a wrong pairing
+either settles at D = T, where the harmonic check sees it, or walks towards 3T until the line
+stops. ``swap`` tells the fast domain to take the other reading. The block asks for it after a
+harmonic disagreement, a lock timeout, or a ``slip`` before lock, which is what a stopped line
+gives, and applies it at the end of the next MEASURE, so it changes at most once a start and only
+with the clock gated. A lock clears it at once, and a new band or code clears it at the end of
+MEASURE. After a lost edge in lock the other reading is wrong, so the loop may need a second
+restart, which takes the first reading back.
 
 Supervision
 -----------
@@ -61,23 +81,32 @@ Every restart goes back to step 1 with a fresh measurement. The causes are:
 
 * a window flag held for 2 cycles after lock,
 * ``slip`` during acquisition or after lock,
-* the harmonic sample disagreeing with the band for 2 cycles after lock (``harm`` must be high in
-  the 2T band and low in the T band),
+* the harmonic sample disagreeing with the band for 2 cycles, once both window flags have been
+  low for 4 cycles, in ACQUIRE or after lock (``harm`` must be high in the 2T band and low in the
+  T band),
 * a window count outside the current band's range during acquisition or after lock,
-* no lock within 256 cycles of ``clk_en`` rising (the lock timeout, see below),
-* a write of the restart bit.
+* no lock within 256 cycles of ``run`` rising (the lock timeout, see below),
+* a write of the restart bit, which also clears the range search.
+
+During a right 2T acquisition from a line shorter than 1.25 T the harmonic sample reads low for up
+to about 110 ns, but the window flags are set all that time, so the check does not fire.
+
+After lock, either window flag stops the pump at once through a gate on the top level that
+``locked`` enables. The gate follows the flag and is not latched: one lost input pulse sets a flag
+for a few nanoseconds and the pump runs again, while a stopped reference holds ``dn_wide`` and
+VC stays where it was until the block restarts the loop.
 
 When the count stops moving for 8 cycles the block enters LOST. It gates the clock and raises
 ``freeze`` and ``ref_lost``, and a cycle later it drops ``run`` and ``preset``, so the pump holds
 VC. When edges return it goes straight to MEASURE. A very slow input keeps moving the count now
 and then, so after edges return the measurement runs its whole window even when the count
-pauses, and such an input ends in ``band_fail`` rather than in a cycle through LOST. A short gap in the
-reference (50 ns at 560 MHz) is caught earlier by the held ``dn_wide`` flag and restarts the loop
-without entering LOST.
+pauses, and such an input ends in ``band_fail`` rather than in a cycle through LOST. A stopped
+reference is caught first by the held ``dn_wide`` flag, which restarts the loop within about
+5 cycles, and LOST follows once the count has been still for 8.
 
 With the band override set the sequencer skips the measurement and takes the band from the
 register, and the count no longer restarts the loop. The d_cosim wrapper uses this for the loop
-bench, because a 2.56 us measurement is too long for a transistor run.
+benches, because a 2.56 us measurement is too long for a transistor run.
 
 Range code
 ----------
@@ -94,21 +123,34 @@ clock runs.
      - Counts per window
      - Initial code
    * - T
-     - below 142, 142 to 169, 170 and up
-     - 1, 2, 3
+     - below 148, 148 to 162, 163 and up
+     - 0, 1, 2
    * - 2T
-     - below 195, 195 to 221, 222 to 244, 245 and up
-     - 0, 1, 2, 3
+     - below 216, 216 and up
+     - 0, 1
+
+For each count the table takes the code that leaves the fewest corners with their lock VC outside
+the comparator window, and among those the one whose worst lock VC lies nearest the window's
+middle (17/36 of VDD). The curves are the line bench's per-code tables on the present cell at tt
+(``build/line/line_A_tt``) and ss (``build/line/line_A_ss2``) and the model's typed-in ff figures,
+each over 0.3 to 1.5 V. The band edges then start at T0 (400 MHz), 2T0 (546 MHz) and 2T1
+(800 MHz). Above about 528 MHz in the T band no code keeps both ss and ff inside the window on
+this cell, and codes 3 (T) and 2 and 3 (2T) are reached only through the search.
 
 The window flags never choose the code. On a lock timeout the block enters SENSE with ``clk_en``
-still high, raises ``vc_strobe`` for 2 cycles, and reads the synchronised ``vc_high`` and
-``vc_low`` 4 cycles after the strobe rose. A reading only steps the code when the previous timeout,
-at the same code and with a restart in between, gave the same reading. ``vc_high`` steps up and
-``vc_low`` steps down, and each step restarts from step 1. A lock, or a restart for any other
-cause, drops an unpaired reading, so an overshoot or a lost pairing never moves the code. For
-example, a feedback edge lost during acquisition at 700 MHz holds VC at VDD until the timeout.
-The reading says ``vc_high`` at 2T2, but the restart clears the lost pairing and the loop locks
-at 2T2 again, so the reading is dropped.
+still high, raises ``vc_strobe`` for 2 cycles, and reads the synchronised ``vc_high`` and ``vc_low``
+4 cycles after the strobe rose. A reading only steps the code when the previous timeout at the same
+code on the same D reading gave the same reading. ``vc_high`` steps up and ``vc_low`` steps down,
+and each step restarts from step 1. Because the start after a timeout takes the other D reading, the
+block keeps one unpaired reading for each, and a restart that asks for the other reading (a harmonic
+disagreement or a slip before lock) keeps both. A start on a wrong reading says nothing about the
+code, so dropping the reading there would leave the search unable to step wherever the other reading
+pairs wrongly. A lock, or a restart for any other cause, drops both, so an overshoot or a lost
+pairing never moves the code. In the T band the reading has no effect, so a step there takes three
+timeouts instead of two. For example, a feedback edge lost during acquisition at 700 MHz holds VC at
+VDD until the timeout. The reading says ``vc_high`` at 2T1, but the restart clears the lost pairing
+and the loop locks at 2T1 again, so the reading is dropped. The comparators trip at 27/36 and 7/36
+of VDD (1.35 V and 0.35 V at 1.8 V), and a lock reached before the timeout is kept wherever VC sits.
 
 A timeout raises ``lock_fail`` only where no search step can follow it:
 
@@ -126,7 +168,16 @@ search stays in that band.
 
 The code found is kept per band (the band the count picks) and reused on a restart while the count
 stays in the same initial-code bin. A count in a new bin takes the table's code and clears the
-search. With the range override set, ``rng`` follows CTRL bits 6:5 and no strobe is raised.
+search. With the range override set, ``rng`` follows CTRL bits 6:5 and only HOLD strobes the
+comparators.
+
+The search relies on the pump driving VC towards VDD when the code is too slow. Under the
+feedback-side start it does not when the line at VDD is already longer than the band's multiple:
+the first feedback edge then pairs with a ``tap0`` edge one period too late, the detector asks for
+more delay and VC falls to 0 V. In the model's ss figures this happens at 546 MHz (2.13 ns at T2
+against T = 1.83 ns), where the search steps down to T0 instead of up to 2T0. The fix belongs to
+the start-up circuit (a reference-first start when the reading finds D above the band's multiple)
+and is not in the RTL.
 
 Ports
 -----
@@ -154,13 +205,16 @@ Ports
      - c2 sampled at c0's rising edge
    * - ``vc_high``, ``vc_low``
      - in
-     - VC comparators, latched on ``vc_strobe`` (VC above VDD - 0.45 V, below 0.35 V)
+     - VC comparators, latched on ``vc_strobe`` (VC above 27/36 of VDD, below 7/36 of VDD)
    * - ``rng[2:0]``
      - out
      - range code, thermometer
    * - ``vc_strobe``
      - out
-     - comparator strobe, 2 cycles a reading, low outside the search
+     - comparator strobe, 2 cycles a reading, every 4 cycles in HOLD and once in SENSE
+   * - ``swap``
+     - out
+     - take the other D reading at this start
    * - ``clk_en``
      - out
      - input clock gate enable (retimed again in ``clkin``)
@@ -169,7 +223,7 @@ Ports
      - VC driven to VDD
    * - ``run``
      - out
-     - detector and band dividers released
+     - dividers and detector released, 2 cycles after ``clk_en``
    * - ``band``
      - out
      - 1 selects the 2T band
@@ -207,7 +261,7 @@ Registers
    * - 0x4
      - STATUS
      - 0 locked, 1 band, 2 band_fail, 3 lock_fail, 4 ref_lost, 5 search running, 7:6 range code,
-       11:8 sequencer state (SENSE is 8)
+       11:8 sequencer state (FILL is 4, SENSE is 8), 12 swap
      - 0x0
      - read only, the flags follow the sequencer
    * - 0x8
@@ -237,22 +291,18 @@ node list is the top bit of its vector.
    * - ``inputs[11:0]``
      - ``clk``, ``rst_n``, ``presc_clk``, ``up_wide``, ``dn_wide``, ``slip``, ``harm``,
        ``band_select``, ``vc_high``, ``vc_low``, ``range_select1``, ``range_select0``
-   * - ``outputs[9:0]``
+   * - ``outputs[10:0]``
      - ``clk_en``, ``preset``, ``run``, ``band``, ``freeze``, ``locked``, ``rng2``, ``rng1``,
-       ``rng0``, ``vc_strobe``
+       ``rng0``, ``vc_strobe``, ``swap``
 
 A few cycles after reset the wrapper writes CTRL with the band override set to ``band_select``,
 the range override set to ``range_select`` and a preset hold of 1 cycle. The band measurement
 (2.56 us) and a range search are far too long for a transistor run, so the benches choose both.
 
-In ``benches/loop_setup.spice``, shared by lock_t and loop, the deck's ``code`` parameter sets
-``range_select1`` and ``range_select0``, and the RTL's ``rng`` outputs drive the line's range
-inputs through kit buffers, like the other controls. lock_t runs at code 2 and loop at code 3.
-The comparators are not yet on the line, so ``vc_high`` and ``vc_low`` are tied low, and
-``vc_strobe`` only drives a 2 fF load. Note that ``rng`` leaves its reset code (2) at the end of
-the wrapper's MEASURE, about 60 ns before ``clk_en`` rises, so at code 3 the bias has that long
-to settle while VC is preset. ``benches/cosim_check.spice`` runs the wrapper alone with band 2T
-and code 1.
+The transistor loop benches drive the IP's controls from these outputs through kit buffers, and
+feed the comparators on the top level back as ``vc_high`` and ``vc_low``, so HOLD ends on the
+transistor comparator. ``tests/logic/cosim_check.spice`` runs the wrapper alone with band 2T and
+code 1, and holds ``vc_high`` low until 300 ns so that HOLD must outlast its minimum.
 
 Verification
 ------------
@@ -262,27 +312,53 @@ runs everything below and prints ``failures`` and ``unknown_outputs``. A Verilat
 warning or a Yosys warning counts as a failure.
 
 The cocotb bench (``tests/logic/bench.py``) drives the RTL in Icarus and closes its loops around
-``PhaseLoop`` from ``quorum_taps.model``, stepping the model to each system clock edge. The model
-takes ``preset``, ``run``, ``band``, ``clk_en``, ``freeze`` and the range code from the RTL and
-returns the window flags, ``slip``, ``harm`` and the prescaled edges. The bench latches the
-comparators on the rising edge of ``vc_strobe`` from the model's VC, with trip points at
-VDD - 0.45 V and 0.35 V. The parameters are the model's typed-in figures from
-``design_parameters``, tt unless a case says otherwise. Every case also checks the order of the
-controls on every cycle (band, ``rng``, ``run`` and ``preset`` only move with ``clk_en`` low in
-both samples, ``clk_en`` rises only after ``run``, ``rng`` is a thermometer code, no strobe in
-lock) and that no output is unknown. A lock counts only if the model's last error is within the
-specification's 25 ps and the line delay is within 3% of T or 2T. That is tighter than the 60 ps
-window behind the flags on purpose, because a line that ends just short of the lock point keeps
-both flags quiet.
+``StartupLoop`` from ``quorum_taps.startup``, stepping it to each system clock edge.
+``StartupLoop`` is the model's ``PhaseLoop`` with the start-up in edge detail:
+
+* ``clk_en`` reaches the line through two flops on the input clock, and the first pulse into the
+  line at rest never reaches c5,
+* ``run`` reaches the feedback divider's toggle through two flops on ``tap5`` (it must lead an
+  edge by 50 ps), and the first feedback edge starts the detector,
+* the reference divider starts on the first ``tap0`` edge after that edge when the reading says
+  D above T, on the second when below, and always on the first in the T band,
+* the reading's threshold lies between T - 50 ps and T - 10 ps, placed by a seeded draw, and a
+  case can force the reading or make it wrong at every start, while ``swap`` inverts it,
+* the pump stops while ``locked`` and either window flag are high, as the top-level gate does.
+
+The model takes ``preset``, ``run``, ``band``, ``clk_en``, ``freeze``, ``locked``, ``swap`` and
+the range code from the RTL and returns the window flags, ``slip``, ``harm`` and the prescaled
+edges. The bench latches the comparators on the rising edge of ``vc_strobe`` from the model's VC,
+with the ladder's trips at 27/36 and 7/36 of VDD. The parameters are the model's typed-in figures
+from ``design_parameters``, tt unless a case says otherwise. The start-up cases stretch one
+code's curve (``shaped_parameters``) so that the line has a chosen length at VDD and locks at
+0.8 V with a chosen G, and place the release at eight phases of the input period. Each restart
+keeps its release phase, as coherent clocks would.
+
+Every case also checks the order of the controls on every cycle. Band and ``rng`` move only with
+``clk_en`` low in both samples, and ``run`` falls and ``preset`` rises only with ``clk_en`` low in
+both. ``clk_en`` rises only on a high VC reading and together with ``preset`` falling, and ``run``
+rises only after 2 cycles with the clock open. ``swap`` moves only with the clock gated or falls
+at lock, and it is never high at a start whose band or code differs from the start before.
+``rng`` is a thermometer code, ``freeze`` is never high with ``clk_en``, no strobe comes in lock,
+and no output may be unknown. At every start the gate must have passed at least 8 input pulses
+before ``run`` rose (14 at 400 MHz and 30 at 800 MHz in the model). A lock counts only if the
+model's last error is within the specification's 25 ps and the line delay is within 3% of T or
+2T. That is tighter than the 60 ps window behind the flags on purpose, because a line that ends
+just short of the lock point keeps both flags quiet. The range cases take the band and code they
+must end at from the model's ``edge_code`` in the band the count picks, or in the 2T band where
+the T band cannot reach 546 MHz and up.
 
 Results
 -------
 
 The results below come from ``signoff sim signoff/quorum_taps.toml logic --corner tt`` in the run
-folder ``build/logic_final``, on the RTL (Icarus 13, cocotb 2.1.0, ngspice 45 for the d_cosim
-check). The loops were closed around the model's typed-in figures for tt and ss (ss from the
-schematic block benches at every code), so no transistor was simulated in this run. The bench
-ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were clean.
+folder ``build/logic/run8``, on the RTL (Icarus 13, cocotb 2.1.0, ngspice 45 for the d_cosim check).
+The loops were closed around the model's typed-in figures, which come from schematic block benches
+in the runs named in ``quorum_taps/model.py``. The tt and ss figures are still from the previous
+cell, and the ff figures from the present one. No transistor was simulated in this run. The bench
+ran 64 cases and found 10 failed checks in 3 of them. Verilator and Yosys were clean. The bench took
+88 s of CPU time. Lock times count system cycles from the start of the case or from the change that
+the case makes.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +368,7 @@ ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were cl
      - Result
    * - ``lock_400``, ``lock_546``, ``lock_555``, ``lock_565``, ``lock_574``, ``lock_800``
      - lock in the band the count picks, count read back, no failure flags
-     - pass (223 to 227 cycles)
+     - pass (227 to 231 cycles)
    * - ``lock_400_system_fast``, ``_slow``, ``lock_800_system_fast``, ``_slow``
      - band edges with the system clock 100 ppm off each way
      - pass
@@ -300,8 +376,12 @@ ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were cl
      - ``band_fail`` held, clock gated, ``run`` low, no ``ref_lost``
      - pass
    * - ``reference_loss``
-     - input stopped for 2 us at 480 MHz, ``freeze`` and ``ref_lost`` within 20 cycles, VC held, relock
-     - pass
+     - input stopped for 2 us in lock at 480 MHz, VC within 10 mV of its value before the stop
+       until the restart, ``freeze`` and ``ref_lost`` within 20 cycles, relock
+     - pass (VC moved 2.3 mV)
+   * - ``missing_pulse_480``, ``missing_pulse_800``
+     - one input pulse dropped in lock, lock kept, pump stopped only while the flag is set
+     - pass (pump stopped for 4.1 ns and 3.7 ns)
    * - ``reference_gap_50ns``
      - 50 ns gap at 560 MHz, restart and relock at T without ``ref_lost``
      - pass
@@ -320,13 +400,29 @@ ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were cl
    * - ``lost_pairing_acquiring_800``
      - edge dropped during acquisition, VC at a rail with a constant error, a comparator reading
        after the timeout, relock without ``lock_fail``
-     - pass (VC 1.759 V, +633 ps)
+     - pass (VC 1.758 V, +633 ps)
    * - ``harmonic_546_fast_corner``
-     - override to 2T with ``design_parameters("ff")``, dropped edge, relock at 2T
-     - missed, the model has no ff figures
+     - overrides to 2T and to the code of ``edge_code`` with ``design_parameters("ff")``, dropped
+       edge in lock, relock at 2T within two restarts
+     - pass (relock after one restart)
+   * - ``harmonic_546_short_line``
+     - the same on a tt line stretched to 0.40 T at VDD at code 2
+     - pass (relock after one restart)
    * - ``harmonic_forced``
-     - one wrong ``harm`` cycle ignored, three restart the loop
+     - one wrong ``harm`` cycle ignored, three restart the loop with ``swap`` set, which the lock
+       clears
      - pass
+   * - ``swap_rules``
+     - ``swap`` after a harmonic restart at the same band and code (2T3), cleared at lock, and
+       low at a start with a new code or band
+     - pass
+   * - ``hold_minimum``
+     - HOLD with a 40-cycle and a 0-cycle minimum and VC reading high at once
+     - pass (44 and 4 cycles)
+   * - ``hold_waits_for_vc_high``
+     - comparator reading low for 150 and 400 cycles, clock gated until it reads high,
+       ``lock_fail`` after the timeout in HOLD only
+     - pass (clock opened 8 and 6 cycles after the reading, ``lock_fail`` after 256 cycles)
    * - ``slip_while_acquiring``
      - a one-cycle ``slip`` during acquisition restarts the loop
      - pass
@@ -337,67 +433,136 @@ ran 45 cases and found 8 failed checks in 7 of them. Verilator and Yosys were cl
      - CTRL reset value, STATUS in lock, disable and enable again
      - pass
    * - ``range_400_tt`` to ``range_800_tt``
-     - search from the table's code to a true lock at 400, 480, 546, 574 and 800 MHz
-     - pass, each at the table's code (T1, T2, T3, 2T0, 2T3)
-   * - ``range_400_ss``, ``range_546_ss``, ``range_574_ss``, ``range_800_ss``
+     - search from the table's code to a true lock at 400, 480, 546, 574 and 800 MHz, at the
+       band and code of ``edge_code``
+     - pass (T0, T1, T2, 2T0, 2T1)
+   * - ``range_400_ss``, ``range_480_ss``, ``range_574_ss``, ``range_800_ss``
      - the same at ss
-     - pass, at T1, 2T0 (after two readings at T3), 2T0 and 2T3
-   * - ``range_480_ss``
-     - the same at 480 MHz, expecting the 2T band at ss
-     - missed (band, multiple), see below
-   * - ``range_400_ff`` to ``range_800_ff``
+     - pass (T0, T3 after two steps from T1, 2T0, 2T3 after two steps from 2T1)
+   * - ``range_546_ss``
+     - the same at 546 MHz, expecting 2T0
+     - missed (lock, setting and status code, the search ends at T0), see below
+   * - ``range_546_ff``, ``range_574_ff``, ``range_800_ff``
      - the same at ff
-     - missed, the model has no ff figures
+     - pass (T1 after one step, 2T0, 2T1)
+   * - ``range_400_ff``, ``range_480_ff``
+     - the same at 400 and 480 MHz
+     - missed (reachable, setting, and lock or its error), no code reaches them in the ff line
    * - ``range_initial_code``
      - the table's code is on ``rng`` when the clock opens
      - pass
    * - ``range_override``
-     - CTRL bits 6:5 hold the code, no strobe
+     - CTRL bits 6:5 hold the code, no strobe with the clock running
      - pass
    * - ``range_lost_pairing``
-     - edge dropped during acquisition at 700 MHz, a reading towards an open position (2T3),
+     - edge dropped during acquisition at 700 MHz, a reading towards an open position,
        relock with the code held and no rejected position
-     - pass (``vc_high`` at 2T2)
+     - pass (``vc_high`` at 2T1)
    * - ``range_overshoot``
-     - a start 10% past the lock point locks again without a reading or a code change
+     - VC moved 10% past the lock point two cycles into ACQUIRE, lock within 420 cycles with no
+       strobe and no code change
+     - pass (lock 69 cycles after the move)
+   * - ``restart_clears_search``
+     - a restart written during ACQUIRE after the search stopped at T0 (250 MHz) clears it, and
+       the next timeout reads the comparators again
      - pass
+   * - ``range_steps_past_the_other_reading``
+     - 480 MHz with the band override at 2T, search from 2T2 down to the code of ``edge_code``,
+       where after each timeout the other reading ends in a harmonic restart or a reading of its own
+     - pass (2T0 after 1550 cycles)
    * - ``range_new_bin``
-     - a move from 800 to 700 MHz takes the new bin's code
+     - a move from 800 to 600 MHz takes the new bin's code
      - pass
+   * - ``start_2t_0p90``, ``start_2t_t_minus_20ps``, ``start_2t_t_plus_20ps``, ``start_2t_1p35``,
+       ``start_2t_2t_minus_20ps`` (800 MHz), ``start_t_0p60`` (500 MHz)
+     - release at eight phases of the period, lock at the band's multiple with no restart (one
+       allowed at T - 20 ps)
+     - pass, no restart at any phase
+   * - ``start_2t_t_plus_20ps_wrong``, ``start_2t_1p35_wrong``, ``start_2t_0p90_wrong``,
+       ``start_2t_t_minus_20ps_wrong``
+     - the same with the reading wrong at every start, relock at 2T after one restart
+     - pass, one restart at every phase
+   * - ``start_2t_0p40_gain_floor``
+     - a start from 0.40 T at 546 MHz with G = 0.025, no restart
+     - pass (110 cycles at every phase)
 
-``range_480_ss`` stays a listed miss. The search starts at T2, which cannot reach 480 MHz at ss,
-takes two ``vc_high`` readings and steps to T3, where the loop locks in the T band after 1031
-cycles with a 5.2 ps error. The case expects the 2T band. In the ss figures T3 reaches 480 MHz
-only at VC = 1.39 V, above the comparator's trip point (1.26 V at a 1.71 V supply) and outside
-the usable range, which ends at 1.31 V. 2T0 would lock there at 0.84 V. The search reads the
-comparators only after a timeout, so a lock at T3 is never read. Whether such a lock should stand
-or be stepped on to 2T is a decision for the range search and not for the case, so the case keeps
-its expectation.
+``range_546_ss`` stays a listed miss. At 546 MHz the count picks the T band and the table starts at
+T2, where the ss line is 2.13 ns at VDD against T = 1.83 ns, so no T-band code can lock. Under the
+feedback-side start the first feedback edge pairs with the ``tap0`` edge after it, the detector asks
+for more delay, and VC falls to 0 V. The timeouts read ``vc_low``, and the search steps down to T0
+instead of up to 2T0, where the model locks at 1.07 V. At T0 the line ends 38 ps short of 2T with
+both flags quiet, and the harmonic check restarts it about every 165 cycles, so the lock timeout
+never comes and ``lock_fail`` never rises. With the previous table the search started at T3 and
+read ``vc_low`` there at -1054 ps (the case run alone in ``build/logic/dev546``, traced in
+``build/logic/trace546``). The fix belongs to the start-up circuit, as described under Range code.
 
-The model raises ``slip`` only together with a held window flag, so ``slip_while_acquiring``
-drives the input for one cycle itself. ``harmonic_forced`` does the same for ``harm``, because
-the restart after a lost edge may come from a held window flag before the harmonic check sees a
-wrong sample. A feedback edge lost in the T band only slips the detector by one cycle and the
-loop locks as usual, so both lost-pairing cases during acquisition run in the 2T band.
+``range_400_ff`` and ``range_480_ff`` stay listed misses as well. In the ff figures the T band's
+longest cell is 410.6 ps (code 0 at 0.3 V), so no code reaches 400 or 480 MHz, which need 500 and
+417 ps. At 400 MHz the search steps down to T0 and stops with ``lock_fail``, as it must. At
+480 MHz the line ends 30 ps short of T at the bottom of VC with both flags quiet (the ff window is
+39 ps), so the block declares lock, which the bench's 25 ps check refuses. Both come from the
+line's reach at ff, not from the control block.
+
+The model raises ``slip`` only together with a held window flag, so ``slip_while_acquiring`` drives
+the input for one cycle itself. ``harmonic_forced`` does the same for ``harm``, because the restart
+after a lost edge may come from a held window flag before the harmonic check sees a wrong sample. A
+feedback edge lost in the T band only slips the detector by one cycle and the loop locks as usual,
+so both lost-pairing cases during acquisition run in the 2T band. At the restart that ends
+``reference_loss``, ``locked`` falls one cycle before ``run`` does, so the pump runs on the held
+``dn_wide`` for that cycle and VC falls to 0.61 V before the preset (the case run alone in
+``build/logic/dev_loss``, traced in ``build/logic/trace_loss``). The lock was already given up by
+then.
+
+Each rule of the sequencer was also broken on a copy of the RTL or of ``StartupLoop`` and the
+cases that cover it run there (run folders ``build/logic/mut/NAME/run``). Every change was caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change on the copy
+     - Failed checks
+   * - restart clear tested after the ACQUIRE clear
+     - ``restart_clears_search`` (search cleared, searched again)
+   * - HOLD ends on the counter alone
+     - ``hold_waits_for_vc_high`` (4)
+   * - HOLD ends on the reading alone
+     - ``hold_minimum`` (hold 40)
+   * - harmonic check without the quiet flags
+     - ``start_2t_0p40_gain_floor``, ``harmonic_546_short_line`` (4)
+   * - harmonic restart after one wrong cycle
+     - ``harmonic_forced`` (one cycle ignored)
+   * - ``swap`` kept across a new band or code
+     - ``swap_rules`` (3)
+   * - ``swap`` never set
+     - the four ``_wrong`` start cases, ``swap_rules``, ``harmonic_forced`` (6)
+   * - slip before lock without the other reading
+     - ``start_2t_1p35_wrong``
+   * - no FILL (``clk_en`` and ``run`` rise together)
+     - ``lock_400``, ``lock_800`` (order, line filled before run)
+   * - no fast pump gate in the model
+     - ``reference_loss``, ``missing_pulse_480``, ``missing_pulse_800`` (7)
+   * - a latched pump gate in the model
+     - ``missing_pulse_480``, ``missing_pulse_800`` (pump running)
+   * - one unpaired reading for both D readings
+     - ``range_steps_past_the_other_reading`` (lock, setting)
+   * - a restart for the other reading drops the unpaired reading
+     - ``range_steps_past_the_other_reading``, ``range_800_ff`` (lock, setting)
 
 The reset test (``tests/logic/reset_tb.sv``, Icarus) holds reset with no reference, releases it,
 runs 200 cycles without and 400 cycles with a reference, and reads every register. No output bit
-was unknown (``unknown_outputs = 0``) in the same run.
+was unknown (``unknown_outputs = 0``) in the same run. With the reset of ``swap`` removed on a
+copy it reports that bit (``unknown_outputs = 1``).
 
-The d_cosim check ran ``benches/cosim_check.spice`` with ``dll_ctrl_cosim`` in Icarus in the same
-run. After reset release at 45 ns, the band and the range code (code 1) were set at 190 ns,
-``preset`` fell and ``run`` rose at 230 ns, ``clk_en`` rose at 250 ns, and ``locked`` rose 66
-cycles after ``dn_wide`` cleared. ``vc_strobe`` stayed low with the range override set.
-
-Through ``benches/loop_setup.spice`` the RTL drives the range code of the transistor loop.
-lock_t at tt (run folder ``build/logic_lock_t_tt``, schematic, code 2 from the override) locked
-in 98 cycles from a -511 ps start with no overshoot, 7.3 ps of static error at VC = 0.970 V and
-3.50 mW.
+The d_cosim check ran ``tests/logic/cosim_check.spice`` with ``dll_ctrl_cosim`` in Icarus in the
+same run. After reset release at 45 ns, the band, the range code (code 1) and the first strobe
+came at 190 ns. ``vc_high`` rose at 300 ns, ``preset`` fell and ``clk_en`` rose 2.5 cycles later
+at 350 ns, and ``run`` rose at 390 ns. ``locked`` rose 65.8 cycles after ``dn_wide`` cleared, and
+``vc_strobe`` never rose with the clock running.
 
 Planted faults
 --------------
 
-Each fault was applied to a copy of the tree and the same bench run there at tt.
+Each fault was applied to a copy of the tree and the same bench run there.
 
 .. list-table::
    :header-rows: 1
@@ -407,18 +572,18 @@ Each fault was applied to a copy of the tree and the same bench run there at tt.
      - Failed checks
      - Cases that caught it
    * - none
-     - ``build/logic_final``
-     - 8
-     -
-   * - ``range_single_reading`` (a single reading steps the code)
-     - ``build/logic_fault_range_single_reading/run``
+     - ``build/logic/run8``
      - 10
-     - ``range_lost_pairing`` (code moved from 2T2), ``lost_pairing_acquiring_800`` (``lock_fail``
-       raised at 2T3)
+     -
    * - ``band_follows_count`` (the band loads from every window)
-     - ``build/logic_fault_band_follows_count/run``
-     - 15
-     - ``reference_gap_50ns``, ``hysteresis_555_to_570``, ``range_546_ss``
+     - ``build/logic/fault_band_follows_count/run``
+     - 23
+     - ``hysteresis_555_to_570`` (band moved in lock), ``harmonic_546_fast_corner`` and
+       ``harmonic_546_short_line`` (lock dropped), ``range_steps_past_the_other_reading``
+   * - ``range_single_reading`` (a single reading steps the code)
+     - ``build/logic/fault_range_single_reading/run``
+     - 11
+     - ``range_lost_pairing`` (code moved from 2T1)
 
 The sign-off faults check needs the bench to pass without the fault first, which it does not do
 while the misses above stand. The block has not been through the OpenROAD flow here.

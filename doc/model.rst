@@ -3,43 +3,42 @@ Phase-domain model
 
 The model (``quorum_taps/model.py``) follows the loop edge by edge. Every input edge enters the
 line at c0 and leaves c5 once it has crossed five cells at the delay of the moment. The band
-dividers and the start-controlled detector pair the edges, and the pump charges the loop
-capacitor while up or down is high. The line sees VC through a first-order lag, which stands for
-the bias and trim settling that made the first T-band lock overshoot. Its parameters come from
-short decks of the blocks at the corner being judged (``quorum_taps/blocks.py``), so a change
-in a circuit reaches the model rows at the next run.
+dividers and the detector pair the edges, and the pump charges the loop capacitor while up or
+down is high. The line sees VC through a first-order lag, which stands for the settling of the
+bias generator and the cells' bias nodes. Its parameters come from short decks of the blocks at
+the corner being judged (``quorum_taps/blocks.py``), so a change in a circuit reaches the model
+rows at the next run.
 
 Equations
 ---------
 
-With the cell delay :math:`d(v)` of the band and :math:`v_L` the VC that the line sees, an edge
-that enters at :math:`t_0` leaves c5 at the :math:`t_1` for which
+With the cell delay :math:`d(v)` of the band and code, and :math:`v_L` the VC that the line sees,
+an edge that enters at :math:`t_0` leaves c5 at the :math:`t_1` for which
 
 .. math::
 
    \int_{t_0}^{t_1} \frac{dt}{5\,d(v_L(t))} = 1,
    \qquad
-   \tau \frac{dv_L}{dt} = v_C - v_L .
+   \tau_B \frac{dv_L}{dt} = v_C - v_L ,
 
-The detector raises up on a reference edge and down on a feedback edge, and clears both one
-reset pulse :math:`t_{rp}` after the later of the two. An edge that arrives during that reset
-is lost, which is the detector's dead time. While the pump is on,
+where :math:`\tau_B` is the lag of band B. The detector raises up on a reference edge and down on
+a feedback edge, and clears both one reset pulse :math:`t_{rp}` after the later of the two. An
+edge that arrives during that reset is lost, which is the detector's dead time. ``up_wide`` is
+set when the feedback edge comes more than :math:`w_{up}` after the reference edge, and
+``dn_wide`` when it comes more than :math:`w_{dn}` before it. While the pump is on,
 
 .. math::
 
    C \frac{dv_C}{dt} = I_{up}(v_C)\,u(t) - I_{dn}(v_C)\,n(t) - I_{leak},
 
 so a comparison with error :math:`e = t_{fed} - t_{ref}` moves VC by about
-:math:`I |e| / C`, plus :math:`(I_{up} - I_{dn})\,t_{rp}/C` from the reset pulse. After run rises
-the first reference edge is ignored, so feedback edge n meets reference edge n+1 (T band) or n+2
-(2T band). A cell longer than 0.88 of the half period stops the line and its edges are dropped.
+:math:`I |e| / C`, plus :math:`(I_{up} - I_{dn})\,t_{rp}/C` from the reset pulse. An input edge
+is dropped, and never reaches c5, when the cell delay is longer than the stop share
+:math:`s_B` of the half period, or when VC lies below a curve that ended where the line stopped.
 
 The line's curve depends on the range code as well as the band. A code change acts on the bias
 nodes as VC does, so the model carries it through the same lag: the delay the line has is each
-code's curve weighted by how far the bias has moved towards that code, and the weights relax
-towards the new code with the lag's time constant. ``PhaseLoop.code`` may be set at any time;
-``acquire`` starts with the code already settled, since the control block sets it before preset
-falls.
+code's curve weighted by how far the bias has moved towards that code.
 
 Near lock the loop is first order and sampled, with per-comparison gain
 :math:`G = \bar I K_{dl} / C`, where :math:`K_{dl}` is the gain of the five cells in s/V at the
@@ -58,28 +57,46 @@ Parameters
 
 Every parameter is read from ngspice at the corner's process, supply and temperature. The decks
 are templates in ``benches/model/`` that include the corner's ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, with vcdl and dll from ``circuits/``.
+``$SIGNOFF_NETLIST``, with vcdl and dll from ``circuits/``. The line deck runs in ngspice's pipe
+mode, so the script picks each point from the ones before it and steps VC during a paused run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 38
+   :widths: 20 50 30
 
    * - Parameter
      - How it is measured
      - Deck
-   * - ``delay_t``, ``delay_2t``
-     - One row per range code, 0 to 3. Cell delay from c0 to c5 over five, each point run from
-       its own operating point at 400 MHz and fitted to its settled value. Code 2 is measured at
-       VC from 0.3 V to VDD in 0.1 V steps. Other codes are measured at 0.5, 0.9, 1.3 V and VDD
-       only, and carried onto the full grid as their ratio to code 2, interpolated linearly in
-       VC and held below 0.5 V. A code that is not measured stays a row of nan.
+   * - delay curves
+     - Cell delay from c0 to c5 over five, at each band edge's own input frequency and at the
+       code it runs on. Each point runs from its own operating point and is fitted to its
+       settled value (next paragraph). The search takes VDD and VDD - 0.4 V, then heads for the
+       lock delay with the curve's slope until two points at most 0.2 V apart bracket it, then
+       goes on, at most 0.2 V a step, until the delay lies 15% of the start error past lock or
+       the curve has flattened (a step adds less than a fifth of the delay a step adds across
+       lock). Where the slope puts lock below the grid, the next point is the bottom of VC, which
+       tells at once whether the code can reach lock. Seven points at most.
      - ``line.spice``: vcdl fed through clkin, with its muxes and tap loads
-   * - ``lag``
-     - First-order fit to the cell delay after a VC step from 1.05 V to 0.95 V in the T band at
-       code 2
-     - ``line.spice``, T band
+   * - ``lag_t``, ``lag_2t``
+     - One-pole fit to the cell delay after a VC step across lock, made at the end of the last
+       point's own run, from that point to the nearest point on the other side of lock. Both
+       ends come from their own operating points, and what is left of the first point's
+       settling is taken off. T band at 400 MHz, 2T band at 800 MHz. DR29 asks for under 40 ns.
+     - ``line.spice``
+   * - ``stop_2t``
+     - Cell delay over the half period of the longest edge that crossed the line in a record
+       where the line stopped, either at a point of a curve or with VC stepped down 50 mV every
+       8 ns below the 546 MHz curve. The share depends on the frequency, so each edge's model
+       takes only its own curve's. The T band switches down to the bottom of VC, so it has no
+       stop point, and the bench prints its longest cell against the half period.
+     - ``line.spice``
+   * - ``window_up``, ``window_dn``
+     - The detector of the pfd bench, driven with comparisons whose lead steps from 20 to 97 ps
+       with the reference ahead, then with the feedback ahead; each window lies halfway between
+       the largest lead that left its flag clear and the smallest that set it
+     - ``blocks.spice``
    * - ``i_up_*``, ``i_dn_*``
-     - Pump held up or down, DC, VC swept over the same grid, both bands
+     - Pump held up or down, DC, VC over the grid, both bands
      - ``blocks.spice``
    * - ``leak``
      - Current drawn from VC by the frozen pump and the bias generator, worst over 0.3 V to
@@ -92,39 +109,25 @@ are templates in ``benches/model/`` that include the corner's ``$SIGNOFF_HEADER`
      - AC current into the capacitor lines of dll from vc to vss
      - ``blocks.spice``
 
-Note that the bias nodes move once the cells start switching, and settle over 6 to 30 ns. A point
-read straight after the operating point would come out up to 90 ps short in the 2T band, so each
-point runs 35 ns (T band) or 70 ns (2T band) and we fit an exponential to it, leaving out the
-first four edges. Neighbouring edges are averaged first, because at the fast corner alternate
-edges differ by a few ps. A fit that leaves more than 2 ps rms, or a run that ends more than 5%
-short of its fitted value, stops the bench.
+The bias nodes move once the cells start switching and settle over 5 to 30 ns, slowest in the 2T
+band at low VC, so a point read straight after the operating point would come out up to 90 ps
+short. Each point runs 30 ns (T band) or 35 ns (2T band) and we fit an exponential to it, leaving
+out the first four edges and the first 8 ns. The point is taken once the fit's time constant is a
+quarter of the record or less, or once two fits 10 ns (T) or 15 ns (2T) apart agree within 3 ps,
+and otherwise it runs on to 50 ns or 65 ns. Neighbouring edges are averaged first, because at the
+fast corner alternate edges differ by a few ps. A fit that leaves more than 4 ps rms, or that
+ends more than 5% short of its fitted value, leaves the point out, and the search goes round it.
+Only a point where the line does not switch, or a failed point just above one, ends a curve at
+the stop.
 
-The other codes cost CPU time, so the model bench measures in each band only the codes that the
-control block picks at that band's edges (codes 1 and 3 in the T band, codes 0 and 3 in the 2T
-band, where code 0 also serves 574 MHz when the T band falls back to the 2T band). If the search
-steps an edge to a code that has not been measured, the bench runs that code's deck then and
-prints that it did. The option ``--every-code`` of ``python3 -m quorum_taps.agree model``
-measures all four codes in both bands, and the typed-in figures below were made that way.
-The coarse grid leans on the codes sharing the shape of their curves, since a code only scales
-the bias current. A sweep of all four codes at 0.2 V steps, made while the range code was added and
-not kept as a bench, showed the ratio to code 2 moving smoothly but by up to 0.3 over VC; four
-points reproduced it within about 5%, which is the accuracy to expect of the other codes' curves
-between the measured points. Shorter 2T points do not save time safely: at 50 ns the code-1
-point at 0.3 V ended 58 ps short of its fit at tt (``build/model_run_tt``), so every 2T point
-keeps 70 ns. The coarse grid starts at 0.5 V because at 0.3 V in the 2T band code 0 is close to
-stopping, and its edges scatter so much that the settling fit left 2.2 ps rms at tt
-(``build/model_run_tt2``). The control block keeps VC above 0.35 V in any case.
-
-The cell delay depends on the input frequency as well as on VC. In two single-point runs of the
-line deck at VC = 1.3 V in the 2T band (tt, 60 ns each) a cell settled to 484 ps at 400 MHz and
-to 439 ps at 800 MHz. The model bench therefore takes its curves at 400 MHz, below every point's
-lock frequency, and the agreement bench takes them at the input frequency of its own loop run.
+The cell delay depends on the input frequency as well as on VC, so each edge is measured at its
+own frequency.
 
 Random jitter estimate
 ----------------------
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
-jitter at 800 MHz is an estimate, made at the 2T lock point from three ``.noise`` runs
+jitter at 800 MHz is an estimate, made at the 2T lock point from ``.noise`` runs
 (``noise.spice``):
 
 * Cells. One stage of each kind (stage 1 pulling down, stage 2 pulling up) is held mid-swing
@@ -142,49 +145,56 @@ windows stand in for it.
 Benches
 -------
 
-Both are command benches in ``signoff/quorum_taps.toml`` with every leaf block in ``cell``.
+Both are command benches in ``signoff/quorum_taps.toml`` with every leaf block in ``cell``. Each
+runs one ngspice process at a time.
 
-``model`` measures the parameters and starts the model at the four band edges, 400 and 574 MHz
-in the T band and 546 and 800 MHz in the 2T band. Each edge runs at the code the control block
-picks from its count (count = 0.32 f in MHz; T band: below 142 code 1, 142 to 169 code 2, 170
-and up code 3; 2T band: below 195 code 0, 195 to 221 code 1, 222 to 244 code 2, 245 and up code
-3). Where the line cannot lock at that code, the bench steps one code towards the frequency, as
-the VC comparators would, and prints the code each edge used. It prints the gain, bandwidth,
-overshoot and lock time of each edge, and ``gain_cap``, the G at which that start-up overshoots
-by 10%. The cap is found by scaling both pump currents, so the line, the lag and the start error
-stay as measured, and it is a figure for the design rather than a limit. It then prints
-``lock_cycles`` (lock being an error within 25 ps for 100 comparisons, counted in input cycles
-from the first compared edge), ``bw_ratio`` and ``overshoot_pct``, each the worst of the four
-edges. An edge that no code reaches leaves
-these unprinted, so their rows fail, and the bench prints how far the band does reach. Where the
-T band cannot reach 574 MHz, the control block falls back to the 2T band, and the bench prints
-that start-up as separate figures with the suffix ``_in_2t``. ``rj_ps`` is estimated at 800 MHz
-in the 2T band at the code found for that edge. ``cpu_s`` is the CPU time of the ngspice decks
-and ``model_cpu_s`` that of the script, model runs included.
+``model`` measures the blocks and one curve for each of the four band edges, 400 and 574 MHz in
+the T band and 546 and 800 MHz in the 2T band, each at the code the control block picks from its
+frequency count (the range code table of the control block's document). Where the line cannot
+lock at that code, the bench measures the next code towards the frequency, as the VC comparators
+would step, and prints the code each edge used. Where the T band cannot reach 574 MHz, the
+control block falls back to the 2T band, and the bench prints that start-up as separate figures
+with the suffix ``_in_2t``. The model then starts at each edge as the control block starts the
+loop: VC preset to VDD, clk_en, and run 40 ns later, with the feedback-side start of
+``quorum_taps/startup.py``. It prints each edge's gain, bandwidth, overshoot and lock time, and
+``gain_cap``, the G at which that start-up overshoots by 10%, found by scaling both pump
+currents. Then ``lock_cycles`` (lock being an error within 25 ps for 100 comparisons, counted in
+input cycles from the first compared edge), ``bw_ratio`` and ``overshoot_pct``, each the worst of
+the four edges. An edge that no code reaches leaves these unprinted, so their rows fail.
+``rj_ps`` is estimated at 800 MHz in the 2T band at the code found for that edge. ``cpu_s`` is the
+CPU time of the ngspice decks and ``model_cpu_s`` that of the script.
 
-``agree`` measures the blocks and the T band's line at code 2 only, at the loop's input
-frequency, and starts the transistor loop (``loop.spice``, the dll with the drivers of the loop
-bench, at code 2) 300 ps short of lock by the model's curve, with ``.ic`` on the loop capacitor
-and preset low. Where the line cannot get that short at the corner it starts 300 ps long
-instead. The run lasts 300 ns after clk_en, and the model starts from the same VC. Each settling
-time runs from the first comparison until the detector error stays within 25 ps, and it must
-then stay there for at least 30 comparisons. The bench prints ``settle_error_pct`` as
-``100 * abs(t_model - t_transistor) / t_transistor``, with both times and the transistor run's
-CPU time. Frequency, band and offset are options of ``python3 -m quorum_taps.agree agree``; the
-configuration runs the T band at 440 MHz.
+``agree`` measures the blocks and one curve at the loop's own frequency and code (520 MHz, T band,
+code 1 in the configuration), far enough to reach lock and the start point, with the lag step.
+Where the line cannot lock at that code, it steps a code as the model bench does.
+It then runs the whole dll on transistors (``loop.spice``, with the drivers of the loop bench)
+from ``.ic`` on the loop capacitor at the VC where the model's curve is 300 ps short of lock, and
+the model from the same VC. Both follow the start-up order: clk_en at 2 ns, run ten input cycles
+later, preset, freeze, locked and the comparator strobe low, and the model carries the
+feedback-side start of ``quorum_taps/startup.py``. Each settling time runs from the first
+comparison until the detector error stays within 25 ps, and it must then stay there for at least
+30 comparisons. The transistor run first stops a fifth past the model's settling time plus those
+30 comparisons, and is lengthened 20 ns at a time up to 300 ns. The bench prints
+``settle_error_pct`` as ``100 * abs(t_model - t_transistor) / t_transistor``, with both times
+and the transistor run's CPU time. Where the line cannot get 300 ps short of lock it starts 300 ps
+long instead.
+
+``python3 -m quorum_taps.agree table``, run by hand with a corner's ``SIGNOFF_*`` settings,
+measures every code in both bands at 400 MHz at 0.3, 0.6, 0.9, 1.2 V and VDD, with a lag step
+at code 2 in each band and the blocks, and writes ``typed_figures.json`` for the figures below.
 
 Results
 -------
 
-The tt figures come from one ``signoff sim`` run of the model bench at tt on the schematic
-blocks (``build/model_tt``), which measured codes 1 and 3 in the T band and codes 0 and 3 in the
-2T band. The ss figures come from a run that measured every code (``build/model_ss``). That run
-predates ``gain_cap``, so its caps were computed afterwards from the parameters it saved
-(``loop_parameters.json``), with the bench's own function.
+Every figure below is from the model with parameters from the schematic blocks, with the
+present cell and bias generator, one ``signoff sim`` run a corner.
+The tt and ff runs picked their first codes from the control block's earlier count table (T band:
+code 1 below a count of 142, code 2 from 142, code 3 from 170; 2T band: code 0 below 195, then
+codes 1, 2 and 3 from 195, 222 and 245), which the control block has since replaced.
 
-.. list-table:: Model bench, every band edge (schematic blocks)
+.. list-table:: Model bench, every band edge (schematic blocks, present cell)
    :header-rows: 1
-   :widths: 22 10 17 17 17 17
+   :widths: 24 10 16 16 17 17
 
    * - Figure
      - Corner
@@ -192,152 +202,152 @@ predates ``gain_cap``, so its caps were computed afterwards from the parameters 
      - T, 574 MHz
      - 2T, 546 MHz
      - 2T, 800 MHz
-   * - Code used (the control block's)
+   * - Code used
      - tt
-     - 1
+     - 0 (code 1 cannot reach 500 ps)
      - 3
      - 0
      - 3
    * - G
      - tt
-     - 0.049
-     - 0.025
-     - 0.165
+     - 0.021
+     - 0.016
+     - 0.162
+     - 0.080
+   * - G at 10% overshoot (``gain_cap``)
+     - tt
+     - none from 1/16 to 16 times
+     - 0.087
+     - 0.084
+     - 0.070
+   * - Bandwidth (f)
+     - tt
+     - 0.0035
+     - 0.0025
+     - 0.0141
+     - 0.0066
+   * - Overshoot (%)
+     - tt
+     - 0
+     - 0.0
+     - 647
+     - 11.8
+   * - Lock from start (input cycles)
+     - tt
+     - 112
+     - 130
+     - 202
+     - 142
+   * - Code used
+     - ss
+     - 1
+     - 3
+     - 0
+     - 3
+   * - G
+     - ss
+     - 0.019
+     - 0.020
+     - 0.146
      - 0.079
    * - G at 10% overshoot (``gain_cap``)
-     - tt
-     - 0.093
-     - 0.054
-     - 0.139
-     - 0.088
+     - ss
+     - 0.075
+     - 0.058
+     - 0.096
+     - 0.067
    * - Bandwidth (f)
-     - tt
-     - 0.0080
-     - 0.0040
-     - 0.0144
-     - 0.0065
+     - ss
+     - 0.0031
+     - 0.0032
+     - 0.0126
+     - 0.0066
    * - Overshoot (%)
-     - tt
+     - ss
+     - 0.1
      - 0.4
-     - 0.0
-     - 15.3
-     - 7.2
+     - 17.8
+     - 12.9
    * - Lock from start (input cycles)
-     - tt
-     - 59
+     - ss
      - 98
-     - 66
-     - 110
-   * - Code used (the control block's)
-     - ss
-     - 1
-     - none reaches 574 MHz, 0 in the 2T band
-     - 0
-     - 3
-   * - G
-     - ss
-     - 0.041
-     - 0.153 (2T)
-     - 0.159
-     - 0.035
-   * - G at 10% overshoot (``gain_cap``)
-     - ss
-     - 0.072
-     - 0.105 (2T)
-     - 0.106
-     - 0.004
-   * - Bandwidth (f)
-     - ss
-     - 0.0067
-     - 0.0133 (2T)
-     - 0.0139
-     - 0.0029
-   * - Overshoot (%)
-     - ss
-     - 1.3
-     - 20.3 (2T)
-     - 20.7
-     - 15.2
-   * - Lock from start (input cycles)
-     - ss
-     - 75
-     - 110 (2T)
-     - 110
-     - 132
+     - 116
+     - 118
+     - 134
 
-At tt every edge locks at the code the control block picks, so ``lock_cycles`` (110) and
-``bw_ratio`` (0.0144) are printed and meet their limits. The lag came out at 16.9 ns and the loop
-capacitor at 0.512 pF. At ss the T band reaches only 276 to 484 MHz over the four codes, so the
-574 MHz edge has no figure in its own band and the two rows are not printed. The ss figures in
-the 574 MHz column are that edge's start-up in the 2T band, which the bench prints with the
-suffix ``_in_2t``. The lag at ss is 21.7 ns. The ff corner has no figures yet (next section).
+At tt (``build/model/tt5``) every edge locks, so ``lock_cycles`` (202) and ``bw_ratio``
+(0.0141) are printed and meet their limits. The lags came out at 11.3 ns in the T band (400 MHz,
+code 0, VC 0.3 to 0.6 V) and 21.7 ns in the 2T band (800 MHz, code 3, 0.3 to 0.7 V), both under
+the 40 ns of DR29. At 546 MHz on code 0 the line stops below 0.7 V with a cell of 0.83 of the half
+period (stop search at 0.5 V), so the 546 MHz start-up, whose G of 0.162 is twice its cap, runs
+past lock into the region where the line drops edges. It loses pairing there and still locks in
+202 cycles, and the overshoot it prints (647%) is the lost pairing rather than a lag overshoot.
+The 800 MHz edge overshoots by 11.8%, beyond the 10% that a start from VDD may take. The random
+jitter estimate at 800 MHz on code 3 is 1.35 ps from the cells, 1.77 ps from the bias generator
+and 0.21 ps from the pump, 2.23 ps in all.
 
-The 2T band at 546 MHz on code 0 overshoots by 15.3% at tt and 20.7% at ss, beyond the 10% that
-acquisition from VDD may take, and its G is above the cap at both corners (0.165 against 0.139,
-0.159 against 0.106). The ss start-up at 574 MHz in the 2T band, also on code 0, is over its
-cap as well (0.153 against 0.105). The other edges are under their caps, except 800 MHz at ss.
-There the
-start error is only 56 ps, because code 3 at VDD is just 11 ps a cell short of 500 ps, and the
-loop settles to +8.4 ps, the static error from the pump's up and down currents (33.8 and
-35.8 uA at the lock point) over the reset pulse. That static error is 15% of the start error
-whatever the pump current, so the cap printed there (0.004) only reflects a loop too slow to
-settle within the 2000 cycles of the run. We read it as a static error and not as a lag
-overshoot.
+At ss (``build/model/ss1``) every edge locks at the control block's first code, in at most 134
+cycles, with a bandwidth of at most 0.0126, so both rows are met. The 2T band overshoots by
+17.8% at 546 MHz and 12.9% at 800 MHz, and both edges run a G above their caps. The lags were
+19.9 ns (T band, 400 MHz, code 1, 0.3 to 0.6 V) and 23.6 ns (2T band, 800 MHz, 0.6 to 0.9 V).
+At ss the line at 546 MHz on code 0 still switches at 0.3 V, with its longest cell at 0.889 of
+the half period. The jitter estimate is 1.83 ps. The run took 413 CPU seconds.
 
-Two changes would bring the 546 MHz edge under 10%, and both are design decisions that have not
-been made. Scaling the 2T band's pump current in the model gives 8.5% at tt with 0.8 of the
-present current, but ss needs 0.6 of it (7.7% at 546 MHz, 7.3% at 574 MHz in the 2T band), and
-with 0.6 the slowest 2T lock is 210 cycles (800 MHz at ss), inside 400. Picking code 1 at
-546 MHz instead of code 0 gives 9.4% at tt but 12.8% at ss, so a code change alone is not
-enough. Finding and removing the slow element in the lag would help every edge at once.
+At ff (``build/model/ff2``) the line reaches neither band's low edge, so ``lock_cycles`` and
+``bw_ratio`` are not printed and both rows fail. At 400 MHz the T band's longest cell is 410.6 ps
+(code 0, VC 0.3 V) against the 500 ps that lock needs, and at 546 MHz the 2T band's code 0 gives
+722.8 ps at 0.8 V against 732.6 ps, while at 0.7 V the line already loses edges. The other two edges
+lock: 574 MHz on code 1 (codes 3 and 2 cannot reach 348 ps) in 98 cycles with a bandwidth of
+0.0045, and 800 MHz on code 3 in 186 cycles with 0.0080 and 4.2% overshoot. The lags were 12.3 ns
+(T band, 574 MHz, code 1) and 21.6 ns (2T band, 800 MHz). The random jitter estimate is 3.17 ps,
+over the stretch goal of 3 ps, with 2.87 ps of it from the bias generator. That run took 1302 CPU
+seconds, over the 20 CPU-minutes a bench may take, because five curves went to codes that could
+not lock. A code that cannot reach lock now goes from VDD - 0.4 V straight to the bottom of VC,
+which saves two points on each such curve, and no ff run has checked it yet.
 
-The random jitter estimate at 800 MHz on code 3 is 1.59 ps from the cells, 0.85 ps from the
-bias generator and 0.27 ps from the pump, 1.83 ps in all at tt, and 1.53 ps at ss. The plot is
-made from the tt run by ``make jitter-plot``.
-
-.. image:: jitter_by_source.png
-
-The tt run spent 2213 CPU seconds in ngspice and 28 s in the script, on a host shared with
-other ngspice runs. The code-2 decks with the blocks and noise decks, which are the one-code
-bench, took 1523 s of it and the four coarse decks 690 s, so measuring only the edge codes costs
-1.45 times the one-code bench in the same run. The earlier run that measured every code at tt
-took 2.2 times. The absolute figure is well above the 455 s that the one-code bench took on a
-quieter host, so CPU seconds from different runs should not be compared directly.
-
-Fast corner
------------
-
-The ff figures are not in this document yet. A run of the bench's script by hand at ff stopped on
-the PDK's BSIM parameter check in the pump (Dsub negative in ``XMTN0``), but that run lacked the
-kit's ngspice initialisation (``ngbehavior=hsa`` and ``ng_nomodcheck``), which every ``signoff``
-run loads. With it the same pump deck runs at ff, as the cp bench does, so this was not a fault
-of the pump. The ff line decks are the slowest of the three corners, so the bench's time limit
-is 75 minutes, with up to an hour for any one deck. A run of every code at ff
-(build/model_every_ff) stopped when its 2T code-2 deck passed the earlier 1500 s limit on a
-loaded host.
+The tt run spent 547 CPU seconds in ngspice and 14 s in the script (562 s of user and system
+time in all): blocks 32 s, the four edge curves 51, 90, 125 and 171 s, the code-0 curve at
+400 MHz 69 s and the noise decks 8 s. The 2T curves cost most, because their points run 35 to
+65 ns and the 800 MHz points at a 25 ps step.
 
 Typed-in figures
 ----------------
 
 ``design_parameters`` gives the model's parameters without ngspice, for the control block's
-bench. Its tables are typed in from model bench runs that measured every code: tt from
-``build/model_run_tt3`` and ss from ``build/model_ss``. The tt run of the present bench
-(``build/model_tt``) reproduces the tt table's figures to within 0.1 ps.
+bench. Its tables hold every code in both bands at 400 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Corner
+     - Cell
+     - Source
+   * - tt
+     - the earlier cell
+     - model bench run that measured every code (``build/model_run_tt3``, an earlier session's
+       folder that is not kept); windows, lags and stop point typed in with it
+   * - ss
+     - the earlier cell
+     - model bench run that measured every code (``build/model_ss``, an earlier session's folder
+       that is not kept); windows, lags and stop point typed in with it
+   * - ff
+     - the present cell
+     - the ``table`` mode by hand with the kit's ff header: the T band from the point records
+       of ``build/model/table_ff_t`` (whose run stopped in the 2T band and was refitted with the
+       bench's own fits), the 2T band, pump, capacitor, reset pulse, leak, windows and the 2T lag
+       from ``build/model/table_ff_2t``. Points at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated
+       linearly onto the grid. No point stopped, so no stop point.
+
+The tt and ss tables still describe the earlier cell, and their flag windows (60 ps)
+and 2T stop point (0.88) were typed in without a run behind them.
 
 Agreement with the transistor loop
 ----------------------------------
 
-The agreement bench now measures only the T band's line at code 2, at the loop's input
-frequency, with the blocks deck. At tt and 440 MHz (``build/agree_tt``) the model settled in
-118.2 ns and the transistor loop in 123.1 ns from -300 ps and -324 ps, a
-``settle_error_pct`` of 4.0. The bench took 1041 CPU seconds, 434 of them in the transistor
-loop run, on the same shared host as the model bench.
-
-The figures below were measured before the range code, when the bench still swept both bands.
-
-.. list-table:: Agreement bench, T band
+.. list-table:: Agreement bench, T band, 520 MHz, code 1 (schematic, present cell)
    :header-rows: 1
-   :widths: 16 26 12 12 12 12 10
+   :widths: 10 24 16 12 12 12 14
 
    * - Corner
      - Run
@@ -345,43 +355,36 @@ The figures below were measured before the range code, when the bench still swep
      - Settling, model (ns)
      - Settling, transistors (ns)
      - ``settle_error_pct``
-     - Loop CPU (s)
-   * - tt, 440 MHz
-     - ``build/model_agree_tt2``
-     - -300 / -323
-     - 120.5
-     - 127.7
-     - 5.7
-     - 247
-   * - tt, 480 MHz
-     - ``build/model_agree_tt1``
-     - -300 / -302
-     - 137.5
-     - 137.9
-     - 0.3
-     - 248
-   * - ss, 440 MHz
-     - ``build/model_agree_ss4``
-     - +300 / +289
-     - 148 (from the saved record)
+     - CPU, bench / loop (s)
+   * - tt
+     - ``build/model/agree_tt4``
+     - -300 / -309
+     - 117.3
+     - 129.3
+     - 9.3
+     - 436 / 289
+   * - ss
+     - ``build/model/agree_ss1``
+     - -300 / -310
+     - 115.4
+     - 131.2
+     - 12.0
+     - 354 / 238
+   * - ff
+     - ``build/model/agree_ff1``
+     - -300 / -307 (code 0)
+     - not printed
      - none
      - not printed
-     - 233
-   * - ff, 440 MHz
-     - ``build/model_agree_ff``
-     - -300 / -341
-     - 148 (from the saved record)
-     - none
-     - not printed
-     - 626
+     - stopped at 252 ns
 
-At ss the transistor loop settles to a static error of +31 ps and never comes within 25 ps, so
-the bench stops without a figure, while the model settles to +1 ps. Measured to within 25 ps of
-each loop's own final error instead, the two settle in 161 ns and 148 ns (8%). At ff the
-transistor loop follows the model down to about -80 ps in the first 100 ns and then wanders
-between -38 and -64 ps to the end of the run, so it has no settling time either. Its bench took
-37 CPU-minutes, 10 of them in the loop run, because the line decks run about four times slower
-at ff than at tt. The tt run at
-480 MHz was made with an earlier settling fit, before neighbouring edges were averaged and the
-first four edges dropped. At tt the transistor loop ends at -13 ps (440 MHz) against the
-model's +0.5 ps.
+At tt the transistor loop settled 12 ns later than the model from a start 9 ps farther off, a
+``settle_error_pct`` of 9.3. Its lock point was VC 0.874 V, and the lag of that curve 16.0 ns
+(VC 0.9 to 0.7 V). The transistor run took 202 ns after run, 289 of the bench's 436 CPU seconds.
+At ss the lock point moves up to 1.225 V and the transistor loop again settles later than the
+model, by 16 ns (12.0%). In both runs the model settles faster, which points at a slower part of
+the bias response than the one pole carries. At ff code 1 cannot reach the 384.6 ps lock at
+520 MHz (378.4 ps at 0.3 V), so the bench stepped to code 0, where lock lies at 0.65 V with a lag
+of 7.2 ns. The transistor loop came from -307 ps to within about 30 ps in 150 ns, then wandered
+between -5 and -74 ps to 252 ns without staying within 25 ps, and the run was stopped there, so
+ff has no figure.

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import select
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,18 +34,46 @@ TEMPLATES = ROOT / "benches" / "model"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 SWEEP_FIN = 400e6
-# After the cells start switching the 2T band's delay settles more slowly (up to about 30 ns at
-# low VC at tt), so its points run longer.
-POINT_TIME = {0: 35e-9, 1: 70e-9}
-# The other codes are measured on a coarse grid, to hold the bench's CPU time, and carried onto
-# the full grid as their ratio to code 2.
-COARSE_VC = (0.5, 0.9, 1.3)
+# CI runs the benches side by side, so each bench keeps to one ngspice process at a time.
+WORKERS = 1
+
+# Each point runs from its own operating point. Once the cells switch, the bias nodes settle
+# over 5 to 30 ns, slowest in the 2T band at low VC, so each point is fitted at two lengths and
+# runs on until the two fits agree.
+POINT_FIRST = {0: 30e-9, 1: 35e-9}
+POINT_MORE = {0: 10e-9, 1: 15e-9}
+POINT_LONGEST = {0: 50e-9, 1: 65e-9}
+POINT_AGREE = 3e-12
+# A settling that has run four of its time constants within the record is taken at once.
+SETTLED_SPANS = 4
 FILL_TIME = 8e-9
 START_EDGES = 4
-STEP_TIME = 40e-9
-STEP_STOP = 160e-9
-STEP_FROM = 1.05
-STEP_TO = 0.95
+SETTLE_RMS = 4e-12
+# curve search: the first step down from VDD, the most points one curve may take, and the
+# widest pair of points, in grid steps, that may bracket a target
+FIRST_STEP = 4
+MOST_POINTS = 7
+BRACKET_SPAN = 2
+MARGIN_STEPS = 2
+# A curve runs far enough past lock that a start-up leaving it has overshot by at least this
+# share of its start error, unless the curve has flattened out before that. A step that adds
+# less than FLAT_SHARE of the rise across lock counts as flat.
+MARGIN_SHARE = 0.15
+MARGIN_LEAST = 10e-12
+FLAT_SHARE = 0.2
+# lag step across lock, and the stop search below the curve
+LAG_RECORD = 50e-9
+LAG_MORE = 25e-9
+LAG_LONGEST = 125e-9
+STOP_STEP = 0.05
+STOP_DWELL = 8e-9
+# detector: comparison period and the leads swept for the window flags
+COMPARE_PERIOD = 2.5e-9
+WINDOW_LEADS = np.arange(20e-12, 100e-12, 7e-12)
+LEAD_EDGES = 5
+# transistor loop of the agreement bench: shortest run, the steps it is lengthened by, longest
+AGREE_FIRST = 80e-9
+AGREE_MORE = 20e-9
 AGREE_STOP = 300e-9
 
 NGSPICE_ERROR = re.compile(
@@ -57,6 +86,8 @@ NGSPICE_ERROR = re.compile(
 
 class BlockError(Exception):
     pass
+
+
 
 
 @dataclass
@@ -79,10 +110,6 @@ class Corner:
             )
         except KeyError as missing:
             raise BlockError(f"{missing.args[0]} is not set; run through signoff") from None
-
-
-def coarse_grid(vdd):
-    return np.array(list(COARSE_VC) + [vdd])
 
 
 def vc_grid(vdd):
@@ -191,6 +218,120 @@ def run_deck(deck, timeout_s):
     return text, cpu
 
 
+
+class Session:
+    """ngspice in pipe mode, driven one group of commands at a time, so that the script can pick
+    the next point from the last one and step a source during a paused run."""
+
+    def __init__(self, deck, timeout_s):
+        self.deck = deck
+        self.log = open(deck.with_suffix(".log"), "w")
+        self.notes_path = deck.with_suffix(".err")
+        self.notes = open(self.notes_path, "w")
+        self.deadline = time.monotonic() + timeout_s
+        self.timeout_s = timeout_s
+        self.count = 0
+        self.time = 0.0
+        self.started = False
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", deck.name],
+                cwd=deck.parent,
+                stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE,
+                stderr=self.notes,
+            )
+        except FileNotFoundError:
+            self.close_files()
+            raise BlockError("ngspice not found") from None
+        self.buffer = b""
+        self.cpu = None
+
+    def close_files(self):
+        self.log.close()
+        self.notes.close()
+
+    def command(self, *lines):
+        """Send the lines and wait until ngspice has worked through them; returns its output."""
+        self.count += 1
+        mark = f"@@done{self.count}"
+        text = "\n".join(list(lines) + [f"echo {mark}"]) + "\n"
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail("ngspice ended")
+        output = []
+        while True:
+            newline = self.buffer.find(b"\n")
+            if newline >= 0:
+                line = self.buffer[:newline].decode(errors="replace")
+                self.buffer = self.buffer[newline + 1 :]
+                self.log.write(line + "\n")
+                if line.strip() == mark:
+                    break
+                output.append(line)
+                continue
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self.fail(f"ran past {self.timeout_s} s")
+            ready, _, _ = select.select([self.process.stdout], [], [], min(left, 5.0))
+            if ready:
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    self.fail("ngspice ended")
+                self.buffer += chunk
+        self.log.flush()
+        self.notes.flush()
+        for line in output + self.notes_path.read_text().splitlines():
+            if NGSPICE_ERROR.search(line):
+                self.fail(line.strip())
+        return output
+
+    def run_until(self, stop_time, tmax):
+        """Run the transient on to stop_time, from the operating point on the first call."""
+        commands = ["delete all", f"stop when time > {stop_time:.6g}"]
+        if self.started:
+            commands.append("resume")
+        else:
+            commands.append(f"tran 10p 10u 0 {tmax:.3g}")
+            self.started = True
+        self.command(*commands)
+        self.time = stop_time
+
+    def restart(self):
+        """The next run_until starts a new transient from the operating point."""
+        self.command("delete all", "destroy all")
+        self.started = False
+        self.time = 0.0
+
+    def fail(self, reason):
+        self.finish(kill=True)
+        raise BlockError(f"{self.deck.name}: {reason}, see {self.deck.with_suffix('.log').name}")
+
+    def finish(self, kill=False):
+        """End ngspice; returns the CPU seconds it took."""
+        if self.cpu is not None:
+            return self.cpu
+        if kill:
+            self.process.kill()
+        else:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.log.write(self.buffer.decode(errors="replace") + self.process.stdout.read().decode(errors="replace"))
+        self.close_files()
+        self.cpu = usage.ru_utime + usage.ru_stime
+        return self.cpu
+
+
 # readers
 
 def differential_rises(data, positive, negative):
@@ -229,8 +370,8 @@ def settled_delay(times, delays, fill=FILL_TIME):
     """Delay that a run from the operating point settles to, from a first-order fit after fill.
 
     The bias nodes move once the cells switch, and take tens of ns to settle, so we fit the
-    settling rather than wait for it. Returns the settled delay, the time constant and the rms
-    residual.
+    settling rather than wait for it. Returns the settled delay, the amplitude and time constant
+    of the settling (from fill), and the rms residual.
     """
     # The first edges through an empty line come out early or late, and at the slow corner they
     # reach past the fill time, so they are dropped by count as well.
@@ -253,40 +394,45 @@ def settled_delay(times, delays, fill=FILL_TIME):
         )
     except (RuntimeError, ValueError) as failure:
         raise MeasurementError(f"settling fit failed: {failure}") from None
+    # At the fast corner alternate edges still differ by up to 4 ps after the averaging.
     rms = float(np.sqrt(np.mean((d - _exponential(t, final, amplitude, tau)) ** 2)))
-    if rms > 2.0:
+    if rms > SETTLE_RMS * 1e12:
         raise MeasurementError(f"settling fit leaves {rms:.1f} ps rms")
     if abs(final - d[-1]) > 0.05 * final:
         raise MeasurementError(
             f"the run ends {abs(final - d[-1]):.0f} ps short of its fitted settled delay"
         )
-    return final * 1e-12, tau * 1e-9, rms * 1e-12
+    return final * 1e-12, amplitude * 1e-12, tau * 1e-9, rms * 1e-12
 
 
-def fit_lag(times, delays, step_time):
-    """Time constant of a first-order fit to the delay after a VC step at step_time."""
-    before = delays[times < step_time]
-    if before.size < 2:
-        raise MeasurementError("no delay before the step")
-    start = float(np.mean(before[-2:])) * 1e12
+def fit_lag(times, delays, step_time, start, final, residual=None):
+    """Time constant of a one-pole response of the delay to a VC step at step_time, from start
+    to final, both known; residual(t) is what is left of the settling that preceded the step."""
     after = times >= step_time
-    t = (times[after] - step_time) * 1e9
-    d = delays[after] * 1e12
+    t = times[after]
+    d = delays[after]
     if t.size < 10:
         raise MeasurementError("too few edges after the step")
-    if abs(d[-1] - start) < 5:
+    if abs(final - start) < 5e-12:
         raise MeasurementError("the step moves the delay by less than 5 ps")
+    left = residual(t) if residual is not None else np.zeros(t.size)
+    # the response as a share of the step, which a one-pole lag takes as 1 - exp(-t / tau)
+    share = (d - left - start) / (final - start)
+    x = (t - step_time) * 1e9
+    even = 0.5 * (share[1:] + share[:-1])
+    middle = 0.5 * (x[1:] + x[:-1])
 
-    def model(x, final, tau):
-        return final + (start - final) * np.exp(-x / tau)
+    def model(u, tau):
+        return 1.0 - np.exp(-u / tau)
 
     try:
-        (final, tau), _ = curve_fit(model, t, d, p0=[d[-1], 10.0], bounds=([0, 0.1], [1e4, 1e4]))
+        (tau,), _ = curve_fit(model, middle, even, p0=[10.0], bounds=([0.1], [1e4]))
     except (RuntimeError, ValueError) as failure:
         raise MeasurementError(f"lag fit failed: {failure}") from None
-    if tau > 0.5 * t[-1]:
+    rms = float(np.sqrt(np.mean((even - model(middle, tau)) ** 2))) * abs(final - start)
+    if tau > 0.5 * x[-1]:
         raise MeasurementError(f"lag of {tau:.0f} ns is too long for the run")
-    return tau * 1e-9
+    return tau * 1e-9, rms
 
 
 def largest_leak(grid, leak, vdd):
@@ -328,70 +474,408 @@ def parse_blocks(log, grid):
 
 # the whole measurement
 
-def line_deck(corner, kit, fin, band, code, grid, lag_step):
-    values = {
-        "KITCELLS": kit,
-        "BAND": f"{corner.vdd if band else 0:g}",
-        "CODE": code,
-        "INDEX": f"{band}_{code}",
-        "FIN": f"{fin:g}",
-        "VCLIST": " ".join(f"{v:g}" for v in grid),
-        "TPOINT": f"{POINT_TIME[band]:g}",
-        "TMAX": f"{min(50e-12, 1 / fin / 50):.3g}",
-        "TSTEP": f"{STEP_TIME:g}",
-        "TLAG": f"{STEP_STOP:g}",
-        "VCFROM": STEP_FROM,
-        "VCTO": STEP_TO,
-        "LAGSTEP": 1 if lag_step else 0,
-    }
-    return fill("line.spice", corner, f"model_line_band{band}_code{code}.spice", values)
+def switching(data, vdd, period):
+    """True if the last tap still swings by at least VDD differentially over the last three
+    periods; a stuck line can still give noise crossings."""
+    t = data["time"]
+    recent = t > t[-1] - 3 * period
+    swing = data["c5p"][recent] - data["c5n"][recent]
+    return swing.size > 2 and float(swing.max() - swing.min()) >= vdd
 
 
-def read_curve(corner, band, code, grid):
-    fits = []
-    for k in range(grid.size):
-        times, values = line_delays(corner.directory / f"line_band{band}_{code}_{k}.txt")
-        fits.append(settled_delay(times, values))
-    return np.array([fit[0] for fit in fits]), [fit[1] for fit in fits]
+def detector_edges(n_lead, leads):
+    """Input edges of the detector deck: n_lead comparisons with the feedback 200 ps late, then
+    one comparison for each lead with the reference ahead, then one for each with the feedback
+    ahead. Returns the PWL text of ref and fed."""
+    start = 2e-9
+    ref_times, fed_times = [], []
+    for k in range(n_lead):
+        ref_times.append(start + k * COMPARE_PERIOD)
+        fed_times.append(start + 200e-12 + k * COMPARE_PERIOD)
+    k = n_lead
+    for sign in (1, -1):
+        for lead in leads:
+            base = start + k * COMPARE_PERIOD
+            ref_times.append(base if sign > 0 else base + lead)
+            fed_times.append(base + lead if sign > 0 else base)
+            k += 1
+
+    def pwl(times):
+        points = ["0 0"]
+        for t in times:
+            points.append(f"{t * 1e12:.1f}p 0 {(t + 40e-12) * 1e12:.1f}p {{vdd}}")
+            points.append(f"{(t + 1e-9) * 1e12:.1f}p {{vdd}} {(t + 1.04e-9) * 1e12:.1f}p 0")
+        return "\n+ ".join(points)
+
+    return pwl(ref_times), pwl(fed_times), start + k * COMPARE_PERIOD
 
 
-def carry_onto_grid(grid, nominal, coarse, coarse_delays):
-    """A coarse curve carried onto the full grid as its ratio to the nominal curve, the ratio
-    held outside the coarse points."""
-    ratio = np.asarray(coarse_delays) / np.interp(coarse, grid, nominal)
-    return nominal * np.interp(grid, coarse, ratio)
+def flag_window(data):
+    """Window of each flag from the detector record: the lead halfway between the largest
+    comparison that left the flag low and the smallest that set it.
 
-
-def measure(corner, fin=SWEEP_FIN, plan=None, workers=2):
-    """Run the block decks at this corner; returns LoopParameters and each deck's CPU seconds.
-
-    plan maps each band to the codes measured besides code 2, which is measured on the full grid
-    in every band named; None measures every code in both bands. The other codes run on the
-    coarse grid, and curves not measured are left as nan rows. The lag step runs in the T band at
-    code 2, so that band always runs.
+    Each comparison pairs an up rise with the dn rise nearest to it, and the flags are read just
+    before the next comparison.
     """
-    if plan is None:
-        plan = {band: range(CODES) for band in (0, 1)}
-    plan = {band: sorted(set(codes) | {NOMINAL_CODE}) for band, codes in plan.items()}
-    plan.setdefault(0, [NOMINAL_CODE])
-    for band, codes in plan.items():
-        if band not in (0, 1):
-            raise BlockError(f"no band {band}")
-        for code in codes:
-            check_code(code)
-    grid = vc_grid(corner.vdd)
-    coarse = coarse_grid(corner.vdd)
-    kit = kit_cells(corner)
-
-    decks = {}
-    for band, codes in sorted(plan.items()):
-        for code in codes:
-            nominal = code == NOMINAL_CODE
-            points = grid if nominal else coarse
-            decks[f"line_{band}_{code}"] = line_deck(
-                corner, kit, fin, band, code, points, lag_step=nominal and band == 0
+    t = data["time"]
+    half = 0.5 * float(np.max(data["up"]))
+    up = crossings(t, data["up"] - half, 0.0, "rise")
+    dn = crossings(t, data["dn"] - half, 0.0, "rise")
+    if up.size < 4 or dn.size < 4:
+        raise MeasurementError("the detector deck gives too few up and dn pulses")
+    errors, reads = [], []
+    for rise in up:
+        nearest = dn[np.argmin(np.abs(dn - rise))]
+        if abs(nearest - rise) < 0.4 * COMPARE_PERIOD:
+            errors.append(nearest - rise)
+            reads.append(max(rise, nearest) + 0.8 * COMPARE_PERIOD)
+    errors, reads = np.array(errors), np.array(reads)
+    windows = {}
+    for name, sign in (("up_wide", 1), ("dn_wide", -1)):
+        side = sign * errors > 5e-12
+        flag = np.interp(reads[side], t, data[name]) > half
+        leads = sign * errors[side]
+        if leads.size < 4:
+            raise MeasurementError(f"too few comparisons for the {name} window")
+        if flag.all() or not flag.any():
+            raise MeasurementError(
+                f"{name} is {'set' if flag.all() else 'clear'} over every lead swept"
+                f" ({leads.min() * 1e12:.0f} to {leads.max() * 1e12:.0f} ps)"
             )
-    decks["blocks"] = fill(
+        clear_top = float(leads[~flag].max())
+        set_bottom = float(leads[flag].min())
+        if clear_top > set_bottom:
+            raise MeasurementError(
+                f"{name} is set at {set_bottom * 1e12:.0f} ps but clear at {clear_top * 1e12:.0f} ps"
+            )
+        windows[name] = 0.5 * (clear_top + set_bottom)
+    return windows["up_wide"], windows["dn_wide"]
+
+
+class LineCurve:
+    """Cell delay against VC at one band, code and input frequency, point by point on the
+    corner's VC grid, in one ngspice session."""
+
+    def __init__(self, corner, kit, fin, band, code, label="curve"):
+        self.corner, self.fin, self.band, self.code = corner, fin, int(band), check_code(code)
+        self.grid = vc_grid(corner.vdd)
+        self.period = 1.0 / fin
+        self.tmax = min(50e-12, self.period / 50)
+        self.points = {}
+        self.settling = {}
+        self.dead = set()
+        self.failed = set()
+        self.flat = False
+        self.lag = None
+        self.lag_step = None
+        self.stop = None
+        self.stop_vc = None
+        self.last = None
+        self.name = f"line_band{self.band}_code{self.code}_{fin / 1e6:.0f}mhz_{label}"
+        values = {
+            "KITCELLS": kit,
+            "FIN": f"{fin:g}",
+            "BAND": f"{corner.vdd if band else 0:g}",
+            "VCSTART": f"{corner.vdd:g}",
+        }
+        for bit in range(3):
+            values[f"RNG{bit}"] = f"{corner.vdd if code > bit else 0:g}"
+        self.session = Session(fill("line.spice", corner, f"model_{self.name}.spice", values), DECK_SECONDS)
+
+    def record(self, label):
+        path = self.corner.directory / f"{self.name}_{label}.txt"
+        self.session.command(f"wrdata {path.name} c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n")
+        return path
+
+    def run(self, vc, until, label=""):
+        """VC to vc, the transient on to until (from the operating point after a restart);
+        returns the record and whether the line still switches."""
+        self.session.command(f"alter vvc dc = {vc:.4f}")
+        self.session.run_until(until, self.tmax)
+        path = self.record(f"{vc:.2f}{label}")
+        data = read_wrdata(path, ["c5p", "c5n"])
+        return path, switching(data, self.corner.vdd, self.period)
+
+    def point(self, index):
+        """Settled delay at one grid point, from its own operating point; None if the line does
+        not switch there or its edges do not settle."""
+        vc = float(self.grid[index])
+        self.session.restart()
+        self.last = None
+        until = POINT_FIRST[self.band]
+        earlier = None
+        while True:
+            path, live = self.run(vc, until)
+            if not live:
+                self.dead.add(index)
+                self.stopped_at(path, vc)
+                return None
+            try:
+                fitted = settled_delay(*line_delays(path))
+            except MeasurementError as failure:
+                fitted, reason = None, failure
+            if fitted is not None and fitted[2] * SETTLED_SPANS <= until - FILL_TIME:
+                break
+            if fitted is not None and earlier is not None and abs(fitted[0] - earlier[0]) <= POINT_AGREE:
+                break
+            if until >= POINT_LONGEST[self.band] - 1e-12:
+                if fitted is None:
+                    print(f"{self.name}: VC {vc:.2f} V left out, {reason}")
+                    self.failed.add(index)
+                    return None
+                break
+            earlier = fitted
+            until = min(until + POINT_MORE[self.band], POINT_LONGEST[self.band])
+        final, amplitude, tau, _ = fitted
+        self.points[index] = final
+        self.settling[index] = (amplitude, tau)
+        self.last = index
+        return final
+
+    def stopped_at(self, path, vc):
+        """Stop point from a record in which the line stopped: the longest cell delay it carried
+        over the half period, kept if the line stopped higher up than any earlier record."""
+        try:
+            longest = float(line_delays(path)[1].max())
+        except MeasurementError:
+            return
+        if self.stop_vc is None or vc > self.stop_vc:
+            self.stop = longest / (0.5 * self.period)
+            self.stop_vc = vc
+
+    def taken(self):
+        return len(self.points) + len(self.dead) + len(self.failed)
+
+    def skipped(self, index):
+        return index in self.points or index in self.dead or index in self.failed
+
+    def next_index(self, target, beyond=False, span=1):
+        """Grid point to run next on the way to the VC where the delay is target: None once two
+        points at most span grid steps apart bracket it (or, with beyond, once one point reaches
+        past it or the curve has flattened), or when the line cannot get there."""
+        measured = sorted(self.points)
+        delays = [self.points[k] for k in measured]
+        if not measured:
+            return len(self.grid) - 1
+        if beyond and (max(delays) >= target or self.flat):
+            return None
+        if min(delays) > target:
+            return None
+        for lower, upper in zip(measured, measured[1:]):
+            if self.points[lower] >= target >= self.points[upper]:
+                if upper - lower <= span:
+                    return None
+                share = (self.points[lower] - target) / (self.points[lower] - self.points[upper])
+                guess = int(round(lower + share * (upper - lower)))
+                return min(max(guess, lower + 1), upper - 1)
+
+        # every point is still short of the target: head down the grid
+        lowest = measured[0]
+        if lowest == 0 or (lowest - 1) in self.dead:
+            return None
+        floor = max([k + 1 for k in self.dead if k < lowest] + [0])
+        if floor > 0:
+            # the line stopped further down: halve the gap
+            return (floor + lowest - 1) // 2
+        if len(measured) >= 2:
+            second = measured[1]
+            slope = (self.points[lowest] - self.points[second]) / (second - lowest)
+        else:
+            slope = 0.0
+        if slope > 0:
+            steps = (target - self.points[lowest]) / slope
+            guess = lowest - int(math.ceil(steps + 0.5))
+        else:
+            guess = lowest - FIRST_STEP
+        # Past lock the line may stop, so the margin search goes at most two steps at a time.
+        # Where even the slope puts the target below the grid, the bottom point settles at once
+        # whether this code can reach it at all.
+        farthest = MARGIN_STEPS if beyond else FIRST_STEP
+        if guess < 0 and not beyond:
+            farthest = lowest
+        guess = max(min(guess, lowest - 1), lowest - farthest, 0)
+        while guess < lowest and self.skipped(guess):
+            guess += 1
+        return guess if guess < lowest else None
+
+    def search(self, targets, margin, span=1):
+        """Points from VDD down until each target delay is bracketed by grid points at most span
+        steps apart and one point lies margin past the longest; returns whether every target
+        was reached."""
+        top = len(self.grid) - 1
+        if not self.skipped(top):
+            self.point(top)
+        if top not in self.points:
+            return False
+        if not self.skipped(max(0, top - FIRST_STEP)):
+            self.point(max(0, top - FIRST_STEP))
+        reached = True
+        for target in sorted(targets):
+            while self.taken() < MOST_POINTS:
+                index = self.next_index(target, span=span)
+                if index is None or self.skipped(index):
+                    break
+                self.point(index)
+            if not self.brackets(target):
+                reached = False
+        if reached:
+            want = max(targets) + margin
+            across = self.rise_across(max(targets))
+            while self.taken() < MOST_POINTS:
+                index = self.next_index(want, beyond=True)
+                if index is None or self.skipped(index):
+                    break
+                lowest = min(self.points)
+                self.point(index)
+                if index in self.points and across is not None:
+                    rise = (self.points[index] - self.points[lowest]) / (lowest - index)
+                    self.flat = rise < FLAT_SHARE * across
+        return reached
+
+    def rise_across(self, target):
+        """Delay added by one grid step between the points either side of target."""
+        measured = sorted(self.points)
+        for lower, upper in zip(measured, measured[1:]):
+            if self.points[lower] >= target >= self.points[upper]:
+                return (self.points[lower] - self.points[upper]) / (upper - lower)
+        return None
+
+    def brackets(self, target):
+        delays = list(self.points.values())
+        return bool(delays) and min(delays) <= target <= max(delays)
+
+    def ends_at_stop(self):
+        """Whether the point below the curve found the line stopped, or lost edges so that its
+        fit failed just above a point where the line stopped."""
+        if not self.points:
+            return False
+        below = min(self.points) - 1
+        return below in self.dead or (below in self.failed and below - 1 in self.dead)
+
+    def row(self):
+        """The curve on the full grid, nan below its lowest point."""
+        measured = sorted(self.points)
+        row = np.full(self.grid.size, np.nan)
+        if len(measured) < 2:
+            return row
+        span = self.grid[measured[0] :]
+        row[measured[0] :] = np.interp(
+            span, self.grid[measured], [self.points[k] for k in measured]
+        )
+        return row
+
+    def step_lag(self, target):
+        """Lag of the delay after a VC step across target, from the last point run to the
+        measured point on the other side, continuing the last point's run."""
+        if self.last is None:
+            raise BlockError(f"{self.name}: no point to step from")
+        start = self.last
+        side = self.points[start] >= target
+        others = [k for k in self.points if (self.points[k] < target) == side and k != start]
+        if not others:
+            raise BlockError(f"{self.name}: no measured point across lock for the lag step")
+        end = min(others, key=lambda k: abs(k - start))
+        step_time = self.session.time
+        amplitude, tau = self.settling[start]
+
+        def residual(t):
+            return -amplitude * np.exp(-(t - FILL_TIME) / tau)
+
+        until = step_time + LAG_RECORD
+        while True:
+            path, live = self.run(float(self.grid[end]), until, "_lag")
+            if not live:
+                raise BlockError(f"{self.name}: the line stopped after the lag step")
+            times, delays = line_delays(path)
+            try:
+                self.lag, _ = fit_lag(
+                    times, delays, step_time, self.points[start], self.points[end], residual
+                )
+                break
+            except MeasurementError:
+                if until - step_time >= LAG_LONGEST - 1e-12:
+                    raise
+            until += LAG_MORE
+        self.lag_step = (float(self.grid[start]), float(self.grid[end]))
+        self.last = None
+        return self.lag
+
+    def stop_search(self):
+        """Steps VC down from the lowest point until the line stops; sets stop to the longest cell
+        delay over the half period that the line carried, or leaves it None if the line still
+        switches at the bottom of the grid."""
+        lowest = min(self.points)
+        vc = float(self.grid[lowest])
+        if self.last != lowest:
+            self.session.restart()
+            self.run(vc, POINT_LONGEST[self.band])
+        while vc - STOP_STEP >= self.grid[0] - 1e-9:
+            vc -= STOP_STEP
+            path, live = self.run(vc, self.session.time + STOP_DWELL, "_stop")
+            if not live:
+                self.stopped_at(path, vc)
+                break
+        if self.stop is None:
+            self.stop_vc = vc
+        self.last = None
+
+    def finish(self):
+        return self.session.finish()
+
+
+def lock_delay(fin, band):
+    return (2 if band else 1) / (CELLS * fin)
+
+
+def measure_curve(
+    corner, kit, fin, band, code, targets, lag=False, stop=False, span=1, fallback=None, lock=None
+):
+    """Search one curve for the target delays, with its margin past the longest, then the lag
+    step across lock (the first target unless given) and the stop search, if asked. Where the
+    targets are not reached, the search goes on for the fallback targets. Returns the curve and
+    whether the targets searched last were reached."""
+    curve = LineCurve(corner, kit, fin, band, code)
+    lock = targets[0] if lock is None else lock
+    try:
+        top_delay = curve.point(len(curve.grid) - 1)
+
+        def margin(wanted):
+            if top_delay is None:
+                return MARGIN_LEAST
+            return max(MARGIN_LEAST, MARGIN_SHARE * (max(wanted) - top_delay))
+
+        reached = curve.search(targets, margin(targets), span)
+        if not reached and fallback is not None:
+            reached = curve.search(fallback, margin(fallback), span)
+        if reached and lag:
+            if curve.last is None:
+                curve.point(min(curve.points))
+            curve.step_lag(lock)
+        if reached and stop and curve.stop is None:
+            curve.stop_search()
+    finally:
+        curve.cpu = curve.finish()
+    return curve, reached
+
+
+def measure_lag(corner, kit, curve, cpu):
+    """The lag step on a curve already measured, in a session of its own."""
+    again = LineCurve(corner, kit, curve.fin, curve.band, curve.code, "lag")
+    again.points, again.settling = dict(curve.points), dict(curve.settling)
+    try:
+        again.point(min(curve.points))
+        curve.lag = again.step_lag(lock_delay(curve.fin, curve.band))
+        curve.lag_step = again.lag_step
+    finally:
+        cpu[again.name] = again.finish()
+    return curve.lag
+
+
+def blocks_figures(corner, kit):
+    """Pump currents, leak, reset pulse, loop capacitor and flag windows from the blocks deck."""
+    grid = vc_grid(corner.vdd)
+    ref, fed, stop = detector_edges(LEAD_EDGES, WINDOW_LEADS)
+    deck = fill(
         "blocks.spice",
         corner,
         "model_blocks.spice",
@@ -399,74 +883,105 @@ def measure(corner, fin=SWEEP_FIN, plan=None, workers=2):
             "KITCELLS": kit,
             "VCLIST": " ".join(f"{v:g}" for v in grid),
             "CAPLINES": loop_capacitor_lines(),
+            "REFPWL": ref,
+            "FEDPWL": fed,
+            "TDETECT": f"{stop:.4g}",
         },
     )
+    log, cpu = run_deck(deck, 600)
+    table, reset_pulse, c_loop = parse_blocks(log, grid)
+    data = read_wrdata(
+        corner.directory / "detector.txt", ["ref", "fed", "up", "dn", "up_wide", "dn_wide"]
+    )
+    window_up, window_dn = flag_window(data)
+    figures = {
+        "grid": grid,
+        "table": table,
+        "reset_pulse": reset_pulse,
+        "c_loop": c_loop,
+        "leak": largest_leak(grid, table[0][:, 2], corner.vdd),
+        "window_up": window_up,
+        "window_dn": window_dn,
+    }
+    return figures, cpu
 
-    # the long code-2 decks go first, so that the two workers finish together
-    order = sorted(decks, key=lambda name: not name.endswith(f"_{NOMINAL_CODE}"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {
-            name: pool.submit(run_deck, decks[name], 300 if name == "blocks" else DECK_SECONDS)
-            for name in order
-        }
-        results = {name: job.result() for name, job in jobs.items()}
-    blocks_log = results["blocks"][0]
-    cpu = {name: result[1] for name, result in results.items()}
 
-    curves = {band: np.full((CODES, grid.size), np.nan) for band in (0, 1)}
-    settling = {}
-    for band, codes in plan.items():
-        curves[band][NOMINAL_CODE], settling[band] = read_curve(corner, band, NOMINAL_CODE, grid)
-        for code in codes:
-            if code == NOMINAL_CODE:
-                continue
-            coarse_delays, _ = read_curve(corner, band, code, coarse)
-            curves[band][code] = carry_onto_grid(
-                grid, curves[band][NOMINAL_CODE], coarse, coarse_delays
-            )
-    times, values = line_delays(corner.directory / "line_step.txt")
-    lag = fit_lag(times, values, STEP_TIME)
-    table, reset_pulse, c_loop = parse_blocks(blocks_log, grid)
-
-    leak = largest_leak(grid, table[0][:, 2], corner.vdd)
-
+def loop_parameters(corner, figures, curves, lags, stops, fin=None):
+    """LoopParameters from the blocks figures and the measured curves ((band, code) -> LineCurve)."""
+    grid = figures["grid"]
+    tables = {band: np.full((CODES, grid.size), np.nan) for band in (0, 1)}
+    stopped, held = [], []
+    for (band, code), curve in curves.items():
+        tables[band][code] = curve.row()
+        if curve.ends_at_stop():
+            stopped.append((band, code))
+        elif curve.flat:
+            held.append((band, code))
+    table = figures["table"]
     parameters = LoopParameters(
         corner=corner.name,
         vdd=corner.vdd,
         vc=grid,
-        delay_t=curves[0],
-        delay_2t=curves[1],
+        delay_t=tables[0],
+        delay_2t=tables[1],
         i_up_t=table[0][:, 0],
         i_dn_t=table[0][:, 1],
         i_up_2t=table[1][:, 0],
         i_dn_2t=table[1][:, 1],
-        c_loop=c_loop,
-        reset_pulse=reset_pulse,
-        leak=leak,
-        lag=lag,
+        c_loop=figures["c_loop"],
+        reset_pulse=figures["reset_pulse"],
+        leak=figures["leak"],
+        lag_t=lags.get(0),
+        lag_2t=lags.get(1),
+        window_up=figures["window_up"],
+        window_dn=figures["window_dn"],
+        stop_t=stops.get(0),
+        stop_2t=stops.get(1),
+        stopped=tuple(stopped),
+        held=tuple(held),
     )
-    parameters.sources = {
-        "sweep_fin": fin,
-        "coarse_vc": coarse.tolist(),
-        "settling_t": settling.get(0),
-        "settling_2t": settling.get(1),
-    }
-    return parameters, cpu
+    parameters.sources = {"fin": fin}
+    return parameters
 
 
-def add_code(corner, parameters, band, code):
-    """Measure one more code on the coarse grid and carry it into parameters; returns CPU s."""
-    table = parameters.delay_2t if band else parameters.delay_t
-    if np.all(np.isnan(table[NOMINAL_CODE])):
-        raise BlockError(f"band {band} has no code-2 curve to carry code {code} on")
-    coarse = coarse_grid(corner.vdd)
-    fin = parameters.sources.get("sweep_fin", SWEEP_FIN)
-    deck = line_deck(corner, kit_cells(corner), fin, band, code, coarse, lag_step=False)
-    _, cpu = run_deck(deck, DECK_SECONDS)
-    coarse_delays, _ = read_curve(corner, band, code, coarse)
-    table[code] = carry_onto_grid(parameters.vc, table[NOMINAL_CODE], coarse, coarse_delays)
-    parameters.check()
-    return cpu
+# The typed-in tables take every code on a coarse grid, interpolated linearly onto the full grid.
+TABLE_VC = (0.3, 0.6, 0.9, 1.2)
+
+
+def table_grid(vdd):
+    return np.array(list(TABLE_VC) + [vdd])
+
+
+def measure_table(corner, kit, fin=SWEEP_FIN, workers=WORKERS, bands=(0, 1)):
+    """Every code in both bands at one frequency on the coarse grid, for the typed-in tables, with
+    a lag step at code 2 in each band. Returns the tables on the full grid, the curves and the
+    CPU seconds of each curve."""
+    grid = vc_grid(corner.vdd)
+    coarse = table_grid(corner.vdd)
+    coarse_index = [int(np.argmin(np.abs(grid - v))) for v in coarse]
+
+    def run(job):
+        band, code = job
+        curve = LineCurve(corner, kit, fin, band, code, "table")
+        try:
+            # A point between the ends whose fit fails is left to the interpolation.
+            for index in reversed(coarse_index):
+                if curve.point(index) is None and index in (coarse_index[0], coarse_index[-1]):
+                    raise BlockError(f"{curve.name}: no settled delay at VC {grid[index]:.2f} V")
+            # the lag of each band from a step between the two lowest points at code 2
+            if code == NOMINAL_CODE:
+                lowest, above = coarse_index[0], coarse_index[1]
+                curve.step_lag(0.5 * (curve.points[lowest] + curve.points[above]))
+        finally:
+            curve.cpu = curve.finish()
+        return curve
+
+    jobs = [(band, code) for band in bands for code in range(CODES)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        curves = dict(zip(jobs, pool.map(run, jobs)))
+    tables = {band: np.array([curves[(band, code)].row() for code in range(CODES)]) for band in bands}
+    cpu = {f"table_{band}_{code}": curve.cpu for (band, code), curve in curves.items()}
+    return tables, curves, cpu
 
 
 # random jitter estimate

@@ -19,9 +19,13 @@ MINUTES = 20
 
 # d_cosim sequence, in system cycles of 20 ns
 SYSTEM_PERIOD = 20e-9
-COSIM_FIGURES = ("reset_release", "band_rise", "preset_fall", "run_rise", "clk_en_rise", "dn_wide_fall",
-                 "lock_rise", "freeze_max", "rng1_fall", "rng0_min", "rng2_max", "strobe_max")
+COSIM_FIGURES = ("reset_release", "band_rise", "strobe_rise", "vc_high_rise", "preset_fall", "clk_en_rise",
+                 "run_rise", "dn_wide_fall", "lock_rise", "freeze_max", "rng1_fall", "rng0_min", "rng2_max",
+                 "strobe_run_max", "swap_max")
 COSIM_START_LIMIT = 12
+FILL_CYCLES = 2
+# two synchroniser flops and one comparator strobe period
+HOLD_READ_LIMIT = 6
 LOCK_CYCLES = 64
 
 
@@ -180,24 +184,29 @@ def cosim_faults(figures):
     """The start-up order seen on the d_cosim outputs, against the sequencer's steps."""
     cycle = SYSTEM_PERIOD
     faults = []
-    start = figures["clk_en_rise"] - figures["reset_release"]
+    start = figures["band_rise"] - figures["reset_release"]
     if start > COSIM_START_LIMIT * cycle:
-        faults.append(f"clk_en rose {start / cycle:.1f} cycles after reset release")
-    if figures["band_rise"] >= figures["preset_fall"]:
-        faults.append("band set after preset fell")
-    if abs(figures["run_rise"] - figures["preset_fall"]) > 0.1 * cycle:
-        faults.append("run and preset did not move on the same edge")
-    gap = figures["clk_en_rise"] - figures["run_rise"]
-    if not 0.9 * cycle <= gap <= 1.1 * cycle:
-        faults.append(f"clk_en rose {gap / cycle:.2f} cycles after run")
+        faults.append(f"band set {start / cycle:.1f} cycles after reset release")
+    if not figures["band_rise"] <= figures["strobe_rise"] < figures["preset_fall"]:
+        faults.append("no comparator strobe between the band setting and the fall of preset")
+    read = (figures["preset_fall"] - figures["vc_high_rise"]) / cycle
+    if not 2 <= read <= HOLD_READ_LIMIT:
+        faults.append(f"preset fell {read:.1f} cycles after vc_high rose")
+    if abs(figures["clk_en_rise"] - figures["preset_fall"]) > 0.1 * cycle:
+        faults.append("clk_en and preset did not move on the same edge")
+    fill = (figures["run_rise"] - figures["clk_en_rise"]) / cycle
+    if not FILL_CYCLES - 0.1 <= fill <= FILL_CYCLES + 0.1:
+        faults.append(f"run rose {fill:.2f} cycles after clk_en")
     if figures["freeze_max"] > 0.9:
         faults.append("freeze rose with the prescaled clock running")
     if not figures["reset_release"] < figures["rng1_fall"] < figures["clk_en_rise"]:
         faults.append("rng1 did not fall to range code 1 between reset release and clk_en")
     if figures["rng0_min"] < 0.9 or figures["rng2_max"] > 0.9:
         faults.append("rng0 or rng2 did not hold range code 1")
-    if figures["strobe_max"] > 0.9:
-        faults.append("vc_strobe rose with the range override set")
+    if figures["strobe_run_max"] > 0.9:
+        faults.append("vc_strobe rose with the clock running and the range override set")
+    if figures["swap_max"] > 0.9:
+        faults.append("swap rose with no harmonic disagreement or lock timeout")
     wait = (figures["lock_rise"] - figures["dn_wide_fall"]) / cycle
     if not LOCK_CYCLES <= wait <= LOCK_CYCLES + 4:
         faults.append(f"lock {wait:.1f} cycles after the flags cleared")
@@ -205,7 +214,7 @@ def cosim_faults(figures):
 
 
 def cosim_check(folder):
-    deck = (ROOT / "benches" / "cosim_check.spice").read_text().replace("$ROOT", str(ROOT))
+    deck = (ROOT / "tests" / "logic" / "cosim_check.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "cosim_check.spice").write_text(deck)
     status, text = run(["ngspice", "-b", "cosim_check.spice"], folder / "cosim.log", cwd=folder)
     if status or re.search(r"(?m)^\s*(Error|ERROR)\b", text):

@@ -223,7 +223,8 @@ def phase_errors(ref_edges, fed_edges, first=None):
 
     first is the (reference, feedback) pair of the first comparison, from which edges pair in
     arrival order, as the detector pairs them. An error beyond half a compare period is refused,
-    because it means a lost edge or a lost pairing. Without first, each feedback edge pairs with
+    because it means a lost edge or a lost pairing, except for feedback-first errors of up to a
+    whole period before the error first comes inside half a period. Without first, each feedback edge pairs with
     the nearest reference edge, which reads a lag beyond half a compare period as a lead.
     """
     ref = np.sort(np.asarray(ref_edges, dtype=float))
@@ -251,12 +252,21 @@ def phase_errors(ref_edges, fed_edges, first=None):
     times = fed[:count]
     errors = times - ref[:count]
 
-    beyond = np.flatnonzero(np.abs(errors) > 0.5 * period)
+    # The start from the feedback side pairs the first feedback edge with a reference edge up
+    # to 1.5 input periods later, so a feedback-first error may exceed half a compare period
+    # until the error first comes inside it. A full period early, or a reference-first error
+    # beyond half a period, is a lost edge or pairing.
+    inside = np.flatnonzero(np.abs(errors) <= 0.5 * period)
+    settled = inside[0] if inside.size else count
+    limit = np.full(count, 0.5 * period)
+    limit[:settled] = np.where(errors[:settled] < 0, period, 0.5 * period)
+    beyond = np.flatnonzero(np.abs(errors) >= limit)
     if beyond.size:
         n = beyond[0]
+        share = "a whole" if limit[n] == period else "half the"
         raise MeasurementError(
             f"comparison {n} at {times[n] * 1e9:.3f} ns has an error of {errors[n] * 1e12:.1f} ps,"
-            f" beyond half the {period * 1e12:.1f} ps compare period (a lost edge or pairing)"
+            f" beyond {share} {period * 1e12:.1f} ps compare period (a lost edge or pairing)"
         )
     return times, errors
 

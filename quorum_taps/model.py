@@ -38,9 +38,16 @@ class LoopParameters:
     c_loop: float
     reset_pulse: float
     leak: float
-    lag: float
-    window: float = 60e-12
-    stop_fraction: float = 0.88
+    lag_t: float | None
+    lag_2t: float | None
+    window_up: float
+    window_dn: float
+    stop_t: float | None
+    stop_2t: float | None
+    # (band, code) of the curves that end where the line stopped switching, and of those that
+    # end where they had flattened out, below which the delay is held
+    stopped: tuple = ()
+    held: tuple = ()
     sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -54,17 +61,24 @@ class LoopParameters:
             raise ModelError("VC grid needs at least three points")
         if np.any(np.diff(grid) <= 0):
             raise ModelError("VC grid is not ascending")
-        # A row left wholly unmeasured (nan) is allowed, and any use of it raises; a single
-        # missing point is an error.
+        # A row left wholly unmeasured (nan) is allowed, and any use of it raises. A row may also
+        # stop short of the low end of the grid, where it was not measured; any other missing
+        # point is an error.
         for name in ("delay_t", "delay_2t"):
             values = getattr(self, name)
             if values.shape != (CODES, grid.size):
                 raise ModelError(
                     f"{name} has shape {values.shape}, not {CODES} codes by {grid.size} VC points"
                 )
-            measured = np.all(np.isfinite(values), axis=1)
-            if not np.all(measured | np.all(np.isnan(values), axis=1)):
-                raise ModelError(f"{name} holds a missing figure")
+            for row in values:
+                finite = np.isfinite(row)
+                if not finite.any():
+                    continue
+                first = int(np.argmax(finite))
+                if not finite[first:].all() or np.any(~np.isnan(row[~finite])):
+                    raise ModelError(f"{name} holds a missing figure")
+                if finite.sum() < 2:
+                    raise ModelError(f"{name} holds a curve of one point")
         if np.all(np.isnan(self.delay_t)) and np.all(np.isnan(self.delay_2t)):
             raise ModelError("no delay curve in either band")
         for name in ("i_up_t", "i_dn_t", "i_up_2t", "i_dn_2t"):
@@ -84,7 +98,12 @@ class LoopParameters:
             if np.all(values <= 0) or np.any(values < -0.01 * values.max()):
                 raise ModelError(f"{name} holds a negative current")
             setattr(self, name, np.clip(values, 0.0, None))
-        for name in ("vdd", "c_loop", "reset_pulse", "lag", "window", "stop_fraction"):
+        names = ["vdd", "c_loop", "reset_pulse", "window_up", "window_dn"]
+        # No stop point means the line switched at every point measured in that band, and no
+        # lag means the band was not measured.
+        optional = ("stop_t", "stop_2t", "lag_t", "lag_2t")
+        names += [name for name in optional if getattr(self, name) is not None]
+        for name in names:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} = {value!r} is not a positive figure")
@@ -92,20 +111,36 @@ class LoopParameters:
             raise ModelError(f"leak = {self.leak!r} is not a figure")
 
 
+class OutOfRange(ModelError):
+    """The line is asked for its delay below the VC range it was measured over."""
+
+
 def measured(parameters, band, code):
     table = parameters.delay_2t if band else parameters.delay_t
-    return not np.isnan(table[check_code(code)][0])
+    return bool(np.isfinite(table[check_code(code)][-1]))
+
+
+def curve_points(parameters, band, code=NOMINAL_CODE):
+    """VC and cell delay over the range the curve was measured."""
+    curve = (parameters.delay_2t if band else parameters.delay_t)[check_code(code)]
+    keep = np.isfinite(curve)
+    if not keep.any():
+        raise ModelError(f"no delay curve at code {code} in the {'2T' if band else 'T'} band")
+    return parameters.vc[keep], curve[keep]
 
 
 def delay_curve(parameters, band, code=NOMINAL_CODE):
-    curve = (parameters.delay_2t if band else parameters.delay_t)[check_code(code)]
-    if np.isnan(curve[0]):
-        raise ModelError(f"no delay curve at code {code} in the {'2T' if band else 'T'} band")
-    return curve
+    return curve_points(parameters, band, code)[1]
+
+
+def lowest_vc(parameters, band, code=NOMINAL_CODE):
+    return float(curve_points(parameters, band, code)[0][0])
 
 
 def delay(parameters, vc, band, code=NOMINAL_CODE):
-    return float(np.interp(vc, parameters.vc, delay_curve(parameters, band, code)))
+    """Cell delay at vc; below the measured range the lowest point's delay is held."""
+    grid, curve = curve_points(parameters, band, code)
+    return float(np.interp(vc, grid, curve))
 
 
 def currents(parameters, vc, band):
@@ -118,24 +153,24 @@ def currents(parameters, vc, band):
 
 def line_gain(parameters, vc, band, code=NOMINAL_CODE):
     """Delay gain of the five cells at vc, s/V (positive: delay falls as VC rises)."""
-    curve = delay_curve(parameters, band, code)
-    slope = np.gradient(curve, parameters.vc)
-    return -CELLS * float(np.interp(vc, parameters.vc, slope))
+    grid, curve = curve_points(parameters, band, code)
+    slope = np.gradient(curve, grid)
+    return -CELLS * float(np.interp(vc, grid, slope))
 
 
 def lock_vc(parameters, fin_hz, band, code=NOMINAL_CODE, offset=0.0):
     """VC at which the line is N input periods plus offset long, or None if it cannot get there."""
     target = ((2 if band else 1) / fin_hz + offset) / CELLS
-    curve = delay_curve(parameters, band, code)
+    grid, curve = curve_points(parameters, band, code)
     difference = curve - target
     for k in range(difference.size - 1):
         if difference[k] == 0:
-            return float(parameters.vc[k])
+            return float(grid[k])
         if difference[k] * difference[k + 1] < 0:
             share = difference[k] / (difference[k] - difference[k + 1])
-            return float(parameters.vc[k] + share * (parameters.vc[k + 1] - parameters.vc[k]))
+            return float(grid[k] + share * (grid[k + 1] - grid[k]))
     if difference[-1] == 0:
-        return float(parameters.vc[-1])
+        return float(grid[-1])
     return None
 
 
@@ -212,6 +247,8 @@ class PhaseLoop:
         self.code_line = np.eye(CODES)[self.code]
         self.error_s = 0.0
         self.time_s = 0.0
+        self.stopped = False
+        self.dropped = 0
 
         self.comparisons = []
         self._fin = 0.0
@@ -244,11 +281,33 @@ class PhaseLoop:
         vc = self.vc_line if vc is None else vc
         weights = self.code_line if weights is None else weights
         total = 0.0
+        self.stopped = False
         for code, weight in enumerate(weights):
             if weight > 1e-12:
-                curve = delay_curve(self.parameters, self.band, code)
-                total += weight * float(np.interp(vc, self.parameters.vc, curve))
+                grid, curve = curve_points(self.parameters, self.band, code)
+                if vc < grid[0] - 1e-9:
+                    # Below a curve that ends where the line stopped, the line does not switch.
+                    # Below a curve that flattened out, or below the bottom of the control range,
+                    # the delay is held. Below any other curve the model has no figure to go on.
+                    key = (int(self.band), code)
+                    if key in self.parameters.stopped:
+                        self.stopped = True
+                    elif key not in self.parameters.held and grid[0] > self.parameters.vc[0] + 1e-9:
+                        raise OutOfRange(
+                            f"VC {vc:.3f} V is below the {grid[0]:.2f} V that code {code} was"
+                            f" measured down to in the {'2T' if self.band else 'T'} band"
+                        )
+                total += weight * float(np.interp(vc, grid, curve))
         return total
+
+    def stop_fraction(self):
+        return self.parameters.stop_2t if self.band else self.parameters.stop_t
+
+    def lag(self):
+        lag = self.parameters.lag_2t if self.band else self.parameters.lag_t
+        if lag is None:
+            raise ModelError(f"no lag measured in the {'2T' if self.band else 'T'} band")
+        return lag
 
     def drop_feedback_edge(self):
         self._drop_pending += 1
@@ -305,9 +364,10 @@ class PhaseLoop:
                     current += i_up * self._up - i_dn * self._dn
                 end = min(p.vdd, max(0.0, start + current * step / p.c_loop))
             slope = (end - start) / step
-            decay = math.exp(-step / p.lag)
+            lag = self.lag()
+            decay = math.exp(-step / lag)
             line_start = self.vc_line
-            self.vc_line = end - slope * p.lag + (self.vc_line - start + slope * p.lag) * decay
+            self.vc_line = end - slope * lag + (self.vc_line - start + slope * lag) * decay
 
             # A code change reaches the line through the same lag as VC, since both act on the
             # bias nodes.
@@ -337,13 +397,14 @@ class PhaseLoop:
         if not self.clk_en:
             return
 
-        p = self.parameters
         cell = self.cell_delay()
         period = 1.0 / self._fin if self._fin > 0 else math.inf
         phase = ((-2.0 * cell) / period) % 1.0
         self.harm = phase < 0.5
         self._ref_divider_edge(t)
-        if cell > p.stop_fraction * 0.5 * period:
+        stop = self.stop_fraction()
+        if self.stopped or (stop is not None and cell > stop * 0.5 * period):
+            self.dropped += 1
             return
         self._line.append([0.0])
 
@@ -416,8 +477,8 @@ class PhaseLoop:
     def _compare(self, fed_time, ref_time):
         error = fed_time - ref_time
         self.error_s = error
-        self.up_wide = error > self.parameters.window
-        self.dn_wide = error < -self.parameters.window
+        self.up_wide = error > self.parameters.window_up
+        self.dn_wide = error < -self.parameters.window_dn
         self.comparisons.append((ref_time, error))
         self._reset_at = max(fed_time, ref_time) + self.parameters.reset_pulse
 
@@ -429,24 +490,39 @@ class PhaseLoop:
     def _flag_unpartnered(self):
         if self._reset_at is not None:
             return
-        window = self.parameters.window
-        if self._up and self.time_s - self._up_since > window:
+        p = self.parameters
+        if self._up and self.time_s - self._up_since > p.window_up:
             self.up_wide, self.dn_wide = True, False
-        if self._dn and self.time_s - self._dn_since > window:
+        if self._dn and self.time_s - self._dn_since > p.window_dn:
             self.up_wide, self.dn_wide = False, True
 
 
 # start-up runs
 
-def acquire(
-    parameters, fin_hz, band, code=NOMINAL_CODE, cycles=2000, start_vc=None, preset_time=20e-9
-):
-    """Start-up as the control block runs it, from VC preset (or start_vc) with the clock gated
-    and the range code already settled.
+# The control block fills the line for two system cycles before run.
+FILL_TIME = 40e-9
 
-    Returns the comparison times (s, from the first compared edge), the errors (s) and the VC trace.
+
+def acquire(
+    parameters,
+    fin_hz,
+    band,
+    code=NOMINAL_CODE,
+    cycles=2000,
+    start_vc=None,
+    preset_time=20e-9,
+    loop_class=None,
+):
+    """Start-up as the control block runs it, from VC preset (or start_vc) with the range code
+    already settled.
+
+    With loop_class (a PhaseLoop with the feedback-side start, such as startup.StartupLoop) the
+    line runs from clk_en for FILL_TIME before run, as on the top level. Without it, the plain
+    loop starts the dividers first and the line after them, behind its first-reference-edge mask.
+    Returns the comparison times (s, from the first compared edge), the errors (s) and the VC
+    trace, one point an input cycle.
     """
-    loop = PhaseLoop(parameters, fin_hz, code)
+    loop = (loop_class or PhaseLoop)(parameters, fin_hz, code)
     loop.band = band
     period = 1.0 / fin_hz
     if start_vc is None:
@@ -456,9 +532,14 @@ def acquire(
     else:
         loop.vc = loop.vc_line = start_vc
         loop.advance(preset_time)
-    loop.run = True
-    loop.advance(preset_time + 3 * period)
-    loop.clk_en = True
+    if loop_class is None:
+        loop.run = True
+        loop.advance(preset_time + 3 * period)
+        loop.clk_en = True
+    else:
+        loop.clk_en = True
+        loop.advance(preset_time + FILL_TIME)
+        loop.run = True
     start = loop.time_s
     trace = []
     for k in range(cycles):
@@ -505,7 +586,8 @@ def scaled_pump(parameters, scale):
 
 
 def gain_at_overshoot(
-    parameters, fin_hz, band, code=NOMINAL_CODE, limit_pct=10.0, cycles=2000, steps=7
+    parameters, fin_hz, band, code=NOMINAL_CODE, limit_pct=10.0, cycles=2000, steps=7,
+    loop_class=None,
 ):
     """G at the lock point for which start-up from VC preset overshoots by limit_pct.
 
@@ -516,8 +598,16 @@ def gain_at_overshoot(
     if gain is None:
         return None
 
+    # A start-up that leaves the measured curve overshoots by more than the curve's margin below
+    # lock, which the bench makes larger than the limit.
     def overshoot(scale):
-        _, errors, _ = acquire(scaled_pump(parameters, scale), fin_hz, band, code, cycles=cycles)
+        try:
+            _, errors, _ = acquire(
+                scaled_pump(parameters, scale), fin_hz, band, code, cycles=cycles,
+                loop_class=loop_class,
+            )
+        except OutOfRange:
+            return math.inf
         return overshoot_pct(errors)
 
     # bracket by factors of 2, then halve the bracket in log scale
@@ -606,7 +696,12 @@ TYPED = {
         reset_pulse=112,
         leak=-2.944,
         # T-band line deck at code 2, VC step from 1.05 to 0.95 V (ns)
-        lag=16.89,
+        lag_t=16.89,
+        lag_2t=16.89,
+        window_up=60,
+        window_dn=60,
+        stop_t=None,
+        stop_2t=0.88,
     ),
     "ss": dict(
         # model bench run at ss (build/model_ss), schematic
@@ -671,7 +766,98 @@ TYPED = {
         reset_pulse=135.4,
         leak=28.58,
         # T-band line deck at code 2, VC step from 1.05 to 0.95 V (ns)
-        lag=21.69,
+        lag_t=21.69,
+        lag_2t=21.69,
+        window_up=60,
+        window_dn=60,
+        stop_t=None,
+        stop_2t=0.88,
+    ),
+    "ff": dict(
+        # ff table, run by hand with the kit's ff header on the present cell (schematic): T band from
+        # the point records of build/model/table_ff_t, 2T band, pump, capacitor, reset pulse,
+        # leak and windows from build/model/table_ff_2t
+        vdd=1.89,
+        vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.89],
+        # line decks at 400 MHz at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated onto the grid (ps),
+        # rows codes 0 to 3
+        delay_t=[
+            [
+                410.6, 400.0, 389.4, 378.8, 364.3, 349.7, 335.2, 321.3,
+                307.5, 293.7, 278.1, 262.6, 247.0, 231.5, 215.9, 200.4,
+                186.3,
+            ],
+            [
+                373.3, 365.7, 358.1, 350.5, 334.2, 317.9, 301.6, 289.9,
+                278.3, 266.7, 254.1, 241.5, 228.9, 216.3, 203.7, 191.2,
+                179.8,
+            ],
+            [
+                333.2, 324.6, 316.0, 307.4, 297.6, 287.9, 278.1, 266.4,
+                254.8, 243.2, 233.8, 224.5, 215.1, 205.8, 196.5, 187.1,
+                178.7,
+            ],
+            [
+                295.9, 290.4, 284.8, 279.2, 268.6, 258.0, 247.4, 238.5,
+                229.5, 220.6, 214.1, 207.7, 201.2, 194.7, 188.3, 181.8,
+                176.0,
+            ],
+        ],
+        delay_2t=[
+            [
+                969.8, 902.2, 834.6, 767.0, 693.3, 619.6, 545.9, 499.8,
+                453.7, 407.6, 379.0, 350.5, 322.0, 293.4, 264.9, 236.3,
+                210.7,
+            ],
+            [
+                734.5, 684.4, 634.2, 584.1, 539.4, 494.7, 450.0, 418.1,
+                386.1, 354.1, 332.2, 310.4, 288.5, 266.6, 244.8, 222.9,
+                203.2,
+            ],
+            [
+                546.4, 518.9, 491.5, 464.0, 435.6, 407.3, 379.0, 352.8,
+                326.6, 300.4, 285.8, 271.1, 256.4, 241.8, 227.1, 212.5,
+                199.3,
+            ],
+            [
+                406.1, 393.7, 381.3, 369.0, 350.9, 332.9, 314.9, 298.8,
+                282.7, 266.6, 256.4, 246.2, 236.0, 225.8, 215.6, 205.4,
+                196.3,
+            ],
+        ],
+        # blocks deck, pump held up or down (DC, uA)
+        i_up_t=[
+            20.10, 20.10, 20.10, 20.09, 20.07, 20.05, 20.01, 19.97,
+            19.91, 19.85, 19.76, 19.65, 19.49, 19.15, 17.52, 10.64,
+            0.00,
+        ],
+        i_dn_t=[
+            19.90, 19.92, 19.92, 19.92, 19.90, 19.87, 19.84, 19.79,
+            19.72, 19.64, 19.56, 19.46, 19.37, 19.32, 19.30, 19.30,
+            19.30,
+        ],
+        i_up_2t=[
+            40.03, 40.02, 40.01, 39.99, 39.96, 39.91, 39.85, 39.76,
+            39.65, 39.50, 39.31, 39.02, 38.49, 36.66, 29.20, 15.55,
+            0.00,
+        ],
+        i_dn_2t=[
+            39.64, 39.67, 39.68, 39.66, 39.63, 39.58, 39.51, 39.41,
+            39.27, 39.11, 38.92, 38.69, 38.45, 38.28, 38.23, 38.21,
+            38.21,
+        ],
+        # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA), flag windows (ps); lag
+        # of a step from 0.3 to 0.6 V at code 2 in each band (ns); the line switched at every
+        # point, so no stop point
+        c_loop=0.4505,
+        reset_pulse=91.1,
+        leak=-3.102,
+        lag_t=27.77,
+        lag_2t=14.9,
+        window_up=39.1,
+        window_dn=39.1,
+        stop_t=None,
+        stop_2t=None,
     ),
 }
 
@@ -695,5 +881,10 @@ def design_parameters(corner: str = "tt") -> LoopParameters:
         c_loop=ps * figures["c_loop"],
         reset_pulse=ps * figures["reset_pulse"],
         leak=ps * figures["leak"],
-        lag=1e-9 * figures["lag"],
+        lag_t=1e-9 * figures["lag_t"],
+        lag_2t=1e-9 * figures["lag_2t"],
+        window_up=ps * figures["window_up"],
+        window_dn=ps * figures["window_dn"],
+        stop_t=figures["stop_t"],
+        stop_2t=figures["stop_2t"],
     )

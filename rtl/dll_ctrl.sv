@@ -1,10 +1,11 @@
 // The control block starts and supervises the delay-locked loop from the 50 MHz system clock.
-// It counts the prescaled clock (fin/8) over 128 system cycles to pick the band, then gates the
-// clock, presets VC, releases the detector, opens the gate and declares lock after 64 quiet cycles.
-// After that it restarts from the gated state on a held window flag, slip, a wrong harmonic sample
-// or a count outside the band, and it freezes the pump when the reference stops. The range code
-// starts from a table on the count, and after a lock timeout the VC comparators step it, but only
-// when two successive timeouts at the same code give the same reading.
+// It gates the clock, counts the prescaled input over 128 cycles to pick the band and the range
+// code, holds VC at VDD until the high comparator reads it there, and opens the clock two cycles
+// before it releases the dividers, so that the line is already running at the first counted edge.
+// Lock follows 64 cycles of quiet window flags, and a held flag, slip, a harmonic sample that
+// disagrees once the flags are quiet, a count outside the band or a lock timeout restarts it.
+// After a harmonic disagreement, a timeout or a slip before lock the next start takes the other
+// D reading (swap), and after a timeout the VC comparators step the code once two readings agree.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +31,7 @@ module dll_ctrl #(
     output logic        freeze,
     output logic [2:0]  rng,
     output logic        vc_strobe,
+    output logic        swap,
 
     output logic        locked,
     output logic        band_fail,
@@ -49,6 +51,11 @@ module dll_ctrl #(
     localparam int LOCK_CYCLES  = 64;
     localparam int FLAG_CYCLES  = 2;
     localparam int LOST_CYCLES  = 8;
+    // The line runs this long before run, at least 8 input cycles after clkin's retiming.
+    localparam int FILL_CYCLES  = 2;
+    // The harmonic sample reads low during a right 2T acquisition from below 1.25 T, while the
+    // flags are still set, so the check waits for this many quiet cycles first.
+    localparam int HARM_ARM     = 4;
     // Counts per window are 128 at 400 MHz, 179 at 560 MHz and 256 at 800 MHz. Each limit sits two
     // counts outside its band, so that a system clock 100 ppm off never fails a band edge.
     localparam int COUNT_MIN    = 126;
@@ -59,17 +66,18 @@ module dll_ctrl #(
     localparam int TIMER_BITS   = $clog2(LOCK_TIMEOUT + 1);
 
     // initial range code from the count, lower edge of each code's bin
-    localparam int T_CODE2_MIN  = 142;
-    localparam int T_CODE3_MIN  = 170;
-    localparam int T2_CODE1_MIN = 195;
-    localparam int T2_CODE2_MIN = 222;
-    localparam int T2_CODE3_MIN = 245;
+    localparam int T_CODE1_MIN  = 148;
+    localparam int T_CODE2_MIN  = 163;
+    localparam int T_CODE3_MIN  = 186;
+    localparam int T2_CODE1_MIN = 216;
+    localparam int T2_CODE2_MIN = 259;
+    localparam int T2_CODE3_MIN = 259;
     localparam logic [1:0] RESET_CODE = 2'd2;
     // strobe on the first two cycles, read on the fourth after the two-flop synchroniser
     localparam int SENSE_CYCLES = 4;
 
     typedef enum logic [3:0] {
-        IDLE, STOP, MEASURE, HOLD, ARM, ACQUIRE, LOCKED, LOST, SENSE
+        IDLE, STOP, MEASURE, HOLD, FILL, ACQUIRE, LOCKED, LOST, SENSE
     } state_t;
 
     state_t state;
@@ -203,19 +211,27 @@ module dll_ctrl #(
         end
         if (count >= COUNT_BITS'(T_CODE3_MIN)) return 2'd3;
         if (count >= COUNT_BITS'(T_CODE2_MIN)) return 2'd2;
-        return 2'd1;
+        if (count >= COUNT_BITS'(T_CODE1_MIN)) return 2'd1;
+        return 2'd0;
     endfunction
 
     // sequencer
     logic [7:0]            hold_count;
+    logic [1:0]            probe_count;
+    logic                  probe_done;
+    logic                  hold_done;
+    logic [1:0]            fill_count;
     logic [TIMER_BITS-1:0] lock_timer;
     logic [6:0]            clean_cycles;
+    logic [2:0]            quiet_cycles;
     logic [1:0]            flag_cycles;
     logic [1:0]            harm_cycles;
     logic                  window_flag;
     logic                  harm_wrong;
+    logic                  harm_fault;
     logic                  timed_out;
     logic                  loop_fault;
+    logic                  other_reading;
     logic [1:0]            sense_count;
     logic                  sense_done;
     logic                  search_enabled;
@@ -223,16 +239,22 @@ module dll_ctrl #(
 
     assign window_flag = up_sync || dn_sync;
     assign harm_wrong  = harm_sync != band;
+    assign harm_fault  = harm_wrong && !window_flag && quiet_cycles == 3'(HARM_ARM) && harm_cycles == 2'(FLAG_CYCLES - 1);
     assign timed_out   = lock_timer == TIMER_BITS'(LOCK_TIMEOUT - 1);
     assign loop_fault  = slip_sync || (window_done && !override_en && !count_in_band);
     assign sense_done  = sense_count == 2'(SENSE_CYCLES - 1);
     assign search_enabled = !range_override_en && !search_done;
 
+    // HOLD strobes the comparators every SENSE_CYCLES and ends on a reading of VC near VDD.
+    assign probe_done  = state == HOLD && probe_count == 2'(SENSE_CYCLES - 1);
+    assign hold_done   = probe_done && high_sync && !low_sync && hold_count >= hold_cycles;
+
     // IDLE waits for the count to move, so that the first window never starts while the prescaled
     // counter is still held in reset. After edges return from a loss, MEASURE runs its whole window
     // even if the count pauses, so a very slow input ends in band_fail instead of cycling through LOST.
     always_comb begin
-        next_state = state;
+        next_state    = state;
+        other_reading = 1'b0;
         if (!enable) begin
             next_state = IDLE;
         end else if (ref_stopped && state != LOST && !(state == MEASURE && returned)) begin
@@ -251,19 +273,34 @@ module dll_ctrl #(
                         else if (count_in_range) next_state = HOLD;
                     end
                 end
-                HOLD: if (hold_count >= hold_cycles) next_state = ARM;
-                ARM: next_state = ACQUIRE;
+                HOLD: if (hold_done) next_state = FILL;
+                FILL: if (fill_count == 2'(FILL_CYCLES - 1)) next_state = ACQUIRE;
                 ACQUIRE: begin
-                    if (loop_fault) next_state = STOP;
-                    else if (timed_out && search_enabled) next_state = SENSE;
-                    else if (timed_out) next_state = STOP;
-                    else if (!window_flag && clean_cycles == 7'(LOCK_CYCLES - 1)) next_state = LOCKED;
+                    // A slip before lock means the line lost its edges, as a wrong reading with D
+                    // above T leaves it, so it asks for the other reading like a timeout does.
+                    if (loop_fault) begin
+                        next_state    = STOP;
+                        other_reading = slip_sync;
+                    end else if (timed_out && search_enabled) begin
+                        next_state    = SENSE;
+                        other_reading = 1'b1;
+                    end else if (timed_out || harm_fault) begin
+                        next_state    = STOP;
+                        other_reading = 1'b1;
+                    end else if (!window_flag && clean_cycles == 7'(LOCK_CYCLES - 1)) begin
+                        next_state = LOCKED;
+                    end
                 end
                 SENSE: if (sense_done) next_state = STOP;
                 LOCKED: begin
-                    if (loop_fault) next_state = STOP;
-                    else if (window_flag && flag_cycles == 2'(FLAG_CYCLES - 1)) next_state = STOP;
-                    else if (harm_wrong && harm_cycles == 2'(FLAG_CYCLES - 1)) next_state = STOP;
+                    if (loop_fault) begin
+                        next_state = STOP;
+                    end else if (window_flag && flag_cycles == 2'(FLAG_CYCLES - 1)) begin
+                        next_state = STOP;
+                    end else if (harm_fault) begin
+                        next_state    = STOP;
+                        other_reading = 1'b1;
+                    end
                 end
                 LOST: if (count_moved) next_state = MEASURE;
                 default: next_state = STOP;
@@ -282,8 +319,11 @@ module dll_ctrl #(
             still_cycles  <= '0;
             returned      <= 1'b0;
             hold_count    <= '0;
+            probe_count   <= '0;
+            fill_count    <= '0;
             lock_timer    <= '0;
             clean_cycles  <= '0;
+            quiet_cycles  <= '0;
             flag_cycles   <= '0;
             harm_cycles   <= '0;
             sense_count   <= '0;
@@ -306,24 +346,37 @@ module dll_ctrl #(
             if (state == LOST && next_state == MEASURE) returned <= 1'b1;
             else if (next_state == STOP) returned <= 1'b0;
 
-            hold_count <= state == HOLD ? hold_count + 1'b1 : '0;
-            lock_timer <= state == ACQUIRE ? lock_timer + 1'b1 : '0;
+            if (state != HOLD) hold_count <= '0;
+            else if (hold_count != 8'hFF) hold_count <= hold_count + 1'b1;
+            probe_count <= state == HOLD ? probe_count + 1'b1 : '0;
+            fill_count  <= state == FILL ? fill_count + 1'b1 : '0;
             sense_count <= state == SENSE ? sense_count + 1'b1 : '0;
+
+            // The timer also runs in HOLD, where it only flags a comparator that never reads high.
+            if ((state == HOLD && next_state == HOLD) || state == ACQUIRE) lock_timer <= lock_timer + 1'b1;
+            else lock_timer <= '0;
 
             if (state == ACQUIRE && !window_flag) clean_cycles <= clean_cycles + 1'b1;
             else clean_cycles <= '0;
 
+            if ((state == ACQUIRE || state == LOCKED) && !window_flag) begin
+                if (quiet_cycles != 3'(HARM_ARM)) quiet_cycles <= quiet_cycles + 1'b1;
+            end else begin
+                quiet_cycles <= '0;
+            end
+
             if (state == LOCKED && window_flag) flag_cycles <= flag_cycles + 1'b1;
             else flag_cycles <= '0;
 
-            if (state == LOCKED && harm_wrong) harm_cycles <= harm_cycles + 1'b1;
+            if (quiet_cycles == 3'(HARM_ARM) && harm_wrong && !window_flag) harm_cycles <= harm_cycles + 1'b1;
             else harm_cycles <= '0;
         end
     end
 
     // loop controls
-    // run and preset move only while clk_en has been low for a full cycle, so the line is empty
-    // when the dividers are reset or released. The band moves only in MEASURE, after STOP.
+    // run falls and preset rises only once clk_en has been low for a full cycle, so the line has
+    // emptied when the dividers and the detector go into reset. preset falls as clk_en rises and
+    // run follows FILL_CYCLES later with the line running. The band moves only at the end of MEASURE.
     logic want_clk_en;
     logic want_run;
     logic want_preset;
@@ -337,8 +390,9 @@ module dll_ctrl #(
                 want_run    = 1'b0;
                 want_preset = 1'b1;
             end
-            ARM: begin
-                want_run    = 1'b1;
+            FILL: begin
+                want_clk_en = 1'b1;
+                want_run    = 1'b0;
                 want_preset = 1'b0;
             end
             ACQUIRE, SENSE, LOCKED: begin
@@ -359,8 +413,8 @@ module dll_ctrl #(
     // rejects the position it leaves and may not enter a rejected one, so a search ends after at
     // most seven steps.
     logic [7:0] rejected;
-    logic       pending;
-    logic       pending_high;
+    logic [1:0] pending;
+    logic [1:0] pending_high;
     logic       entry_valid [2];
     logic [1:0] entry_bin [2];
     logic       entry_band [2];
@@ -381,7 +435,7 @@ module dll_ctrl #(
 
     assign reading_high = high_sync && !low_sync;
     assign reading_low  = low_sync && !high_sync;
-    assign confirmed    = pending && pending_high == reading_high;
+    assign confirmed    = pending[swap] && pending_high[swap] == reading_high;
     assign position     = {band, range_code};
     assign target       = reading_high ? position + 3'd1 : position - 3'd1;
     assign target_blocked = (reading_high && position == 3'd7) || (reading_low && position == 3'd0)
@@ -390,13 +444,18 @@ module dll_ctrl #(
     assign next_home = override_en ? override_band : count_2t;
     assign next_bin  = table_code(next_home, measured);
     assign reuse     = entry_valid[next_home] && (override_en || entry_bin[next_home] == next_bin);
-    assign searching = !search_done && (state == SENSE || pending || rejected != '0);
+    assign searching = !search_done && (state == SENSE || pending != '0 || rejected != '0);
 
+    // A restart written by software clears the search in every state, so a retry after lock_fail
+    // searches again. The start after a timeout takes the other D reading, so an unpaired reading
+    // is kept for each D reading and is paired only with the next timeout on the same one. A
+    // restart that asks for the other D reading keeps them, since a start that pairs wrongly says
+    // nothing about the code.
     always_ff @(posedge clk or negedge sys_rst_n) begin
         if (!sys_rst_n) begin
             rejected     <= '0;
-            pending      <= 1'b0;
-            pending_high <= 1'b0;
+            pending      <= '0;
+            pending_high <= '0;
             search_done  <= 1'b0;
             home_band    <= 1'b0;
             for (int i = 0; i < 2; i++) begin
@@ -405,11 +464,15 @@ module dll_ctrl #(
                 entry_band[i]  <= 1'(i);
                 entry_code[i]  <= RESET_CODE;
             end
+        end else if (restart_request) begin
+            rejected    <= '0;
+            pending     <= '0;
+            search_done <= 1'b0;
         end else if (state == MEASURE && next_state == HOLD) begin
             home_band <= next_home;
             if (range_override_en || !reuse || next_home != home_band) begin
                 rejected    <= '0;
-                pending     <= 1'b0;
+                pending     <= '0;
                 search_done <= 1'b0;
             end
             if (!range_override_en && !reuse) begin
@@ -420,26 +483,23 @@ module dll_ctrl #(
             end
         end else if (state == SENSE && sense_done) begin
             if (!reading_high && !reading_low) begin
-                pending <= 1'b0;
+                pending <= '0;
             end else if (!confirmed) begin
-                pending      <= 1'b1;
-                pending_high <= reading_high;
+                pending[swap]      <= 1'b1;
+                pending_high[swap] <= reading_high;
             end else if (target_blocked) begin
-                pending     <= 1'b0;
+                pending     <= '0;
                 search_done <= 1'b1;
             end else begin
-                pending                <= 1'b0;
+                pending                <= '0;
                 rejected[position]     <= 1'b1;
                 entry_band[home_band]  <= target[2];
                 entry_code[home_band]  <= target[1:0];
             end
-        end else if (next_state == LOCKED || (state == ACQUIRE && next_state == STOP && !timed_out)) begin
-            pending <= 1'b0;
+        end else if (next_state == LOCKED || (state == ACQUIRE && next_state == STOP && !timed_out
+                                              && !other_reading)) begin
+            pending <= '0;
             if (next_state == LOCKED) rejected <= '0;
-        end else if (restart_request) begin
-            rejected    <= '0;
-            pending     <= 1'b0;
-            search_done <= 1'b0;
         end
     end
 
@@ -460,26 +520,33 @@ module dll_ctrl #(
         end
     end
 
+    // The other D reading is asked for at the restart and takes effect where band and code are set,
+    // with clk_en low, so swap never moves while the dividers run except when a lock clears it.
+    logic retry_other;
+    logic new_setting;
+
+    assign new_setting = next_band != band || next_code != range_code;
+
     always_ff @(posedge clk or negedge sys_rst_n) begin
         if (!sys_rst_n) begin
-            clk_en    <= 1'b0;
-            run       <= 1'b0;
-            preset    <= 1'b1;
-            band      <= 1'b0;
-            range_code <= RESET_CODE;
-            rng       <= {RESET_CODE == 2'd3, RESET_CODE >= 2'd2, RESET_CODE >= 2'd1};
-            vc_strobe <= 1'b0;
-            freeze    <= 1'b0;
-            locked    <= 1'b0;
-            band_fail <= 1'b0;
-            lock_fail <= 1'b0;
-            ref_lost  <= 1'b0;
+            clk_en      <= 1'b0;
+            run         <= 1'b0;
+            preset      <= 1'b1;
+            band        <= 1'b0;
+            range_code  <= RESET_CODE;
+            rng         <= {RESET_CODE == 2'd3, RESET_CODE >= 2'd2, RESET_CODE >= 2'd1};
+            vc_strobe   <= 1'b0;
+            swap        <= 1'b0;
+            retry_other <= 1'b0;
+            freeze      <= 1'b0;
+            locked      <= 1'b0;
+            band_fail   <= 1'b0;
+            lock_fail   <= 1'b0;
+            ref_lost    <= 1'b0;
         end else begin
-            clk_en <= want_clk_en && run;
-            if (!clk_en) begin
-                run    <= want_run;
-                preset <= want_preset;
-            end
+            clk_en <= want_clk_en;
+            if (!clk_en || want_run) run <= want_run;
+            if (!clk_en || !want_preset) preset <= want_preset;
             freeze   <= next_state == LOST;
             ref_lost <= next_state == LOST;
             locked   <= next_state == LOCKED;
@@ -490,12 +557,26 @@ module dll_ctrl #(
                 rng        <= {next_code == 2'd3, next_code >= 2'd2, next_code >= 2'd1};
             end
 
-            vc_strobe <= next_state == SENSE && (state != SENSE || sense_count == '0);
+            if (next_state == LOCKED) begin
+                swap        <= 1'b0;
+                retry_other <= 1'b0;
+            end else if (state == MEASURE && next_state == HOLD) begin
+                swap        <= !new_setting && (swap ^ retry_other);
+                retry_other <= 1'b0;
+            end else if (other_reading) begin
+                retry_other <= 1'b1;
+            end
+
+            vc_strobe <= (next_state == SENSE && (state != SENSE || sense_count == '0))
+                      || (next_state == HOLD && (state != HOLD || probe_count == 2'(SENSE_CYCLES - 1)
+                                                 || probe_count == '0));
 
             if (window_done) band_fail <= measured != '0 && !count_in_range;
 
-            // A timeout counts as a lock failure only when no search step can follow it.
-            if (state == ACQUIRE && timed_out && !search_enabled) lock_fail <= 1'b1;
+            // A timeout counts as a lock failure only when no search step can follow it. A HOLD
+            // that outlasts the timeout without a high reading also raises it, and keeps waiting.
+            if (state == HOLD && timed_out) lock_fail <= 1'b1;
+            else if (state == ACQUIRE && timed_out && !search_enabled) lock_fail <= 1'b1;
             else if (state == SENSE && sense_done && !reading_high && !reading_low) lock_fail <= 1'b1;
             else if (state == SENSE && sense_done && confirmed && target_blocked) lock_fail <= 1'b1;
             else if (next_state == LOCKED) lock_fail <= 1'b0;
@@ -511,7 +592,7 @@ module dll_ctrl #(
         case (read_index)
             2'd0: prdata = {16'd0, hold_cycles, 1'b0, range_override_code, range_override_en, 1'b0,
                             override_band, override_en, enable};
-            2'd1: prdata = {20'd0, state, range_code, searching, ref_lost, lock_fail, band_fail, band, locked};
+            2'd1: prdata = {19'd0, swap, state, range_code, searching, ref_lost, lock_fail, band_fail, band, locked};
             2'd2: prdata = {{(32 - COUNT_BITS){1'b0}}, last_count};
             default: prdata = {7'd0, search_done, rejected,
                                2'd0, entry_bin[1], entry_code[1], entry_band[1], entry_valid[1],

@@ -9,7 +9,7 @@ module dll_ctrl_cosim #(
     parameter int LOCK_TIMEOUT = 256
 ) (
     input  logic [11:0] inputs,
-    output logic [9:0]  outputs
+    output logic [10:0] outputs
 );
 
     logic clk;
@@ -54,6 +54,7 @@ module dll_ctrl_cosim #(
     logic        freeze;
     logic [2:0]  rng;
     logic        vc_strobe;
+    logic        swap;
     logic        locked;
     logic        band_fail;
     logic        lock_fail;
@@ -80,6 +81,7 @@ module dll_ctrl_cosim #(
         .freeze(freeze),
         .rng(rng),
         .vc_strobe(vc_strobe),
+        .swap(swap),
         .locked(locked),
         .band_fail(band_fail),
         .lock_fail(lock_fail),
@@ -92,7 +94,7 @@ module dll_ctrl_cosim #(
         .prdata(prdata)
     );
 
-    assign outputs = {clk_en, preset, run, band, freeze, locked, rng, vc_strobe};
+    assign outputs = {clk_en, preset, run, band, freeze, locked, rng, vc_strobe, swap};
 
     logic unused;
     assign unused = ^{band_fail, lock_fail, ref_lost, prdata};

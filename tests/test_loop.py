@@ -450,12 +450,20 @@ def test_loop_cli_reads_a_large_start_error_in_arrival_order(tmp_path, root, sig
     assert printed["comparisons"] == errors.size
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_loop_cli_refuses_an_error_over_half_a_compare_period(tmp_path, capsys, sign):
-    errors = settling_errors(200, start=sign * 1500 * PS)
+def test_loop_cli_refuses_a_reference_first_error_over_half_a_compare_period(tmp_path, capsys):
+    errors = settling_errors(200, start=1500 * PS)
     _, _, line = loop_record(tmp_path, errors)
     assert loop.main(line) != 0
     assert "beyond half" in capsys.readouterr().err
+
+
+def test_loop_cli_reads_a_feedback_first_start_over_half_a_compare_period(tmp_path, root):
+    # 0.6 of the 2.5 ns compare period early, as the feedback-side start gives at ff
+    errors = settling_errors(200, start=-1500 * PS)
+    _, _, line = loop_record(tmp_path, errors)
+    run, printed = run_cli(line, root)
+    assert run.returncode == 0, run.stderr
+    assert printed["start_error_ps"] == pytest.approx(-1500, rel=1e-6)
 
 
 def test_loop_cli_lost_feedback_edge_fails(tmp_path, capsys):

@@ -448,7 +448,8 @@ def test_phase_error_in_arrival_order_from_the_first_comparison(sign):
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("fraction, refused", [(0.49, False), (0.52, True), (0.6, True)])
 def test_phase_error_over_half_a_compare_period_is_refused(sign, fraction, refused):
-    lags = np.array([sign * fraction * COMPARE, 100 * PS, 10 * PS])
+    # a settled comparison first, so the start allowance for a feedback-first error is spent
+    lags = np.array([10 * PS, sign * fraction * COMPARE, 100 * PS, 10 * PS])
     ref, fed = compared_edges(lags)
     if refused:
         with pytest.raises(MeasurementError, match="beyond half"):
@@ -457,7 +458,31 @@ def test_phase_error_over_half_a_compare_period_is_refused(sign, fraction, refus
         errors = phase_errors(ref, fed, first=(ref[1], fed[1]))[1]
         np.testing.assert_allclose(errors, lags, atol=1e-6 * PS)
     # the nearest reference edge would read a lag of 0.6 periods as a lead of 0.4
-    assert phase_errors(ref, fed)[1][1] == pytest.approx(lags[0] - sign * (fraction > 0.5) * COMPARE)
+    assert phase_errors(ref, fed)[1][2] == pytest.approx(lags[1] - sign * (fraction > 0.5) * COMPARE)
+
+
+@pytest.mark.parametrize(
+    "start, refused",
+    [(-0.6, False), (-0.98, False), (-1.02, True), (0.52, True), (0.6, True)],
+)
+def test_phase_error_start_allowance_is_for_feedback_first_only(start, refused):
+    # The start from the feedback side can read the feedback edge first by more than half a
+    # compare period, up to a whole one, until the error first comes inside half a period.
+    lags = np.array([start * COMPARE, -0.55 * COMPARE, -0.3 * COMPARE, 10 * PS])
+    ref, fed = compared_edges(lags)
+    if refused:
+        with pytest.raises(MeasurementError, match="compare period"):
+            phase_errors(ref, fed, first=(ref[1], fed[1]))
+    else:
+        errors = phase_errors(ref, fed, first=(ref[1], fed[1]))[1]
+        np.testing.assert_allclose(errors, lags, atol=1e-6 * PS)
+
+
+def test_phase_error_allowance_ends_once_inside_half_a_period():
+    lags = np.array([-0.7 * COMPARE, -0.3 * COMPARE, -0.6 * COMPARE, 10 * PS])
+    ref, fed = compared_edges(lags)
+    with pytest.raises(MeasurementError, match="comparison 2 .*beyond half"):
+        phase_errors(ref, fed, first=(ref[1], fed[1]))
 
 
 def test_phase_error_refuses_a_lost_edge():

@@ -1,11 +1,12 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 from conftest import write_wrdata
 
 from quorum_taps import blocks
-from quorum_taps.agree import control_code, edge_code, edge_plan, worst
+from quorum_taps.agree import CODE_COUNTS, control_code, edge_code, edge_plan, run_time, step_response, worst
 from quorum_taps.measure import MeasurementError
 from quorum_taps.model import (
     LoopParameters,
@@ -50,7 +51,12 @@ def linear_parameters(gain_2t=0.05, lag=0.2e-9, **changes):
         c_loop=c_loop,
         reset_pulse=120e-12,
         leak=0.0,
-        lag=lag,
+        lag_t=lag,
+        lag_2t=lag,
+        window_up=60e-12,
+        window_dn=60e-12,
+        stop_t=None,
+        stop_2t=0.88,
     )
     values.update(changes)
     return LoopParameters(**values)
@@ -211,15 +217,24 @@ def test_loop_with_a_bad_code_fails():
         loop.advance(10e-9)
 
 
-@pytest.mark.parametrize(
-    "fin, band, code",
-    [(400e6, False, 1), (443e6, False, 1), (444e6, False, 2), (531e6, False, 2),
-     (532e6, False, 3),
-     (574e6, False, 3), (546e6, True, 0), (609e6, True, 0), (610e6, True, 1),
-     (694e6, True, 2), (766e6, True, 3), (800e6, True, 3)],
-)
-def test_control_code_from_the_count(fin, band, code):
-    assert control_code(fin, band) == code
+@pytest.mark.parametrize("band", [False, True])
+def test_control_code_from_the_count(band):
+    # each code from its first count on, and the code below it one count earlier
+    firsts = CODE_COUNTS[band]
+    for code, first in enumerate(firsts):
+        if first is None or (code and firsts[code - 1] == first):
+            continue
+        highest = max(k for k, value in enumerate(firsts) if value == first)
+        at = (first + 0.5) / 0.32 * 1e6
+        assert control_code(at, band) == highest
+        if first > 0:
+            below = (first - 0.5) / 0.32 * 1e6
+            assert control_code(below, band) == max(k for k, value in enumerate(firsts) if value is not None and value <= first - 1)
+
+
+def test_control_code_in_both_orders_of_the_bands():
+    assert control_code(800e6, True) == max(k for k, v in enumerate(CODE_COUNTS[True]) if v is not None and v <= 256)
+    assert control_code(400e6, False) == max(k for k, v in enumerate(CODE_COUNTS[False]) if v is not None and v <= 128)
 
 
 def test_edge_falls_back_to_the_neighbouring_code():
@@ -240,7 +255,12 @@ def test_edge_falls_back_to_the_neighbouring_code():
 
 def test_bench_measures_the_codes_picked_at_the_band_edges():
     # 400 and 574 MHz in the T band, 546 and 800 MHz in the 2T band, and 574 MHz in the 2T band
-    assert edge_plan() == {0: {1, 3}, 1: {0, 3}}
+    expected = {
+        0: {control_code(400e6, False), control_code(574e6, False)},
+        1: {control_code(546e6, True), control_code(800e6, True), control_code(574e6, True)},
+    }
+    assert edge_plan() == expected
+    assert len(expected[0]) == 2
 
 
 def test_search_measures_a_code_when_it_reaches_it():
@@ -287,14 +307,7 @@ def test_scaled_pump_scales_every_current():
     assert loop_gain(scaled, 700e6, True) == pytest.approx(0.5 * loop_gain(parameters, 700e6, True))
 
 
-NO_FAST_FIGURES = pytest.mark.xfail(
-    raises=ModelError,
-    strict=True,
-    reason="no model run at ff has been typed in yet",
-)
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=NO_FAST_FIGURES)])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_typed_in_figures_cover_every_code(corner):
     parameters = design_parameters(corner)
     assert parameters.corner == corner
@@ -307,22 +320,6 @@ def test_typed_in_figures_cover_every_code(corner):
 def test_no_typed_in_figures_for_an_unknown_corner():
     with pytest.raises(ModelError):
         design_parameters("sf")
-
-
-def test_coarse_curve_carried_as_a_ratio():
-    grid = np.round(np.arange(0.3, 1.8001, 0.1), 2)
-    nominal = 700e-12 - 100e-12 * (grid - 0.3) ** 2
-    coarse = np.array([0.3, 0.8, 1.3, 1.8])
-    carried = blocks.carry_onto_grid(grid, nominal, coarse, 1.3 * np.interp(coarse, grid, nominal))
-    assert carried == pytest.approx(1.3 * nominal, rel=1e-12)
-
-    # a ratio rising from 1.1 at 0.5 V to 1.5 at 1.3 V, held below 0.5 V
-    coarse = np.array([0.5, 0.9, 1.3, 1.8])
-    ratio = np.array([1.1, 1.3, 1.5, 1.5])
-    measured = ratio * np.interp(coarse, grid, nominal)
-    carried = blocks.carry_onto_grid(grid, nominal, coarse, measured)
-    assert carried[grid == 0.3] == pytest.approx(1.1 * nominal[grid == 0.3], rel=1e-12)
-    assert carried[grid == 0.7] == pytest.approx(1.2 * nominal[grid == 0.7], rel=1e-12)
 
 
 # edge-by-edge loop
@@ -458,9 +455,11 @@ def test_line_delay_of_a_known_record(tmp_path):
 def test_settled_delay_of_a_known_settling():
     times = np.arange(1.25e-9, 35e-9, 2.5e-9)
     delays = 480e-12 - 30e-12 * np.exp(-times / 13e-9)
-    final, tau, rms = blocks.settled_delay(times, delays)
+    final, amplitude, tau, rms = blocks.settled_delay(times, delays)
     assert final == pytest.approx(480e-12, abs=0.1e-12)
     assert tau == pytest.approx(13e-9, rel=0.01)
+    # the amplitude is counted from the fill time
+    assert amplitude == pytest.approx(30e-12 * np.exp(-blocks.FILL_TIME / 13e-9), rel=0.02)
 
 
 def test_settling_far_from_its_end_fails():
@@ -481,13 +480,38 @@ def test_lag_of_a_known_step(rise):
     times = np.arange(1.25e-9, 160e-9, 2.5e-9)
     step = 40e-9
     delays = np.where(times < step, 450e-12, 450e-12 + rise * (1 - np.exp(-(times - step) / 12e-9)))
-    assert blocks.fit_lag(times, delays, step) == pytest.approx(12e-9, rel=0.02)
+    lag, rms = blocks.fit_lag(times, delays, step, 450e-12, 450e-12 + rise)
+    assert lag == pytest.approx(12e-9, rel=0.02)
+    assert rms < 0.1e-12
+
+
+def test_lag_takes_off_the_settling_left_before_the_step():
+    times = np.arange(1.25e-9, 160e-9, 2.5e-9)
+    step = 40e-9
+
+    def left(t):
+        return -60e-12 * np.exp(-(t - blocks.FILL_TIME) / 15e-9)
+
+    response = 450e-12 + 40e-12 * (1 - np.exp(-np.clip(times - step, 0, None) / 20e-9))
+    lag, _ = blocks.fit_lag(times, response + left(times), step, 450e-12, 490e-12, left)
+    assert lag == pytest.approx(20e-9, rel=0.02)
+    # without the settling taken off the fit comes out longer
+    plain, _ = blocks.fit_lag(times, response + left(times), step, 450e-12, 490e-12)
+    assert plain > 21e-9
 
 
 def test_lag_without_a_step_fails():
     times = np.arange(1.25e-9, 160e-9, 2.5e-9)
     with pytest.raises(MeasurementError):
-        blocks.fit_lag(times, np.full(times.size, 450e-12), 40e-9)
+        blocks.fit_lag(times, np.full(times.size, 450e-12), 40e-9, 450e-12, 452e-12)
+
+
+def test_lag_too_long_for_the_record_fails():
+    times = np.arange(1.25e-9, 90e-9, 2.5e-9)
+    step = 40e-9
+    delays = np.where(times < step, 450e-12, 450e-12 + 40e-12 * (1 - np.exp(-(times - step) / 60e-9)))
+    with pytest.raises(MeasurementError):
+        blocks.fit_lag(times, delays, step, 450e-12, 490e-12)
 
 
 def test_white_noise_charge_in_a_window():
@@ -507,3 +531,309 @@ def test_largest_leak_in_both_orders_and_inside_the_range():
 def test_vc_grid_ends_on_the_supply():
     assert blocks.vc_grid(1.8)[[0, -1]] == pytest.approx([0.3, 1.8])
     assert blocks.vc_grid(1.71)[-2:] == pytest.approx([1.6, 1.71])
+
+
+# flag windows from the detector record
+
+def detector_record(up_window, dn_window, leads=blocks.WINDOW_LEADS, period=2.5e-9):
+    """Up and dn pulses of comparisons at each lead, reference ahead then feedback ahead, with
+    each flag set after a comparison whose lead passes its window."""
+    t = np.arange(0, (2 * len(leads) + 2) * period, 0.25e-12)
+    up, dn, up_wide, dn_wide = (np.zeros(t.size) for _ in range(4))
+    k = 1
+    for sign in (1, -1):
+        for lead in leads:
+            base = k * period
+            ref, fed = (base, base + lead) if sign > 0 else (base + lead, base)
+            later = max(ref, fed)
+            up[(t >= ref) & (t < later + 120e-12)] = 1.8
+            dn[(t >= fed) & (t < later + 120e-12)] = 1.8
+            after = (t >= later + 0.3e-9) & (t < base + period)
+            up_wide[after] = 1.8 if sign > 0 and lead > up_window else 0.0
+            dn_wide[after] = 1.8 if sign < 0 and lead > dn_window else 0.0
+            k += 1
+    return {"time": t, "up": up, "dn": dn, "up_wide": up_wide, "dn_wide": dn_wide}
+
+
+def test_flag_windows_of_a_known_record():
+    # leads 20, 27, ... 97 ps: 53 ps lies between 48 and 55, 66 ps between 62 and 69
+    up, dn = blocks.flag_window(detector_record(53e-12, 66e-12))
+    assert up == pytest.approx(51.5e-12)
+    assert dn == pytest.approx(65.5e-12)
+    up, dn = blocks.flag_window(detector_record(66e-12, 53e-12))
+    assert up == pytest.approx(65.5e-12)
+    assert dn == pytest.approx(51.5e-12)
+
+
+def test_flag_that_never_sets_fails():
+    with pytest.raises(MeasurementError):
+        blocks.flag_window(detector_record(200e-12, 60e-12))
+
+
+def test_flag_set_below_a_clear_lead_fails():
+    record = detector_record(53e-12, 66e-12)
+    # the up flag set after the 20 ps comparison as well
+    first = (record["time"] > 2.5e-9 + 0.3e-9) & (record["time"] < 5e-9)
+    record["up_wide"][first] = 1.8
+    with pytest.raises(MeasurementError):
+        blocks.flag_window(record)
+
+
+def test_detector_record_without_pulses_fails():
+    record = detector_record(53e-12, 66e-12)
+    record["dn"][:] = 0.0
+    with pytest.raises(MeasurementError):
+        blocks.flag_window(record)
+
+
+def test_detector_edges_lead_as_asked():
+    ref, fed, stop = blocks.detector_edges(2, [30e-12, 70e-12])
+
+    def rises(text):
+        values = text.replace("+", " ").split()
+        return [float(values[k][:-1]) * 1e-12 for k in range(2, len(values), 8)]
+
+    ref_rises, fed_rises = rises(ref), rises(fed)
+    leads = np.array(fed_rises) - np.array(ref_rises)
+    assert leads * 1e12 == pytest.approx([200, 200, 30, 70, -30, -70])
+    assert stop == pytest.approx(2e-9 + 6 * blocks.COMPARE_PERIOD)
+
+
+# switching and the curve search
+
+def tap_record(swing, period=2.5e-9):
+    t = np.arange(0, 10 * period, 10e-12)
+    wave = swing / 2 * np.sign(np.sin(2 * np.pi * t / period))
+    return {"time": t, "c5p": 0.9 + wave / 2, "c5n": 0.9 - wave / 2}
+
+
+def test_switching_needs_a_full_differential_swing():
+    assert blocks.switching(tap_record(1.8), 1.8, 2.5e-9)
+    assert not blocks.switching(tap_record(1.2), 1.8, 2.5e-9)
+    assert blocks.switching(tap_record(1.2), 1.1, 2.5e-9)
+
+
+class FakeCurve(blocks.LineCurve):
+    """The search on a line whose delay falls 100 ps a volt from 700 ps at 0.3 V (or follows
+    curve), and which stops switching below stop_vc."""
+
+    def __init__(self, stop_vc=0.0, grid=None, curve=None):
+        self.grid = np.round(np.arange(0.3, 1.8001, 0.1), 2) if grid is None else grid
+        self.points, self.settling, self.dead, self.failed = {}, {}, set(), set()
+        self.flat = False
+        self.stop_vc = stop_vc
+        self.curve = curve or (lambda vc: 700e-12 - 100e-12 * (vc - 0.3))
+        self.runs = []
+
+    def point(self, index):
+        self.runs.append(index)
+        vc = self.grid[index]
+        if vc < self.stop_vc:
+            self.dead.add(index)
+            return None
+        self.points[index] = self.curve(vc)
+        return self.points[index]
+
+
+def test_search_brackets_the_target_with_neighbouring_points():
+    curve = FakeCurve()
+    # 625 ps is reached at 1.05 V
+    assert curve.search([625e-12], 20e-12)
+    vcs = sorted(curve.grid[k] for k in curve.points)
+    assert 1.0 in vcs and 1.1 in vcs
+    assert max(curve.points.values()) >= 645e-12
+    assert len(curve.runs) <= blocks.MOST_POINTS
+    assert not curve.ends_at_stop()
+
+
+def test_search_takes_a_wider_bracket_when_allowed():
+    curve = FakeCurve()
+    assert curve.search([625e-12], 20e-12, span=2)
+    measured = sorted(curve.points)
+    pairs = [(a, b) for a, b in zip(measured, measured[1:]) if curve.points[a] >= 625e-12 >= curve.points[b]]
+    assert len(pairs) == 1 and pairs[0][1] - pairs[0][0] <= 2
+    wide = len(curve.runs)
+    narrow = FakeCurve()
+    narrow.search([625e-12], 20e-12)
+    assert wide <= len(narrow.runs)
+
+
+def test_search_reaches_a_target_far_down_the_grid():
+    curve = FakeCurve()
+    assert curve.search([685e-12], 10e-12)
+    vcs = sorted(curve.grid[k] for k in curve.points)
+    assert 0.4 in vcs and 0.5 in vcs
+    assert curve.taken() <= blocks.MOST_POINTS
+
+
+def test_search_stops_where_the_line_stops():
+    curve = FakeCurve(stop_vc=0.75)
+    assert curve.search([625e-12], 100e-12)
+    assert curve.ends_at_stop()
+    assert min(curve.grid[k] for k in curve.points) == pytest.approx(0.8)
+
+
+def test_target_beyond_the_stop_is_not_reached():
+    curve = FakeCurve(stop_vc=0.75)
+    assert not curve.search([670e-12], 10e-12)
+
+
+def test_target_shorter_than_the_top_is_not_reached():
+    assert not FakeCurve().search([500e-12], 10e-12)
+
+
+def test_margin_search_ends_where_the_curve_flattens():
+    # 100 ps a volt down to 1.0 V, then 10 ps a volt below it
+    def bent(vc):
+        return 630e-12 - 100e-12 * (vc - 1.0) if vc >= 1.0 else 630e-12 + 10e-12 * (1.0 - vc)
+
+    curve = FakeCurve(curve=bent)
+    assert curve.search([625e-12], 60e-12)
+    assert curve.flat
+    # the margin is never reached, and one point past the bend ends the search
+    assert max(curve.points.values()) < 685e-12
+    assert len([k for k in curve.points if curve.grid[k] < 0.95]) == 1
+
+
+def test_margin_search_on_a_straight_curve_is_not_flat():
+    curve = FakeCurve()
+    curve.search([625e-12], 20e-12)
+    assert not curve.flat
+
+
+def test_curve_row_is_missing_below_its_lowest_point():
+    curve = FakeCurve()
+    curve.search([625e-12], 20e-12)
+    row = curve.row()
+    lowest = min(curve.points)
+    assert np.all(np.isnan(row[:lowest]))
+    assert row[lowest:] == pytest.approx(700e-12 - 100e-12 * (curve.grid[lowest:] - 0.3))
+
+
+# model below a measured curve, stopped lines, per-band figures
+
+def cut_parameters(stopped=()):
+    """The linear line with the 2T code-2 curve measured down to 0.9 V only."""
+    base = linear_parameters(gain_2t=0.1, lag=5e-9)
+    table = base.delay_2t.copy()
+    table[:, :6] = np.nan
+    return linear_parameters(gain_2t=0.1, lag=5e-9, delay_2t=table, stopped=stopped)
+
+
+def test_model_below_a_cut_curve_fails():
+    parameters = cut_parameters()
+    loop = PhaseLoop(parameters, 600e6)
+    loop.band = True
+    loop.vc = loop.vc_line = 0.5
+    with pytest.raises(ModelError):
+        loop.cell_delay()
+    assert loop.cell_delay(vc=1.0) == pytest.approx(630e-12)
+
+
+def test_model_below_a_curve_that_ends_at_the_stop_drops_edges():
+    parameters = cut_parameters(stopped=((1, 2),))
+    loop = PhaseLoop(parameters, 600e6)
+    loop.band = True
+    loop.preset = True
+    loop.advance(5e-9)
+    loop.preset = False
+    loop.vc = loop.vc_line = 0.5
+    loop.freeze = True
+    loop.run = True
+    loop.clk_en = True
+    loop.advance(40e-9)
+    assert loop.dropped >= 20
+    assert not loop._line
+
+
+def test_model_holds_the_delay_below_a_flattened_curve():
+    base = cut_parameters()
+    parameters = replace(base, held=((1, 2),))
+    loop = PhaseLoop(parameters, 600e6)
+    loop.band = True
+    assert loop.cell_delay(vc=0.5) == pytest.approx(loop.cell_delay(vc=0.9))
+    assert not loop.stopped
+
+
+def test_model_holds_the_delay_below_a_full_table():
+    parameters = linear_parameters()
+    loop = PhaseLoop(parameters, 600e6)
+    loop.band = True
+    assert loop.cell_delay(vc=0.1) == pytest.approx(700e-12)
+
+
+def test_each_flag_has_its_own_window():
+    parameters = linear_parameters(window_up=40e-12, window_dn=80e-12)
+    loop = PhaseLoop(parameters, 500e6)
+    loop._compare(50e-12, 0.0)
+    assert loop.up_wide and not loop.dn_wide
+    loop._compare(0.0, 50e-12)
+    assert not loop.up_wide and not loop.dn_wide
+    loop._compare(0.0, 90e-12)
+    assert loop.dn_wide
+
+
+def test_each_band_runs_through_its_own_lag():
+    parameters = linear_parameters(lag_t=5e-9, lag_2t=20e-9)
+    loop = PhaseLoop(parameters, 500e6)
+    assert loop.lag() == 5e-9
+    loop.band = True
+    assert loop.lag() == 20e-9
+    t_only = PhaseLoop(linear_parameters(lag_2t=None), 500e6)
+    assert t_only.lag() == pytest.approx(0.2e-9)
+    t_only.band = True
+    with pytest.raises(ModelError):
+        t_only.lag()
+
+
+@pytest.mark.parametrize("name", ["window_up", "window_dn", "lag_t", "stop_2t"])
+def test_zero_figure_fails(name):
+    with pytest.raises(ModelError):
+        linear_parameters(**{name: 0.0})
+
+
+# model side of the agreement bench
+
+@pytest.mark.parametrize("band", [False, True])
+def test_step_response_starts_where_asked_and_shrinks_by_one_minus_g(band):
+    parameters = linear_parameters(gain_2t=0.1, lag=0.2e-9)
+    fin = 600e6 if band else 450e6
+    start = lock_vc(parameters, fin, band, 2, -200e-12)
+    times, errors = step_response(parameters, fin, band, 2, start, run_time(fin) + 400e-9)
+    assert times[0] == 0.0
+    assert errors[0] == pytest.approx(-200e-12, abs=3e-12)
+    gain = loop_gain(parameters, fin, band, 2)
+    assert errors[6] / errors[5] == pytest.approx(1 - gain, abs=0.02)
+    assert abs(errors[-1]) < 5e-12
+
+
+def test_step_response_settles_later_from_farther_off():
+    parameters = linear_parameters(gain_2t=0.1, lag=0.2e-9)
+    fin = 600e6
+    near = lock_vc(parameters, fin, True, 2, -100e-12)
+    far = lock_vc(parameters, fin, True, 2, -300e-12)
+    stop = run_time(fin) + 400e-9
+    t_near = settle_time(*step_response(parameters, fin, True, 2, near, stop))
+    t_far = settle_time(*step_response(parameters, fin, True, 2, far, stop))
+    assert t_far > t_near > 0
+
+
+@pytest.mark.parametrize("band, fin", [(False, 450e6), (True, 600e6)])
+def test_feedback_side_start_pairs_as_the_masked_start(band, fin):
+    from quorum_taps.startup import StartupLoop
+
+    parameters = linear_parameters(gain_2t=0.1)
+    _, masked, _ = acquire(parameters, fin, band, cycles=300)
+    _, fed_first, _ = acquire(parameters, fin, band, cycles=300, loop_class=StartupLoop)
+    # both pair the feedback edge with the reference edge one or two periods later
+    assert fed_first[0] == pytest.approx(masked[0], abs=1e-12)
+    assert fed_first[:50] == pytest.approx(masked[:50], abs=2e-12)
+
+
+def test_failed_point_above_a_stopped_one_ends_the_curve_at_the_stop():
+    curve = FakeCurve()
+    curve.points = {5: 600e-12, 6: 590e-12}
+    curve.failed, curve.dead = {4}, {3}
+    assert curve.ends_at_stop()
+    curve.dead = set()
+    assert not curve.ends_at_stop()

@@ -3,7 +3,7 @@ model blocks: pump currents and VC leakage against VC, detector reset pulse, loo
 .include @NETLIST@
 .include @KITCELLS@
 
-.param vcv=0.9 bandv=0 fin=400e6
+.param vcv=0.9 bandv=0
 Vdd vdd 0 {vdd}
 Vband band 0 {bandv}
 
@@ -27,9 +27,10 @@ Xifz ibias_fz ibias_bg vdd 0 iref
 Rlup ibl_up vdd 20k
 Rldn ibl_dn vdd 20k
 
-* detector with edges 200 ps apart, feedback edge late
-Vref refsrc 0 pulse(0 {vdd} 2n 40p 40p {0.5/fin-40p} {1/fin})
-Vfed fedsrc 0 pulse(0 {vdd} 2.2n 40p 40p {0.5/fin-40p} {1/fin})
+* detector: three comparisons with the feedback edge 200 ps late, then the window sweep, in
+* which the lead of each comparison steps up, first with the reference ahead, then the feedback
+Vref refsrc 0 pwl(@REFPWL@)
+Vfed fedsrc 0 pwl(@FEDPWL@)
 Vrun runsrc 0 pwl(0 0 1n 0 1.05n {vdd})
 Xrefbuf refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 Xfedbuf fedsrc 0 0 vdd vdd fed sky130_fd_sc_hd__buf_2
@@ -69,7 +70,7 @@ end
 
 alterparam bandv = 0
 reset
-tran 5p 12n 0 10p
+tran 5p @TDETECT@ 0 10p
 meas tran tdnrise when v(dn)={vdd/2} rise=3
 meas tran tdnfall when v(dn)={vdd/2} fall=3
 meas tran turise when v(up)={vdd/2} rise=3
@@ -77,6 +78,9 @@ meas tran tufall when v(up)={vdd/2} fall=3
 let both = tdnfall - tdnrise
 let uptime = tufall - turise
 echo "reset_pulse $&both $&uptime"
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(ref) v(fed) v(up) v(dn) v(up_wide) v(dn_wide)
 destroy all
 
 ac lin 1 1e6 1e6

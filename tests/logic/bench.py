@@ -2,6 +2,8 @@
 
 import json
 import os
+import re
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -9,8 +11,9 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
-from quorum_taps.agree import control_code
-from quorum_taps.model import PhaseLoop, delay, design_parameters
+from quorum_taps.agree import control_code, edge_code
+from quorum_taps.model import ModelError, delay, design_parameters, lock_vc
+from quorum_taps.startup import StartupLoop, shaped_parameters
 
 CELLS = 5
 SYSTEM_PERIOD_PS = 20000
@@ -21,30 +24,59 @@ LOCK_DEADLINE = 700
 LOCKED_ERROR_S = 25e-12
 MULTIPLE_TOLERANCE = 0.03
 
+# the count from which a fresh start picks the 2T band, read from the RTL
+RTL = Path(__file__).resolve().parents[2] / "rtl" / "dll_ctrl.sv"
+COUNT_2T = int(re.search(r"localparam int COUNT_2T\s*=\s*(\d+);", RTL.read_text()).group(1))
+LOCK_TIMEOUT = int(re.search(r"parameter int LOCK_TIMEOUT\s*=\s*(\d+)", RTL.read_text()).group(1))
+
 CTRL, STATUS, COUNT, RANGE = 0x0, 0x4, 0x8, 0xC
 ENABLE, OVERRIDE, OVERRIDE_2T, RESTART, RANGE_OVERRIDE = 0x1, 0x2, 0x4, 0x8, 0x10
-# comparator trip points below VDD and above ground
-HIGH_MARGIN = 0.45
-LOW_TRIP = 0.35
+# comparator trips from the ladder, as fractions of VDD
+HIGH_TRIP = 27 / 36
+LOW_TRIP = 7 / 36
 HOLD_DEFAULT = 16
+FILL_CYCLES = 2
+# input pulses through the gate before run, so that the first pulse into a line at rest is never counted
+FILL_PULSES = 8
 
-CONTROLS = ("clk_en", "preset", "run", "band", "freeze")
-OUTPUTS = CONTROLS + ("rng", "vc_strobe", "locked", "band_fail", "lock_fail", "ref_lost")
+CONTROLS = ("clk_en", "preset", "run", "band", "freeze", "locked", "swap")
+OUTPUTS = CONTROLS + ("rng", "vc_strobe", "band_fail", "lock_fail", "ref_lost")
+
+
+def record(entries):
+    path = os.environ.get("LOGIC_CHECKS")
+    if path:
+        with open(path, "a") as stream:
+            for entry in entries:
+                stream.write(json.dumps(entry) + "\n")
+
+
+def typed_figures(name, corner):
+    """The model's typed-in figures for a corner; a corner without them fails the case by name."""
+    try:
+        return design_parameters(corner)
+    except ModelError as error:
+        record([{"case": name, "check": "typed-in figures", "ok": False, "detail": str(error)}])
+        raise
 
 
 class Harness:
-    def __init__(self, dut, name, fin_hz, corner="tt", ppm=0.0):
+    def __init__(self, dut, name, fin_hz, corner="tt", ppm=0.0, parameters=None):
         self.dut = dut
         self.name = name
         self.fin = fin_hz
-        self.parameters = design_parameters(corner)
-        self.loop = PhaseLoop(self.parameters, fin_hz)
+        self.parameters = typed_figures(name, corner) if parameters is None else parameters
+        self.loop = StartupLoop(self.parameters, fin_hz)
+        # release phase of every start, in input periods after an input edge, and a hook at run
+        self.release_phase = None
+        self.on_run = None
         self.period_ps = round(SYSTEM_PERIOD_PS * (1.0 + ppm * 1e-6))
         self.checks = []
         self.samples = []
         self.unknown = set()
         self.force_slip = 0
         self.force_harm = 0
+        self.force_vc_low = 0
         self.origin_ps = 0
         self.last_fall = 0.0
         self.presc_queue = []
@@ -79,15 +111,20 @@ class Harness:
 
     def finish(self):
         self.check_order()
+        short = [f"{start['filled']} at {start['time'] * 1e9:.0f} ns" for start in self.loop.starts
+                 if start["filled"] < FILL_PULSES]
+        self.check("line filled before run", not short, "; ".join(short[:3]))
         self.check("outputs known", not self.unknown, ", ".join(sorted(self.unknown)))
+        trace = os.environ.get("LOGIC_TRACE")
+        if trace:
+            with open(Path(trace) / f"{self.name}.jsonl", "w") as stream:
+                for sample in self.samples:
+                    stream.write(json.dumps({key: (bool(value) if isinstance(value, np.bool_) else value)
+                                             for key, value in sample.items()}) + "\n")
         self.clock.stop()
         self.presc_task.cancel()
         self.dut.presc_clk.value = 0
-        path = os.environ.get("LOGIC_CHECKS")
-        if path:
-            with open(path, "a") as stream:
-                for entry in self.checks:
-                    stream.write(json.dumps(entry) + "\n")
+        record(self.checks)
         failed = [f"{entry['check']} ({entry['detail']})" for entry in self.checks if not entry["ok"]]
         assert not failed, f"{self.name}: " + "; ".join(failed)
 
@@ -124,6 +161,13 @@ class Harness:
         await FallingEdge(self.dut.clk)
         t = self.now()
         sample = {name: self.read(name) for name in OUTPUTS}
+        before = self.samples[-1] if self.samples else None
+        if sample["clk_en"] and before is not None and not before["clk_en"] and self.release_phase is not None:
+            # FILL is fixed, so the release time is known when the clock opens
+            # The model takes the controls from the rising edge, where the RTL moves them.
+            self.loop.release_at(self.loop.time_s + FILL_CYCLES * self.period_ps * 1e-12, self.release_phase)
+        if sample["run"] and before is not None and not before["run"] and self.on_run is not None:
+            self.on_run()
         for name in CONTROLS:
             setattr(self.loop, name, bool(sample[name]))
         sample["code"] = {0: 0, 1: 1, 3: 2, 7: 3}.get(sample["rng"], -1)
@@ -133,9 +177,11 @@ class Harness:
 
         # comparators latch VC on the strobe's rising edge and hold until the next one
         if sample["vc_strobe"] and not self.strobe_was:
-            self.vc_high = int(self.loop.vc > self.parameters.vdd - HIGH_MARGIN)
-            self.vc_low = int(self.loop.vc < LOW_TRIP)
+            vdd = self.parameters.vdd
+            self.vc_high = int(self.loop.vc > HIGH_TRIP * vdd and not self.force_vc_low)
+            self.vc_low = int(self.loop.vc < LOW_TRIP * vdd)
         self.strobe_was = sample["vc_strobe"]
+        self.force_vc_low = max(0, self.force_vc_low - 1)
         self.dut.vc_high.value = self.vc_high
         self.dut.vc_low.value = self.vc_low
 
@@ -155,7 +201,8 @@ class Harness:
             self.presc_ready.set()
 
         sample.update(t=t, vc=self.loop.vc, error=self.loop.error_s, up_wide=self.loop.up_wide,
-                      dn_wide=self.loop.dn_wide, slip=slip, harm=harm)
+                      dn_wide=self.loop.dn_wide, slip=slip, harm=harm, gate=self.loop.freeze,
+                      vc_high=self.vc_high, starts=len(self.loop.starts))
         self.samples.append(sample)
         return sample
 
@@ -252,8 +299,11 @@ class Harness:
 
     def check_order(self):
         faults = []
-        for before, after in zip(self.samples, self.samples[1:]):
+        setting = None
+        for index in range(1, len(self.samples)):
+            before, after = self.samples[index - 1], self.samples[index]
             gated = not before["clk_en"] and not after["clk_en"]
+            opened = after["clk_en"] and not before["clk_en"]
             when = f"{after['t'] * 1e9:.0f} ns"
             if before["band"] != after["band"] and not gated:
                 faults.append(f"band moved with clk_en high at {when}")
@@ -263,19 +313,35 @@ class Harness:
                 faults.append(f"rng {after['rng']:03b} is not a thermometer code at {when}")
             if after["vc_strobe"] and after["locked"]:
                 faults.append(f"vc_strobe high in lock at {when}")
-            if (before["run"], before["preset"]) != (after["run"], after["preset"]) and not gated:
-                faults.append(f"run or preset moved with clk_en high at {when}")
-            if after["clk_en"] and not before["clk_en"] and not (before["run"] and not before["preset"]):
-                faults.append(f"clk_en rose before run and preset were set at {when}")
+            if before["run"] and not after["run"] and not gated:
+                faults.append(f"run fell with clk_en high at {when}")
+            if after["preset"] and not before["preset"] and not gated:
+                faults.append(f"preset rose with clk_en high at {when}")
+            if before["preset"] and not after["preset"] and not (opened or (gated and after["ref_lost"])):
+                faults.append(f"preset fell without the clock opening at {when}")
+            if opened and (not before["preset"] or after["preset"] or after["run"]):
+                faults.append(f"clk_en rose without preset falling on the same edge, or with run high, at {when}")
+            if opened and not before["vc_high"]:
+                faults.append(f"clk_en rose without a high VC reading at {when}")
+            if after["run"] and not before["run"]:
+                filled = self.samples[max(0, index - FILL_CYCLES):index]
+                if len(filled) < FILL_CYCLES or not all(s["clk_en"] and not s["preset"] for s in filled):
+                    faults.append(f"run rose less than {FILL_CYCLES} cycles after clk_en at {when}")
             if after["run"] and after["preset"]:
                 faults.append(f"run and preset both high at {when}")
             if after["freeze"] and after["clk_en"]:
                 faults.append(f"freeze with clk_en high at {when}")
+            if before["swap"] != after["swap"] and not gated and not (after["locked"] and not after["swap"]):
+                faults.append(f"swap moved with clk_en high at {when}")
+            if opened:
+                if after["swap"] and setting is not None and setting != (after["band"], after["code"]):
+                    faults.append(f"swap kept across a band or code change at {when}")
+                setting = (after["band"], after["code"])
         self.check("order", not faults, "; ".join(faults[:3]))
 
 
-async def begin(dut, name, fin_hz, corner="tt", ppm=0.0):
-    harness = Harness(dut, name, fin_hz, corner, ppm)
+async def begin(dut, name, fin_hz, corner="tt", ppm=0.0, parameters=None):
+    harness = Harness(dut, name, fin_hz, corner, ppm, parameters)
     await harness.start()
     return harness
 
@@ -389,22 +455,57 @@ async def out_of_range_1000(dut):
 
 @cocotb.test()
 async def reference_loss(dut):
+    # After the stop the last feedback edge sets dn_wide, and the fast gate holds the pump until
+    # the control block restarts the loop.
     h = await begin(dut, "reference_loss", 480e6)
     await h.expect_lock("lock", 0)
+    vc_before = h.loop.vc
+    stopped = len(h.samples)
     h.set_frequency(0)
+    restart = await h.until(lambda s: not s["locked"], 20)
+    h.check("restart", restart is not None, "still locked 20 cycles after the stop")
+    drift = max((abs(s["vc"] - vc_before) for s in h.samples[stopped:-1]), default=0.0)
+    h.check("VC held until the restart", drift < 0.01, f"VC moved {drift * 1e3:.1f} mV from {vc_before:.3f} V")
     frozen = await h.until(lambda s: s["freeze"] and s["ref_lost"], 20)
     h.check("freeze and flag", frozen is not None, "freeze and ref_lost not both raised within 20 cycles")
     h.check("clock gated", not h.samples[-1]["clk_en"])
-    vc_frozen = h.samples[-1]["vc"]
     await h.cycles(100)
     h.check("held while lost", all(s["freeze"] and s["ref_lost"] for s in h.samples[-100:]))
-    drift = abs(h.samples[-1]["vc"] - vc_frozen)
-    h.check("VC held", drift < 0.01, f"VC moved {drift * 1e3:.1f} mV while frozen")
     h.set_frequency(480e6)
     back = await h.until(lambda s: not s["freeze"] and not s["ref_lost"], 16)
     h.check("released", back is not None, "freeze or ref_lost still high 16 cycles after edges returned")
     await h.expect_lock("relock", 0)
     h.finish()
+
+
+async def missing_pulse_case(dut, name, fin_hz, band):
+    # One lost input pulse sets a window flag for a few nanoseconds. The gate stops the pump only
+    # while the flag is set, so the loop stays locked and keeps tracking.
+    h = await begin(dut, name, fin_hz)
+    await h.expect_lock("lock", band, hold=10)
+    h.loop.drop_input_pulse()
+    dropped = len(h.samples)
+    gated = len(h.loop.gated)
+    await h.cycles(100)
+    after = h.samples[dropped:]
+    h.check("lock kept", all(s["locked"] and s["clk_en"] for s in after))
+    spans = h.loop.gated[gated:]
+    h.check("pump stopped", len(spans) > 0, "the lost pulse never stopped the pump")
+    h.check("pump running", spans and all(end is not None and end - start < 20e-9 for start, end in spans)
+            and not h.loop.freeze, "; ".join(f"{start * 1e9:.1f} to {end * 1e9 if end else 0:.1f} ns"
+                                          for start, end in spans))
+    h.check_true_lock("tracking", band)
+    h.finish()
+
+
+@cocotb.test()
+async def missing_pulse_480(dut):
+    await missing_pulse_case(dut, "missing_pulse_480", 480e6, 0)
+
+
+@cocotb.test()
+async def missing_pulse_800(dut):
+    await missing_pulse_case(dut, "missing_pulse_800", 800e6, 1)
 
 
 @cocotb.test()
@@ -511,31 +612,49 @@ async def lost_pairing_acquiring_800(dut):
     constant = max(abs(s["error"] - stuck["error"]) for s in h.samples[-20:]) < 5e-12
     h.check("stuck state", rail and constant and stuck["up_wide"] != stuck["dn_wide"],
             f"VC {stuck['vc']:.3f} V, error {stuck['error'] * 1e12:.0f} ps")
-    read = await h.until(lambda s: s["vc_strobe"], 300)
+    read = await h.until(lambda s: s["vc_strobe"] and s["clk_en"], 300)
     h.check("reading taken", read is not None, "no comparator reading after the lock timeout")
-    await h.expect_lock("relock", 1)
+    await h.expect_lock("relock", 1, limit=SEARCH_DEADLINE)
     h.check("no lock_fail", not ever(h, "lock_fail"))
     h.finish()
 
 
-@cocotb.test()
-async def harmonic_546_fast_corner(dut):
-    # Fast-corner line at 546 MHz in the 2T band, which only the override selects there. A lost
-    # edge lets the loop settle at D = T with quiet flags, and only the harmonic check restarts it.
-    h = await begin(dut, "harmonic_546_fast_corner", 546e6, corner="ff")
+async def lost_edge_case(h, code):
+    """A feedback divider edge lost in a 2T lock at 546 MHz, where the line can reach D = T, at a
+    code held by the override. The loop must be back in a true 2T lock within two restarts."""
     await h.cycles(3)
-    await h.write(CTRL, ENABLE | OVERRIDE | OVERRIDE_2T | HOLD_DEFAULT << 8)
+    h.check("reachable", code is not None, "no 2T code reaches 546 MHz in the model")
+    code = 0 if code is None else code
+    await h.write(CTRL, ENABLE | OVERRIDE | OVERRIDE_2T | RANGE_OVERRIDE | code << 5 | HOLD_DEFAULT << 8)
     await h.expect_lock("lock", 1)
+    starts = len(h.loop.starts)
     h.loop.drop_feedback_edge()
     dropped_at = len(h.samples)
     await h.expect_restart("restart", 400)
     after = h.samples[dropped_at:-1]
     flagged = held(after, lambda s: s["up_wide"] or s["dn_wide"])
     wrong = held(after, lambda s: s["harm"] != s["band"])
-    h.check("restart cause", flagged or wrong, "neither a held window flag nor a wrong harmonic sample")
-    h.dut._log.info("harmonic_546_fast_corner: restarted by %s", "the harmonic check" if wrong and not flagged
+    h.dut._log.info("%s: restarted by %s", h.name, "the harmonic check" if wrong and not flagged
                     else "a held window flag")
-    await h.expect_lock("relock", 1)
+    await h.expect_lock("relock", 1, limit=2000)
+    restarts = len(h.loop.starts) - starts
+    h.check("within two restarts", restarts <= 2, f"{restarts} starts before the lock")
+
+
+@cocotb.test()
+async def harmonic_546_fast_corner(dut):
+    # fast-corner line at 546 MHz in the 2T band, which only the override selects there
+    h = await begin(dut, "harmonic_546_fast_corner", 546e6, corner="ff")
+    await lost_edge_case(h, edge_code(h.parameters, 546e6, True))
+    h.finish()
+
+
+@cocotb.test()
+async def harmonic_546_short_line(dut):
+    # the same on a line stretched from the tt figures to 0.40 T at VDD, as DR35 takes at ff
+    parameters = shaped_parameters(design_parameters("tt"), 546e6, True, 2, 0.40, gain=SWEEP_GAIN)
+    h = await begin(dut, "harmonic_546_short_line", 546e6, parameters=parameters)
+    await lost_edge_case(h, 2)
     h.finish()
 
 
@@ -549,7 +668,114 @@ async def harmonic_forced(dut):
     h.check("one cycle ignored", all(s["locked"] for s in h.samples[-10:]))
     h.force_harm = 3
     await h.expect_restart("restart", 8)
+    opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
+    h.check("other reading next", opened is not None and h.samples[-1]["swap"], "swap low at the next start")
     await h.expect_lock("relock", 0)
+    h.check("swap cleared at lock", not h.samples[-1]["swap"])
+    h.finish()
+
+
+# swap
+
+@cocotb.test()
+async def swap_rules(dut):
+    # A harmonic restart takes the other reading at the next start if band and code stay, and a
+    # lock or a new band or code clears it. At code 3 the line is 1.5 T long at VDD, so the other
+    # reading pairs wrongly and the loop needs one more restart before it locks.
+    h = await begin(dut, "swap_rules", 800e6)
+    await h.cycles(3)
+    await h.write(CTRL, ENABLE | RANGE_OVERRIDE | 3 << 5 | HOLD_DEFAULT << 8)
+    await h.expect_lock("lock", 1)
+
+    async def harmonic_restart(label, change=None):
+        h.force_harm = 3
+        await h.expect_restart(f"{label} restart", 8)
+        if change is not None:
+            await change()
+        opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
+        h.check(f"{label} opened", opened is not None)
+        return h.samples[-1]
+
+    start = await harmonic_restart("same setting")
+    h.check("other reading at the same setting", start["swap"] and position(start["band"], start["code"]) == "2T3",
+            f"swap {start['swap']} at {position(start['band'], start['code'])}")
+    await h.expect_lock("relock", 1, limit=2000)
+    h.check("cleared at lock", not h.samples[-1]["swap"])
+
+    start = await harmonic_restart("new code", lambda: h.write(CTRL, ENABLE | RANGE_OVERRIDE | 2 << 5
+                                                              | HOLD_DEFAULT << 8))
+    h.check("cleared on a new code", not start["swap"] and start["code"] == 2,
+            f"swap {start['swap']} at code {start['code']}")
+    await h.expect_lock("lock at code 2", 1, limit=2000)
+
+    async def new_band():
+        h.set_frequency(480e6)
+
+    start = await harmonic_restart("new band", new_band)
+    h.check("cleared on a new band", not start["swap"] and not start["band"],
+            f"swap {start['swap']} in band {start['band']}")
+    await h.expect_lock("lock in the T band", 0, limit=2000)
+    h.finish()
+
+
+# preset hold
+
+async def hold_length(h, control):
+    """System cycles from the first strobe of HOLD to the clock opening, after a written restart."""
+    await h.write(CTRL, control | RESTART)
+    gated = await h.until(lambda s: not s["clk_en"], 10)
+    h.check("restart", gated is not None)
+    begun = len(h.samples)
+    opened = await h.until(lambda s: s["clk_en"], 600)
+    if opened is None:
+        return None
+    strobes = [i for i in range(begun, len(h.samples)) if h.samples[i]["vc_strobe"]]
+    return len(h.samples) - 1 - strobes[0] if strobes else None
+
+
+@cocotb.test()
+async def hold_minimum(dut):
+    # VC reads high at the first strobe, so HOLD lasts the written minimum, rounded up to the next
+    # of its readings, which come every 4 cycles.
+    h = await begin(dut, "hold_minimum", 480e6)
+    await h.cycles(3)
+    for hold in (40, 0):
+        cycles = await hold_length(h, ENABLE | OVERRIDE | hold << 8)
+        h.check(f"hold {hold}", cycles is not None and hold <= cycles <= hold + 4,
+                f"{cycles} cycles from the first strobe to the clock opening")
+        await h.expect_lock(f"lock after hold {hold}", 0, hold=5)
+    h.finish()
+
+
+@cocotb.test()
+async def hold_waits_for_vc_high(dut):
+    # The comparator reads low for 150 cycles of HOLD: the clock stays gated and opens within two
+    # readings of VC reading high. Held low past the lock timeout, HOLD raises lock_fail and waits on.
+    h = await begin(dut, "hold_waits_for_vc_high", 480e6)
+    await h.cycles(3)
+    control = ENABLE | OVERRIDE | HOLD_DEFAULT << 8
+    for label, low_cycles in (("short", 150), ("past timeout", 400)):
+        h.force_vc_low = 10 ** 6
+        await h.write(CTRL, control | RESTART)
+        gated = await h.until(lambda s: not s["clk_en"], 10)
+        h.check(f"{label} restart", gated is not None)
+        begun = len(h.samples)
+        await h.cycles(low_cycles)
+        h.check(f"{label} gated while VC reads low", not ever(h, "clk_en", begun))
+        entered = next((i for i in range(begun, len(h.samples)) if h.samples[i]["vc_strobe"]), None)
+        raised = next((i for i in range(begun, len(h.samples)) if h.samples[i]["lock_fail"]), None)
+        waited = None if entered is None or raised is None else raised - entered
+        if low_cycles < LOCK_TIMEOUT:
+            h.check(f"{label} no lock_fail", raised is None, f"lock_fail after {waited} cycles of HOLD")
+        else:
+            h.check(f"{label} lock_fail", waited is not None and LOCK_TIMEOUT <= waited <= LOCK_TIMEOUT + 2,
+                    f"lock_fail after {waited} cycles of HOLD")
+        h.force_vc_low = 0
+        opened = await h.until(lambda s: s["clk_en"], 20)
+        h.check(f"{label} opened on the reading", opened is not None and opened <= 8,
+                f"clock opened {opened} cycles after VC read high")
+        await h.expect_lock(f"{label} lock", 0, hold=5)
+        h.check(f"{label} lock_fail cleared", not h.samples[-1]["lock_fail"])
     h.finish()
 
 
@@ -614,28 +840,47 @@ async def register_enable(dut):
 SEARCH_DEADLINE = 6000
 
 
-async def corner_lock_case(dut, name, fin_hz, corner, band):
+def position(band, code):
+    return f"{'2T' if band else 'T'}{code}"
+
+
+def expected_setting(parameters, fin_hz):
+    """Band and code that the search must end at: the band the count picks, the model's edge_code
+    in it, and the 2T band where the T band cannot reach 546 MHz and up."""
+    count = fin_hz / 8 * 128 * SYSTEM_PERIOD_PS * 1e-12
+    band = count >= COUNT_2T
+    code = edge_code(parameters, fin_hz, band)
+    if code is None and not band and fin_hz >= 546e6:
+        band = True
+        code = edge_code(parameters, fin_hz, band)
+    return int(band), code
+
+
+async def corner_lock_case(dut, name, fin_hz, corner):
     h = await begin(dut, name, fin_hz, corner)
+    band, code = expected_setting(h.parameters, fin_hz)
+    h.check("reachable", code is not None, f"no code reaches {fin_hz / 1e6:.0f} MHz in the model")
     await h.expect_lock("lock", band, limit=SEARCH_DEADLINE)
     h.check("no lock_fail", not h.samples[-1]["lock_fail"])
     status = await h.read_register(STATUS)
-    code = h.samples[-1]["code"]
-    h.check("status code", status is not None and (status >> 6) & 3 == code and not status & 0x20,
-            f"STATUS {status}, code {code}")
-    h.dut._log.info("%s: locked at band %d code %d after %d cycles", name, h.samples[-1]["band"], code,
+    last = h.samples[-1]
+    found = position(last["band"], last["code"])
+    wanted = position(band, code) if code is not None else "none"
+    h.check("setting", found == wanted, f"{found}, the model's edge_code gives {wanted}")
+    h.check("status code", status is not None and (status >> 6) & 3 == last["code"] and not status & 0x20,
+            f"STATUS {status}, code {last['code']}")
+    h.dut._log.info("%s: %s at %s after %d cycles", name, "locked" if last["locked"] else "not locked", found,
                     len(h.samples))
     h.finish()
 
 
 def add_corner_cases():
     for corner in ("tt", "ss", "ff"):
-        for mhz, band in ((400, 0), (480, 0), (546, 0), (574, 1), (800, 1)):
-            if corner == "ss" and mhz in (480, 546):
-                band = 1
+        for mhz in (400, 480, 546, 574, 800):
             name = f"range_{mhz}_{corner}"
 
-            async def case(dut, name=name, mhz=mhz, corner=corner, band=band):
-                await corner_lock_case(dut, name, mhz * 1e6, corner, band)
+            async def case(dut, name=name, mhz=mhz, corner=corner):
+                await corner_lock_case(dut, name, mhz * 1e6, corner)
 
             case.__name__ = case.__qualname__ = name
             globals()[name] = cocotb.test()(case)
@@ -660,7 +905,7 @@ async def range_override(dut):
     await h.write(CTRL, ENABLE | RANGE_OVERRIDE | 3 << 5 | HOLD_DEFAULT << 8)
     await h.cycles(1500)
     h.check("code forced", all(s["code"] == 3 for s in h.samples[-1000:]))
-    h.check("no strobe", not ever(h, "vc_strobe"))
+    h.check("no search strobe", not any(s["vc_strobe"] and s["clk_en"] for s in h.samples))
     h.finish()
 
 
@@ -672,7 +917,7 @@ async def range_lost_pairing(dut):
     h = await begin(dut, "range_lost_pairing", 700e6)
     opened = await drop_edge_while_acquiring(h)
     code = h.samples[opened]["code"]
-    read = await h.until(lambda s: s["vc_strobe"], 600)
+    read = await h.until(lambda s: s["vc_strobe"] and s["clk_en"], 600)
     if h.check("reading taken", read is not None, "no comparator reading after the lock timeout"):
         await h.cycles(3)
         high, low = int(h.dut.vc_high.value), int(h.dut.vc_low.value)
@@ -689,25 +934,195 @@ async def range_lost_pairing(dut):
 
 @cocotb.test()
 async def range_overshoot(dut):
-    # A start 10% past the lock point overshoots and locks before the timeout, with no reading.
+    # Two cycles into ACQUIRE, with the pairing built, VC is moved 10% past the lock point, as
+    # after an overshoot. The loop must lock before the timeout, so no search strobe comes in the
+    # 420 cycles that follow, which reach well past the timeout's strobe.
     h = await begin(dut, "range_overshoot", 480e6)
-    await h.expect_lock("lock", 0)
-    code = h.samples[-1]["code"]
-    h.loop.vc = h.loop.vc_line = h.loop.vc * 0.9
-    await h.cycles(300)
-    h.check("no strobe", not ever(h, "vc_strobe"))
-    h.check("code held", all(s["code"] == code for s in h.samples), f"code moved from {code}")
+    code = control_code(480e6, False)
+    past = lock_vc(h.parameters, 480e6, False, code, offset=0.1 / 480e6)
+    h.check("past point", past is not None, "the line cannot reach 1.1 T at the table's code")
+    opened = await h.until(lambda s: s["run"], LOCK_DEADLINE)
+    h.check("acquiring", opened is not None)
+    await h.cycles(2)
+    h.check("paired", h.loop.pairing() == 1, f"first comparison paired {h.loop.pairing()} periods apart")
+    h.loop.vc = h.loop.vc_line = past
+    jumped = len(h.samples)
+    await h.cycles(420)
+    after = h.samples[jumped:]
+    locked_at = next((i for i, s in enumerate(after) if s["locked"]), None)
+    h.check("locked", locked_at is not None,
+            f"locked {locked_at} cycles after the jump" if locked_at is not None else "no lock within 420 cycles")
+    h.check("no search strobe", not any(s["vc_strobe"] and s["clk_en"] for s in after))
+    h.check("no restart", all(s["clk_en"] for s in after))
+    h.check("code held", all(s["code"] == code for s in after), "code moved")
+    if h.samples[-1]["locked"]:
+        h.check_true_lock("lock", 0)
+    h.finish()
+
+
+@cocotb.test()
+async def restart_clears_search(dut):
+    # 250 MHz in the T band reaches no code, so the search steps down to T0 and stops there with
+    # lock_fail. A restart written during ACQUIRE must start the search again.
+    h = await begin(dut, "restart_clears_search", 250e6)
+    await h.cycles(3)
+    await h.write(CTRL, ENABLE | OVERRIDE | HOLD_DEFAULT << 8)
+    stopped = None
+    for _ in range(SEARCH_DEADLINE // 50):
+        search = await h.read_register(RANGE)
+        if search is not None and search >> 24 & 1:
+            stopped = search
+            break
+        await h.cycles(50)
+    h.check("search stopped", stopped is not None, "the search never stopped")
+    opened = await h.until(lambda s: s["run"], 600)
+    h.check("acquiring", opened is not None)
+    await h.cycles(10)
+    await h.write(CTRL, ENABLE | OVERRIDE | RESTART | HOLD_DEFAULT << 8)
+    search = await h.read_register(RANGE)
+    h.check("search cleared", search is not None and not search >> 16 & 0x1FF, f"RANGE {search}")
+    again = len(h.samples)
+    await h.until(lambda s: s["vc_strobe"] and s["clk_en"], 800)
+    h.check("searched again", any(s["vc_strobe"] and s["clk_en"] for s in h.samples[again:]),
+            "no comparator reading at the first timeout after the restart")
+    h.finish()
+
+
+@cocotb.test()
+async def range_steps_past_the_other_reading(dut):
+    # 480 MHz with the band override at 2T starts the search at 2T2, which is too fast. After each
+    # timeout the other reading pairs one period short, settles at D = T and ends in a harmonic
+    # restart. The timeout's reading must survive that restart, so the search reaches 2T0.
+    h = await begin(dut, "range_steps_past_the_other_reading", 480e6)
+    await h.cycles(3)
+    await h.write(CTRL, ENABLE | OVERRIDE | OVERRIDE_2T | HOLD_DEFAULT << 8)
+    code = edge_code(h.parameters, 480e6, True)
+    await h.expect_lock("lock", 1, limit=SEARCH_DEADLINE)
+    last = h.samples[-1]
+    found = position(last["band"], last["code"])
+    h.check("setting", code is not None and found == position(1, code), f"{found}, expected 2T{code}")
+    h.check("no lock_fail", not last["lock_fail"])
     h.finish()
 
 
 @cocotb.test()
 async def range_new_bin(dut):
     h = await begin(dut, "range_new_bin", 800e6)
+    h.check("bins differ", control_code(800e6, True) != control_code(600e6, True),
+            "800 and 600 MHz share a bin of the table")
     await h.expect_lock("lock", 1)
-    h.set_frequency(700e6)
+    h.set_frequency(600e6)
     await h.expect_restart("restart", 140)
     opened = await h.until(lambda s: s["clk_en"], LOCK_DEADLINE)
     h.check("clock opened", opened is not None)
-    h.check("new bin code", h.samples[-1]["code"] == control_code(700e6, True), f"code {h.samples[-1]['code']}")
+    h.check("new bin code", h.samples[-1]["code"] == control_code(600e6, True), f"code {h.samples[-1]['code']}")
     await h.expect_lock("relock", 1, limit=SEARCH_DEADLINE)
     h.finish()
+
+
+# start-up sweep
+# Lines stretched from the tt figures to a chosen D at VDD, so every start point locks at VC 0.8 V.
+# The release (run) is placed at eight phases of the input period, each start repeating its
+# phase as coherent clocks would.
+
+SWEEP_GAIN = 0.05
+FLOOR_GAIN = 0.025
+SWEEP_PHASES = 8
+SHORT_HOLD = 4
+
+
+async def sweep_case(dut, name, fin_hz, band, start_periods, gain=SWEEP_GAIN, wrong=False, restarts=0):
+    parameters = shaped_parameters(design_parameters("tt"), fin_hz, band, 2, start_periods, gain=gain)
+    h = await begin(dut, name, fin_hz, parameters=parameters)
+    h.loop.reading_wrong = wrong
+    h.release_phase = 0.0
+    await h.cycles(3)
+    control = ENABLE | OVERRIDE | (OVERRIDE_2T if band else 0) | SHORT_HOLD << 8
+    await h.write(CTRL, control)
+    found = []
+    for k in range(SWEEP_PHASES):
+        phase = k / SWEEP_PHASES
+        h.release_phase = phase
+        starts = len(h.loop.starts)
+        if k:
+            await h.write(CTRL, control | RESTART)
+        cycles = await h.until(lambda s: s["locked"], 1500)
+        label = f"phase {phase:.3f}"
+        if not h.check(f"{label} locked", cycles is not None,
+                       f"after {cycles} cycles" if cycles else "no lock within 1500 cycles"):
+            break
+        h.check_true_lock(label, band)
+        taken = h.loop.starts[starts:]
+        h.check(f"{label} restarts", len(taken) - 1 <= restarts, f"{len(taken) - 1} restarts")
+        release = taken[0]["release"]
+        h.check(f"{label} release", release is not None and abs((release - phase + 0.5) % 1 - 0.5) < 1e-3,
+                f"released at {release}")
+        found.append(f"{phase:.3f}: {len(taken) - 1} restarts, readings "
+                     + "/".join(f"{int(start['reading'])}^{int(start['swap'])}" for start in taken))
+    h.dut._log.info("%s, D at VDD %.3f T: %s", name, start_periods, "; ".join(found))
+    h.finish()
+
+
+def ps_periods(fin_hz, picoseconds):
+    return picoseconds * 1e-12 * fin_hz
+
+
+@cocotb.test()
+async def start_2t_0p90(dut):
+    await sweep_case(dut, "start_2t_0p90", 800e6, True, 0.9)
+
+
+@cocotb.test()
+async def start_2t_t_minus_20ps(dut):
+    # inside the reading's uncertain window, so a start may need the other reading once
+    await sweep_case(dut, "start_2t_t_minus_20ps", 800e6, True, 1 - ps_periods(800e6, 20), restarts=1)
+
+
+@cocotb.test()
+async def start_2t_t_plus_20ps(dut):
+    await sweep_case(dut, "start_2t_t_plus_20ps", 800e6, True, 1 + ps_periods(800e6, 20))
+
+
+@cocotb.test()
+async def start_2t_1p35(dut):
+    await sweep_case(dut, "start_2t_1p35", 800e6, True, 1.35)
+
+
+@cocotb.test()
+async def start_2t_2t_minus_20ps(dut):
+    await sweep_case(dut, "start_2t_2t_minus_20ps", 800e6, True, 2 - ps_periods(800e6, 20))
+
+
+@cocotb.test()
+async def start_t_0p60(dut):
+    await sweep_case(dut, "start_t_0p60", 500e6, False, 0.6)
+
+
+@cocotb.test()
+async def start_2t_t_plus_20ps_wrong(dut):
+    # the reading is wrong at every start, so each lock needs the lock timeout and the other reading
+    await sweep_case(dut, "start_2t_t_plus_20ps_wrong", 800e6, True, 1 + ps_periods(800e6, 20), wrong=True,
+                     restarts=1)
+
+
+@cocotb.test()
+async def start_2t_1p35_wrong(dut):
+    await sweep_case(dut, "start_2t_1p35_wrong", 800e6, True, 1.35, wrong=True, restarts=1)
+
+
+@cocotb.test()
+async def start_2t_0p90_wrong(dut):
+    # below T a wrong reading settles at D = T, where the harmonic check restarts it
+    await sweep_case(dut, "start_2t_0p90_wrong", 800e6, True, 0.9, wrong=True, restarts=1)
+
+
+@cocotb.test()
+async def start_2t_t_minus_20ps_wrong(dut):
+    await sweep_case(dut, "start_2t_t_minus_20ps_wrong", 800e6, True, 1 - ps_periods(800e6, 20), wrong=True,
+                     restarts=1)
+
+
+@cocotb.test()
+async def start_2t_0p40_gain_floor(dut):
+    # a right start from 0.40 T reads the harmonic sample low for a long time, with the flags set
+    await sweep_case(dut, "start_2t_0p40_gain_floor", 546e6, True, 0.40, gain=FLOOR_GAIN)

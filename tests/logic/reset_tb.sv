@@ -27,6 +27,7 @@ module reset_tb;
     logic        freeze;
     logic [2:0]  rng;
     logic        vc_strobe;
+    logic        swap;
     logic        locked;
     logic        band_fail;
     logic        lock_fail;
@@ -38,17 +39,17 @@ module reset_tb;
     always #10 clk = ~clk;
     always #5 if (presc_running) presc_clk = ~presc_clk;
 
-    localparam int BITS = 45;
+    localparam int BITS = 46;
 
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] ever_unknown = '0;
 
-    assign outputs = {clk_en, preset, run, band, freeze, rng, vc_strobe, locked, band_fail, lock_fail, ref_lost,
-                      prdata};
+    assign outputs = {clk_en, preset, run, band, freeze, rng, vc_strobe, swap, locked, band_fail, lock_fail,
+                      ref_lost, prdata};
 
     function automatic string bit_name(int index);
-        string names [13] = '{"clk_en", "preset", "run", "band", "freeze", "rng[2]", "rng[1]", "rng[0]",
-                              "vc_strobe", "locked", "band_fail", "lock_fail", "ref_lost"};
+        string names [14] = '{"clk_en", "preset", "run", "band", "freeze", "rng[2]", "rng[1]", "rng[0]",
+                              "vc_strobe", "swap", "locked", "band_fail", "lock_fail", "ref_lost"};
         if (index >= 32) return names[BITS - 1 - index];
         return $sformatf("prdata[%0d]", index);
     endfunction
@@ -74,6 +75,7 @@ module reset_tb;
         rst_n = 1'b1;
         sample(200);
         presc_running = 1'b1;
+        vc_high = 1'b1;
         sample(400);
 
         // register reads

@@ -111,8 +111,7 @@ for the reset pulse), so the first up pulse names that comparison's reference ed
 first dn pulse its feedback edge (`first_comparison`). An error beyond half a compare period is
 refused, because from there a lost edge and a long lag cannot be told apart. Tests read a
 start error of 0.45 of the compare period with both signs, and refuse 0.52 and 0.6 of it and a
-lost feedback edge. The lock plot pairs the same way. The model-agreement post still
-uses the nearest-edge pairing, which reads the same below half a compare period.
+lost feedback edge. The lock plot and the model-agreement post pair the same way.
 
 ## Ripple window that could include the acquisition
 
@@ -157,3 +156,15 @@ exit code of 2 instead of 1) or move a level by 1 pV, the record's end by one sa
 window by one whole cycle of a periodic test signal. The harmonic sample judged at 0.6 of VDD,
 the tap glitch limit at 0.6 of a period and a lock span that needs three ph0 edges instead of
 two also pass, because no test record comes near them.
+
+## A right start refused as a lost pairing
+
+With D at VDD below T in the 2T band, the start from the feedback side pairs the first feedback
+edge with the second tap0 edge after it, so the first errors read the feedback edge first by T
+to about 1.45 T. At ff that was -1503 ps against a 2502 ps compare period (loop bench, ff,
+build/startup/loop_ff4), and the post refused the record as a lost pairing. A feedback-first
+error may now reach a whole compare period until the error first comes inside half a period.
+A reference-first error beyond half a period, and any error beyond half a period after that
+point, is still refused. The tests read feedback-first starts of 0.6 and 0.98 of the period,
+and refuse 1.02 of it, reference-first starts of 0.52 and 0.6, and -0.6 after a comparison at
+-0.3.

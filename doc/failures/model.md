@@ -1,0 +1,49 @@
+# model: failures met on the way
+
+## A failed settling fit taken for a stopped line
+
+The model bench at tt on the schematic blocks (`build/model/tt1`) dropped the 546 MHz point at
+0.8 V because its settling fit left 2.6 ps rms, and then treated the curve as ending where the line
+stopped. A point whose fit fails is now kept apart from a point where the line does not switch,
+and only the second ends a curve at the stop point.
+
+## Lag fitted from a start that had not settled
+
+The same run stepped VC from 0.7 V to 0.6 V after 70 ns at 0.7 V and fitted the response from the
+settled delay at 0.7 V (493.5 ps). The line was still at 489.5 ps when VC moved, so the fit read the
+rest of the settling as lag and gave 37 ns in the 2T band (28 ns in the T band). The step now runs
+at the end of a point's own run, and the fit takes off what is left of that point's settling, with
+both ends known from their own operating points.
+
+## Margin search run into the stopped region
+
+At 800 MHz on code 3 the curve flattens below 0.6 V (506 ps, against 515 ps at 0.3 V), so a margin
+of a quarter of the start error past lock (536 ps) is never reached. The search took all eight
+points down to 0.3 V, 356 CPU seconds for that curve alone (`build/model/tt1`). The margin search
+now moves at most two grid steps at a time and ends once a step adds less than a fifth of the
+delay that a step adds across lock. The model holds the delay below such a flattened curve.
+
+## VC staircase with a joint fit of curve and lag
+
+To save the operating point of every point, we stepped VC down in one run, 15 ns a level, and
+fitted the cell delay at each level together with a one-pole lag (`build/model/tt2`, tt, 400 MHz,
+code 1). Many pairs of curve and lag fitted the record to within 1 ps rms, from a 23 ns lag with
+400 ps at 1.4 V to a 40 ns lag with 425 ps, against 371.5 ps from that point's own operating point.
+A two-pole fit was no better conditioned. The levels would need several lag times each to pin the
+curve, which costs more than the operating points, so every point again runs from its own
+operating point.
+
+## Settling fit too strict at the fast corner
+
+The first ff table run (`build/model/table_ff_t`, present cell) stopped after 19 CPU-minutes on
+the 2T band's code-0 point at 0.9 V, whose settling fit left 2.4 ps rms against a 2 ps limit. At ff
+alternate edges still differ by up to 4 ps after the averaging. The limit is now 4 ps, a table
+point between the ends whose fit fails is left to the interpolation, and the T-band rows of that
+run were rebuilt from its point records with the bench's own fits.
+
+## Agreement run at the bottom of VC
+
+On the present cell the control block's code for 440 MHz (code 1) put the lock at VC 0.41 V, where the
+curve is nearly flat. The transistor loop crept from -316 ps to -45 ps in 300 ns and never came
+within 25 ps (`build/model/agree_tt3`, 727 CPU seconds). The bench now takes the code as an
+option, and the configuration runs 520 MHz on code 1, with lock at 0.87 V at tt.
