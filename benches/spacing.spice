@@ -1,4 +1,4 @@
-spacing bench: ten-phase spacing at 800 MHz with the line delay brought to 2T by VC
+spacing bench: ten-phase spacing and cell duty drift at 800 MHz, 2T band, and at 480 MHz, T band
 .include ../circuits/dcell.spice
 .include ../circuits/biasgen.spice
 .include ../circuits/pmux.spice
@@ -6,11 +6,10 @@ spacing bench: ten-phase spacing at 800 MHz with the line delay brought to 2T by
 .include ../circuits/clkin.spice
 .include ../circuits/vcdl.spice
 
-.param vcv=1.4 bandv=0 fin=800e6 tedge=45p
 Vdd vdd 0 {vdd}
 
 * VC stands for the loop capacitor, ibias for the reference
-Vvc vc 0 {vcv}
+Vvc vc 0 1
 Iref ibias 0 10u
 
 * 1 in a mismatch sample
@@ -18,20 +17,20 @@ Vmismatch mismatch 0 {mc_mm_switch}
 
 * clock through 50 ohm with equal edges
 * A kit buffer as the driver would put 17.5 ps of duty error on clk_in at tt.
-Vclk clksrc 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+Vclk clksrc 0 pulse(0 {vdd} 0.3n 45p 45p 580p 1.25n)
 Rclk clksrc clk_in 50
 
 * enable and band
 Ven ensrc 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Xenbuf ensrc 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_2
-Vband bandsrc 0 {bandv}
+Vband bandsrc 0 {vdd}
 Xbandbuf bandsrc 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 
 * input and line
 Xclkin clk_in clk_en inp inn vdd 0 clkin
-* range code 2, the nominal bias
-Vrng0 rng0 vdd 0
-Vrng1 rng1 vdd 0
+* range code, thermometer coded, set by the control section
+Vrng0 rng0 0 {vdd}
+Vrng1 rng1 0 {vdd}
 Vrng2 rng2 0 0
 Xline inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd 0 vcdl
 
@@ -74,221 +73,241 @@ Cl9 ph9 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set edge = 45e-12
 
 * supply and mismatch of this run
 op
 let vt = v(vdd)
 set vtop = "$&vt"
+let vh = vt - 0.4
+set vhigh = "$&vh"
+let vm = (vh + 0.3) / 2
+set vmiddle = "$&vm"
 let mm = v(mismatch)
 set sample = "$&mm"
 destroy all
 
-* bands by their line delay in input periods
-* The 2T band runs at 800 MHz, and without mismatch the T band follows at 480 MHz. A mismatch
-* sample runs the 2T band alone to keep its CPU time down.
+* Each band runs from the operating point at code 2 and the middle of the usable VC, and VC is
+* then trimmed in the same transient towards a line delay of 2T at 800 MHz (T at 480 MHz). A
+* fresh start for each VC would not help, because the line's start pulls vbp down by about
+* 35 mV and the bias takes 40 to 60 ns to recover. The window of nine cycles follows once the
+* delay is within 4% and settled, and quorum_taps.spacing takes the rest of the way to 2T by
+* scaling the line's share of each phase. The code moves only where VC would leave the usable
+* range.
+echo kind band fin shift run start stop > spacing_segments.txt
+save vc band vdd clk_in c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+set ramp = 45e-12
+set bands = ( 2 1 )
 if $sample > 0.5
   set bands = ( 2 )
-else
-  set bands = ( 2 1 )
 end
 
-foreach band $bands
-  if $band = 2
-    set fin = 800e6
-    set stem = spacing_t2
-    alterparam bandv = $vtop
+foreach cycles $bands
+  if $cycles = 2
+    set f = 800e6
+    set bandname = t2
+    set kind = main
+    set run = 1
+    alter vband dc = $vtop
   else
-    set fin = 480e6
-    set stem = spacing_t
-    alterparam bandv = 0
+    set f = 480e6
+    set bandname = t
+    set kind = t_band
+    set run = 2
+    alter vband dc = 0
   end
-  if $sample < 0.5 & $band = 2
-    set shifts = ( 0 10e-12 -10e-12 )
-  else
-    set shifts = ( 0 )
-  end
-  alterparam fin = $fin
-  alterparam tedge = $edge
-  let target = $band / $fin
+  let tmp = 1 / (50 * $f)
+  set tmax = "$&tmp"
+  let tmp = $cycles / $f * 1e12
+  set target = "$&tmp"
+  let pulse = vector(7) * 0
+  let pulse[1] = $vtop
+  let pulse[2] = 0.3e-9
+  let pulse[3] = $ramp
+  let pulse[4] = $ramp
+  let pulse[5] = 0.5 / $f - $ramp
+  let pulse[6] = 1 / $f
+  alter @vclk[pulse] = pulse
+  set code = 2
+  alter vrng0 dc = $vtop
+  alter vrng1 dc = $vtop
+  alter vrng2 dc = 0
+  set vcnow = $vmiddle
+  alter vvc dc = $vcnow
 
-  * start on the short side, where every node swings fully
-  let vcnow = $vtop - 0.4
-  let vcold = 0
-  let dold = 0
-  let slope = 0
-  let found = 1
-  set vcs = "$&vcnow"
-  alterparam vcv = $vcs
-  reset
-  let tend = 35e-9
-  set tends = "$&tend"
-  stop when time > $tends
-  tran 10p 2u 0 25p
-
-  foreach shift $shifts
-    if found = 0
-      break
+  * VC trim, checked every 5 ns from 30 ns on
+  * The line's start and every step leave the delay trailing for tens of ns, and a trim that
+  * acted on a trailing delay walked VC the wrong way. VC therefore moves only once the delay
+  * moves by under 1% over 5 ns and lies more than 4% off: by the whole error through the secant
+  * of the last two steps (a typical line gain of -1.25 ns/V at first), at most 0.3 V. A secant
+  * outside half to three times that gain comes from a delay still trailing and is not taken.
+  set tnow = 30e-9
+  set dold = 0
+  set trims = 0
+  set gain = -1250
+  set vstep_from = 0
+  set dstep_from = 0
+  set trimming = 1
+  stop when time > $tnow
+  tran 10p 1u 0 $tmax
+  while $trimming = 1
+    let tcheck = $tnow
+    let x0 = v(c0p) - v(c0n)
+    let x1 = v(c1p) - v(c1n)
+    let x2 = v(c2p) - v(c2n)
+    let x3 = v(c3p) - v(c3n)
+    let x4 = v(c4p) - v(c4n)
+    let x5 = v(c5p) - v(c5n)
+    let dsum = 0
+    let edges = 0
+    foreach edge rise fall
+      let from = tcheck - 1 / $f - 1.15 * $target * 1e-12
+      let e0 = -1
+      let e1 = -1
+      let e2 = -1
+      let e3 = -1
+      let e4 = -1
+      let e5 = -1
+      meas tran e0 when x0=0 $edge=1 from=$&from
+      meas tran e1 when x1=0 $edge=1 from=$&e0
+      meas tran e2 when x2=0 $edge=1 from=$&e1
+      meas tran e3 when x3=0 $edge=1 from=$&e2
+      meas tran e4 when x4=0 $edge=1 from=$&e3
+      meas tran e5 when x5=0 $edge=1 from=$&e4
+      if e0 > 0 & e1 > e0 & e2 > e1 & e3 > e2 & e4 > e3 & e5 > e4 & e5 < tcheck
+        let dsum = dsum + (e5 - e0) * 1e12
+        let edges = edges + 1
+      end
     end
-
-    * input high time moved, VC searched again as the loop would
-    if abs($shift) > 0
-      let width = 0.5 / $fin - $edge + $shift
-      let pulse = vector(7) * 0
-      let pulse[1] = $vtop
-      let pulse[2] = 0.3e-9
-      let pulse[3] = $edge
-      let pulse[4] = $edge
-      let pulse[5] = width
-      let pulse[6] = 1 / $fin
-      alter @vclk[pulse] = pulse
-      let tend = tend + 25e-9
-      set tends = "$&tend"
-      delete all
-      stop when time > $tends
-      resume
-    end
-
-    * VC search, one segment of the same transient a step
-    * The bias nodes carry about 2 pF and the line delay settles with a time constant near
-    * 20 ns, so each segment takes three delays 9 ns apart and extrapolates them
-    * geometrically, at most by three times the last change. The search ends on the delay
-    * itself, once it has settled.
-    let found = 0
-    let segment = 0
-    let stops = 0
-    let limit = 0.1
-    while segment < 14
-      let d0 = v(c0p) - v(c0n)
-      let d1 = v(c1p) - v(c1n)
-      let d2 = v(c2p) - v(c2n)
-      let d3 = v(c3p) - v(c3n)
-      let d4 = v(c4p) - v(c4n)
-      let d5 = v(c5p) - v(c5n)
-      let delays = vector(3) * 0
-      let stopped = 0
-      foreach n 0 1 2
-        let ts = tend - 22e-9 + $n * 9e-9
-        set tss = "$&ts"
-        let e0 = -1
-        let e1 = -1
-        let e2 = -1
-        let e3 = -1
-        let e4 = -1
-        let e5 = -1
-        meas tran e0 when d0=0 rise=1 td=$tss
-        if e0 > 0
-          set tss = "$&e0"
-          meas tran e1 when d1=0 rise=1 td=$tss
-        end
-        if e1 > 0
-          set tss = "$&e1"
-          meas tran e2 when d2=0 rise=1 td=$tss
-        end
-        if e2 > 0
-          set tss = "$&e2"
-          meas tran e3 when d3=0 rise=1 td=$tss
-        end
-        if e3 > 0
-          set tss = "$&e3"
-          meas tran e4 when d4=0 rise=1 td=$tss
-        end
-        if e4 > 0
-          set tss = "$&e4"
-          meas tran e5 when d5=0 rise=1 td=$tss
-        end
-        let delay = e5 - e0
-        if e5 > 0 & delay > 0.5 * target & delay < 1.5 * target
-          let delays[$n] = delay
-        else
-          let stopped = 1
-        end
-      end
-
-      let dlast = delays[2]
-      let step1 = delays[1] - delays[0]
-      let step2 = delays[2] - delays[1]
-      let ratio = 0
-      if step1 * step2 > 0
-        let ratio = step2 / step1
-      end
-      if ratio > 0.75
-        let ratio = 0.75
-      end
-      let dnow = dlast + step2 * ratio / (1 - ratio)
-      echo spacing search: band $band shift $shift vc $&vcnow delays $&delays settled $&dnow stopped $&stopped
-      if stopped = 0 & abs(dlast - target) < 1e-12 & abs(step2) < 0.5e-12
-        let found = 1
-        break
-      end
-
-      * next VC
-      * The secant step is cut to 0.8 and to a limit that halves at every stop, because
-      * the delays still lag when read and a line pushed past its stop may stay stopped.
-      * The slope is kept when two points lie within 20 mV, where the extrapolation error
-      * of a few ps would swamp it. A stopped line goes back to the last VC where it ran.
-      if stopped > 0
-        let stops = stops + 1
-        if vcold = 0 | stops > 2
-          let segment = 99
-          break
-        end
-        let limit = limit / 2
-        let vcnext = vcold
+    let tmp = $trims + 1
+    set trims = "$&tmp"
+    let vnext = $vcnow
+    if edges > 1.5
+      let dnow = dsum / 2
+      echo trim $bandname at code $code: VC $vcnow V, line $&dnow ps
+      let miss = (dnow - $target) / $target
+      let moved = abs(dnow - $dold) / $target
+      set dold = "$&dnow"
+      if moved < 4e-3 & abs(miss) < 0.04
+        set trimming = 0
       else
-        if abs(vcnow - vcold) > 0.02 & vcold > 0
-          let slope = (dnow - dold) / (vcnow - vcold)
+        if moved < 0.01 & abs(miss) >= 0.04
+          * secant of the last two steps, where it is sane
+          if $vstep_from > 0
+            let dv = $vcnow - $vstep_from
+            if abs(dv) > 0.02
+              let secant = (dnow - $dstep_from) / dv
+              if secant < -600 & secant > -4000
+                set gain = "$&secant"
+              end
+            end
+          end
+          set vstep_from = $vcnow
+          set dstep_from = "$&dnow"
+          let vstep = ($target - dnow) / $gain
+          if vstep > 0.3
+            let vstep = 0.3
+          end
+          if vstep < -0.3
+            let vstep = -0.3
+          end
+          let vnext = $vcnow + vstep
+          set dold = 0
         end
-        if slope < 0
-          let vcnext = vcnow + 0.8 * (target - dnow) / slope
-        else
-          let vcnext = vcnow - 0.2
-        end
-        if vcold > 0 & vcnext < vcnow - limit
-          let vcnext = vcnow - limit
-        end
-        let vcold = vcnow
-        let dold = dnow
-      end
-      if vcnext > $vtop
-        let vcnext = $vtop
-      end
-      let vcnow = vcnext
-      set vcs = "$&vcnow"
-      alter vvc dc = $vcs
-      let tend = tend + 25e-9
-      set tends = "$&tend"
-      delete all
-      stop when time > $tends
-      resume
-      let segment = segment + 1
-    end
-
-    if found = 0
-      if segment = 99
-        echo spacing search: the line stops before its delay reaches $band input periods
-        wrdata {$stem}_stopped.txt vc c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n
-      else
-        echo spacing search: no VC within 14 steps gives a line delay of $band input periods
       end
     else
-      * measuring window at the VC found
-      let tend = tend + 10 / $fin
-      set tends = "$&tend"
-      delete all
-      stop when time > $tends
-      resume
-      if $shift = 0
-        wrdata {$stem}.txt vc vdd clk_in c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+      * a line that does not carry the edges is too slow
+      echo trim $bandname at code $code: VC $vcnow V, no edge through the line
+      let vnext = $vcnow + 0.05
+      set dold = 0
+    end
+
+    * code change where VC, already at an end of the usable range, would have to leave it
+    let codenext = $code
+    if vnext > $vhigh
+      let vnext = $vhigh
+      if $vcnow >= $vhigh & $code < 3
+        let codenext = $code + 1
+        let vnext = $vmiddle
       end
-      if $shift > 0
-        wrdata spacing_duty_hi.txt vc vdd clk_in c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+    end
+    if vnext < 0.3
+      let vnext = 0.3
+      if $vcnow <= 0.3 & $code > 0
+        let codenext = $code - 1
+        let vnext = $vmiddle
       end
-      if $shift < 0
-        wrdata spacing_duty_lo.txt vc vdd clk_in c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+    end
+    if codenext <> $code
+      set code = "$&codenext"
+      alter vrng0 dc = 0
+      alter vrng1 dc = 0
+      alter vrng2 dc = 0
+      if $code > 0
+        alter vrng0 dc = $vtop
+      end
+      if $code > 1
+        alter vrng1 dc = $vtop
+      end
+      if $code > 2
+        alter vrng2 dc = $vtop
+      end
+      set dold = 0
+      set vstep_from = 0
+    end
+    set vcnow = "$&vnext"
+    if $trims >= 30
+      echo spacing: the $bandname band did not come within 4% of its target delay and settle
+      set trimming = 0
+    end
+
+    * next check, or the window
+    if $trimming = 1
+      alter vvc dc = $vcnow
+      let tmp = tcheck + 5e-9
+    else
+      let tmp = tcheck + 9 / $f
+    end
+    set tnow = "$&tmp"
+    delete all
+    stop when time > $tnow
+    resume
+  end
+  echo {$bandname}_trim_code = $code
+  echo {$bandname}_trims = $trims
+  let tmp = $tnow - 9 / $f
+  set wstart = "$&tmp"
+  echo $kind $bandname $f 0 $run $wstart $tnow >> spacing_segments.txt
+
+  * input high time 10 ps longer and shorter, VC held, without mismatch only
+  if $cycles = 2
+    if $sample < 0.5
+      foreach shift 10e-12 -10e-12
+        if $shift > 0
+          set kind = duty_hi
+        else
+          set kind = duty_lo
+        end
+        let pulse = vector(7) * 0
+        let pulse[1] = $vtop
+        let pulse[2] = 0.3e-9
+        let pulse[3] = $ramp
+        let pulse[4] = $ramp
+        let pulse[5] = 0.5 / $f - $ramp + $shift
+        let pulse[6] = 1 / $f
+        alter @vclk[pulse] = pulse
+        let tmp = $tnow + 3 / $f
+        set wstart = "$&tmp"
+        let tmp = $tnow + 12 / $f
+        set tnow = "$&tmp"
+        delete all
+        stop when time > $tnow
+        resume
+        echo $kind t2 $f $shift 1 $wstart $tnow >> spacing_segments.txt
       end
     end
   end
+  wrdata spacing_run_{$run}.txt vc band vdd clk_in c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9
+  delete all
   destroy all
 end
 .endc

@@ -30,16 +30,18 @@ class SpacingError(NamedTuple):
     cycles: int
 
 
-def _edge_chains(t, taps, edge, start, period):
-    """Follow each tap-0 crossing after start down the line, one crossing per tap."""
-    times = [differential_crossings(t, vp, vn, edge) for vp, vn in taps]
-    for k, tap_times in enumerate(times):
-        steady = tap_times[tap_times >= start]
-        if np.any(np.diff(steady) < 0.5 * period):
+def edge_chains(t, taps, edge, start, period, stop=np.inf):
+    """Crossing times of each tap-0 edge from start to stop followed down the line, one row a chain."""
+    times = []
+    for k, (vp, vn) in enumerate(taps):
+        found = differential_crossings(t, vp, vn, edge)
+        found = found[(found >= start) & (found <= stop)]
+        if np.any(np.diff(found) < 0.5 * period):
             raise MeasurementError(f"tap c{k} has extra {edge} crossings (a glitch)")
+        times.append(found)
 
-    chains = []
-    for t0 in times[0][times[0] >= start]:
+    rows = []
+    for t0 in times[0]:
         chain = [t0]
         for k in range(1, len(times)):
             later = times[k][times[k] > chain[-1]]
@@ -59,10 +61,15 @@ def _edge_chains(t, taps, edge, start, period):
                 )
             chain.append(later[0])
         if len(chain) == len(times):
-            chains.append(chain)
-    if not chains:
+            rows.append(chain)
+    return np.array(rows).reshape(-1, len(times))
+
+
+def _edge_chains(t, taps, edge, start, period):
+    rows = edge_chains(t, taps, edge, start, period)
+    if rows.shape[0] == 0:
         raise MeasurementError(f"no {edge} edge runs through every tap")
-    return np.diff(np.array(chains), axis=1)
+    return np.diff(rows, axis=1)
 
 
 def cell_delays(t, taps, skip_cycles=2):

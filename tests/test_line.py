@@ -8,80 +8,173 @@ import pytest
 
 from conftest import edge_wave, write_wrdata
 from quorum_taps import line
-from quorum_taps.line import Band, bench_grid, cell_spread, delay_range, figures
+from quorum_taps.line import Band, EdgeCheck, cell_spread, checked_edge, delay_range, figures, settled_cells
+from quorum_taps.measure import MeasurementError
 
 PS = 1e-12
+NS = 1e-9
+VDD = 1.8
 PERIOD = 2.5e-9
-VDD = 1.71
-GRID = np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.71])
-COARSE = np.array([0.3, 0.6, 0.9, 1.2, 1.5, 1.71])
-GRIDS = {0: COARSE, 1: COARSE, 2: GRID, 3: COARSE}
+STEP = 20 * PS
+RAMP = 100 * PS
+SEGMENT = 35 * NS
+GRID = np.array([0.3, 0.8, 1.4, 1.5])
 
 # Each code scales the delay and bends it by its own amount, so every code has its own gain ratio.
-SCALE = {0: 1.5, 1: 1.25, 2: 1.0, 3: 0.8}
-T_BEND = {0: 20, 1: 35, 2: 50, 3: 80}
-T2_BEND = {0: 10, 1: 15, 2: 20, 3: 30}
+SCALE = {0: 1.3, 1: 1.15, 2: 1.0, 3: 0.85}
+BEND = {"t": {0: 20, 1: 35, 2: 50, 3: 80}, "t2": {0: 10, 1: 15, 2: 20, 3: 30}}
+BASE = {"t": 560, "t2": 820}
+SLOPE = {"t": 100, "t2": 120}
+# cells 1 and 5 of code 2 run 3 ps short and long at every point
+OFFSETS = np.array([-3, 0, 0, 0, 3]) * PS
+# each point starts 40 ps off its settled delay and settles with 2 ns, well before its end
+KICK = 40 * PS
+TAU = 2 * NS
+PATHS = {"tap0": (40 * PS, 44 * PS), "tap5": (38.5 * PS, 44.5 * PS)}
 
 
-def t_delay(vc, code=2):
-    return SCALE[code] * (560 - 100 * vc - T_BEND[code] * vc**2) * PS
+def settled(band, code, vc):
+    return SCALE[code] * (BASE[band] - SLOPE[band] * vc - BEND[band][code] * vc**2) * PS
 
 
-def t2_delay(vc, code=2):
-    return SCALE[code] * (820 - 120 * vc - T2_BEND[code] * vc**2) * PS
+def cell_offsets(code):
+    return OFFSETS if code == 2 else np.zeros(5)
 
 
-def t_offsets(vc, code=2):
-    if code != 2:
-        return np.array([-15, 0, 0, 0, 15]) * PS
-    return np.array([-10, 0, 0, 0, 10] if vc > 1.55 else [-3, -1, 0, 1, 3]) * PS
+class Record:
+    """A line bench run built edge by edge: each point a transient of its own from time 0, with
+    its edge check, if any, running on in the same transient at its own frequency."""
+
+    def __init__(self):
+        self.rows = ["kind band code vc fin run start stop"]
+        self.runs = []
+
+    def segment(self, kind, band, code, vc, fin, cells, swing=1.0, length=SEGMENT, kick=KICK, creep=0.0,
+                shares=(0.45, 0.45)):
+        # shares place stage 1's output crossing within the cell, on the input's rising and
+        # falling edge
+        if kind in ("point", "search"):
+            self.runs.append({"clock": ([], []), "taps": [([], []) for _ in range(6)], "spans": [], "now": 0.0,
+                              "shares": shares})
+        run = self.runs[-1]
+        start = run["now"]
+        stop = start + length
+        period = 1 / fin
+        # as in the deck, the clock runs up to the segment's end, and the edges still in the line
+        # drain after it
+        drain = 5 * max(cells) + period + 0.5 * NS
+        last = stop - period
+        run["now"] = stop + drain
+        rises = np.arange(start + 0.3 * NS, last, period)
+        # creep lengthens every cell by that much more on each cycle
+        for number, rise in enumerate(rises):
+            fall = rise + period / 2
+            run["clock"][0].append(rise)
+            run["clock"][1].append(fall)
+            for edge, when in ((0, rise + 300 * PS), (1, fall + 300 * PS)):
+                run["taps"][0][edge].append(when)
+                for k in range(5):
+                    when = when + cells[k] + kick * np.exp(-(when - start) / TAU) + creep * number
+                    run["taps"][k + 1][edge].append(when)
+        self.rows.append(f"{kind} {band} {code} {vc:g} {fin:.6e} {len(self.runs)} {start:.6e} {stop:.6e}")
+        run["spans"].append((start, stop, vc, VDD if band == "t2" else 0.0, swing))
+
+    def write(self, folder):
+        for number, run in enumerate(self.runs, 1):
+            t = np.arange(0, run["now"] + NS, STEP)
+            columns = {"time": t}
+            columns["v(vc)"] = np.zeros_like(t)
+            columns["v(band)"] = np.zeros_like(t)
+            swing = np.ones_like(t)
+            for start, stop, vc, band, share in run["spans"]:
+                inside = (t >= start - 0.5 * STEP) & (t <= stop + 0.5 * STEP)
+                columns["v(vc)"][inside] = vc
+                columns["v(band)"][inside] = band
+                swing[(t >= start) & (t <= stop)] = share
+            columns["v(vdd)"] = np.full_like(t, VDD)
+            columns["v(clk_in)"] = edge_wave(t, *run["clock"], 0, VDD, RAMP)
+            for k in range(6):
+                vp = edge_wave(t, *run["taps"][k], 0, VDD, RAMP)
+                columns[f"v(c{k}p)"] = vp
+                columns[f"v(c{k}n)"] = VDD - vp
+            for name, tap in (("tap0", 0), ("tap5", 5)):
+                (rise_path, fall_path) = PATHS[name]
+                rises = np.array(run["taps"][tap][0]) + rise_path
+                falls = np.array(run["taps"][tap][1]) + fall_path
+                columns[f"v({name})"] = edge_wave(t, rises, falls, 0, VDD, RAMP)
+            columns["i(vddline)"] = np.full_like(t, -1e-3)
+            # stage 1 inverts its cell's input, partway to the cell's output edge
+            on_rise, on_fall = run["shares"]
+            for k in range(1, 6):
+                before, after = run["taps"][k - 1], run["taps"][k]
+                falls = np.array(before[0]) + on_rise * (np.array(after[0]) - np.array(before[0]))
+                rises = np.array(before[1]) + on_fall * (np.array(after[1]) - np.array(before[1]))
+                middle = VDD / 2 + swing * (edge_wave(t, rises, falls, 0, VDD, RAMP) - VDD / 2)
+                columns[f"xline.xc{k}.midn"] = middle
+                columns[f"xline.xc{k}.midp"] = VDD - middle
+            write_wrdata(folder / f"line_run_{number}.txt", columns)
+        (folder / "line_segments.txt").write_text("\n".join(self.rows) + "\n")
 
 
-def t2_offsets(vc, code=2):
-    if code != 2:
-        return np.array([-1, 0, 0, 0, 1]) * PS
-    return np.array([-5, 0, 0, 0, 5] if abs(vc - 0.8) < 1e-6 else [-1, 0, 0, 0, 1]) * PS
+PLANS = {
+    "t": [(0, [0], "bottom"), (0, [1, 2, 3], None), (1, [0, 1, 2, 3], None), (2, [0, 1, 2, 3], None),
+          (3, [0, 1, 2], "top"), (3, [3], None)],
+    "t2": [(3, [3, 2], "top"), (3, [1, 0], None), (2, [0, 1, 2, 3], None), (1, [3, 2, 1, 0], None),
+           (0, [0], "bottom"), (0, [1, 2, 3], None)],
+}
 
 
-def write_point(path, vc, cells, wrapped, period=PERIOD):
-    t = np.arange(0, 16e-9, 10 * PS)
-    columns = {"time": t, "v(vc)" if wrapped else "vc": np.full_like(t, vc)}
-    columns["v(vdd)" if wrapped else "vdd"] = np.full_like(t, VDD)
-
-    # rising edges 2 ps slower than the cell delay, falling 2 ps faster
-    rise_offset = np.concatenate([[0], np.cumsum(cells + 2 * PS)])
-    fall_offset = np.concatenate([[0], np.cumsum(cells - 2 * PS)])
-    cycles = np.arange(1, int(14e-9 / period)) * period
-    for k in range(6):
-        vp = edge_wave(t, cycles + rise_offset[k], cycles + period / 2 + fall_offset[k], 0.5, 1.3)
-        name = f"c{k}p", f"c{k}n"
-        if wrapped:
-            name = f"v({name[0]})", f"v({name[1]})"
-        columns[name[0]] = vp
-        columns[name[1]] = 1.8 - vp
-    write_wrdata(path, columns)
+# stage 1's share of the cell on the input's rising and falling edge, 2T band, by code
+SHARES = {0: (0.40, 0.50), 1: (0.45, 0.45), 2: (0.47, 0.43), 3: (0.44, 0.46)}
 
 
-def write_line(folder, t_curve=t_delay, t2_curve=t2_delay, grids=GRIDS):
-    # file numbers run against VC so that sorting by number would be wrong
-    rows = ["band code point vc fin"]
-    for code, grid in grids.items():
-        for index, vc in enumerate(grid):
-            number = len(grid) - index
-            t_cells = t_curve(vc, code) + t_offsets(vc, code)
-            t2_cells = t2_curve(vc, code) + t2_offsets(vc, code)
-            write_point(folder / f"line_t_{code}_{number:02d}.txt", vc, t_cells, True)
-            write_point(folder / f"line_t2_{code}_{number}.txt", vc, t2_cells, False)
-            rows.append(f"t {code} {number:02d} {vc:.4f} {1 / PERIOD:.6e}")
-            rows.append(f"t2 {code} {number} {vc:.4f} {1 / PERIOD:.6e}")
-    (folder / "line_grid.txt").write_text("\n".join(rows) + "\n")
+def stage_mismatch(on_rise, on_fall):
+    # stage 1 against its own input, then stage 2 against stage 1's output, percent of the mean
+    first = abs(on_rise - on_fall) / (on_rise + on_fall) * 200
+    second = abs(on_rise - on_fall) / (2 - on_rise - on_fall) * 200
+    return max(first, second)
+
+
+def edge_frequency(band, code, vc):
+    return line.CYCLES[band] / (5 * settled(band, code, vc))
+
+
+def build(folder, swings=None, check_factor=1.01, grid=GRID, skip=(), searches=()):
+    """The bench's plan at VDD 1.8 V; swings maps (band, side) to the mid-node swing at its check,
+    and each search (band, side, VC, swing) adds a point off the grid with its own check."""
+    swings = swings or {}
+    record = Record()
+    for band in ("t", "t2"):
+        for code, points, check in PLANS[band]:
+            for index in points:
+                vc = grid[index]
+                if (band, code, vc) in skip:
+                    continue
+                cells = settled(band, code, vc) + cell_offsets(code)
+                # points end where the deck's 5 ns settling steps leave them
+                length = 25 * NS if vc > 1.1 else SEGMENT
+                shares = SHARES[code] if band == "t2" else (0.45, 0.45)
+                record.segment("point", band, code, vc, 400e6, cells, length=length, shares=shares)
+            if check:
+                vc = grid[points[-1]]
+                fin = check_factor * edge_frequency(band, code, vc)
+                cells = np.full(5, settled(band, code, vc))
+                record.segment(check, band, code, vc, fin, cells, swings.get((band, check), 1.0),
+                               length=8 / fin + 2 * NS, kick=0)
+    for band, side, vc, swing in searches:
+        code = line.EDGE_CODES[side]
+        shares = SHARES[code] if band == "t2" else (0.45, 0.45)
+        record.segment("search", band, code, vc, 400e6, np.full(5, settled(band, code, vc)), shares=shares)
+        fin = check_factor * edge_frequency(band, code, vc)
+        record.segment(side, band, code, vc, fin, np.full(5, settled(band, code, vc)), swing,
+                       length=8 / fin + 2 * NS, kick=0)
+    record.write(folder)
+    return folder
 
 
 @pytest.fixture(scope="module")
 def line_source(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("line")
-    write_line(folder)
-    return folder
+    return build(tmp_path_factory.mktemp("line"))
 
 
 @pytest.fixture
@@ -90,274 +183,403 @@ def line_folder(line_source, tmp_path):
 
 
 def parse(output):
-    result = {}
-    for text in output.splitlines():
-        name, value = text.split(" = ")
-        result[name] = float(value)
-    return result
+    return {name: float(value) for name, value in (text.split(" = ") for text in output.splitlines())}
 
 
-def run_cli(folder, root, vdd=None):
+def run_cli(folder, root, vdd="1.8"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
     run = subprocess.run(
         [sys.executable, "-B", "-m", "quorum_taps.line"],
-        cwd=root, env=environment, capture_output=True, text=True, timeout=60,
+        cwd=root, env=environment, capture_output=True, text=True, timeout=300,
     )
     return run, parse(run.stdout)
 
 
-def coarse_ratio(slope, bend):
-    # secants of the quadratic on the coarse grid: 0.3 to 0.6 V at the first point, 1.2 to 1.71 V at 1.5 V
-    return (slope + bend * (1.2 + 1.71)) / (slope + bend * (0.3 + 0.6))
+def gain(band, code, vc):
+    return SCALE[code] * (SLOPE[band] + 2 * BEND[band][code] * vc)
 
 
-def expected_figures():
-    low, high = 0.3, VDD - 0.4
-    figures = {}
-    for key, delay, cycles in (("t", t_delay, 1), ("t2", t2_delay, 2)):
-        # 1.31 V lies a tenth of the way from 1.3 to 1.4 V on the fine grid
-        d_high = 0.9 * delay(1.3) + 0.1 * delay(1.4)
-        figures[f"{key}_fmax_mhz_code2"] = cycles / (5 * d_high) / 1e6
-        figures[f"{key}_fmin_mhz_code2"] = cycles / (5 * delay(low)) / 1e6
-        figures[f"{key}_dmin_ps"] = d_high / PS
-        figures[f"{key}_dmax_ps"] = delay(low) / PS
+def expected_gain_ratio(band, code):
+    # secants at the ends, central differences inside, on the grid 0.3, 0.8, 1.4, 1.5 V
+    def delay(vc):
+        return settled(band, code, vc)
 
-        # and 0.11/0.3 of the way from 1.2 to 1.5 V on the coarse one
-        for code in (0, 1, 3):
-            d_high = delay(1.2, code) + 0.11 / 0.3 * (delay(1.5, code) - delay(1.2, code))
-            figures[f"{key}_fmax_mhz_code{code}"] = cycles / (5 * d_high) / 1e6
-            figures[f"{key}_fmin_mhz_code{code}"] = cycles / (5 * delay(low, code)) / 1e6
-        figures[f"{key}_fmax_mhz"] = figures[f"{key}_fmax_mhz_code3"]
-        figures[f"{key}_fmin_mhz"] = figures[f"{key}_fmin_mhz_code0"]
-
-    # central slopes inside the fine grid, the secant at its first point
-    figures["t_gain_ratio_code2"] = (100 + 100 * 1.5) / (100 + 50 * 0.7)
-    figures["t2_gain_ratio_code2"] = (120 + 40 * 1.5) / (120 + 20 * 0.7)
-    for code in (0, 1, 3):
-        figures[f"t_gain_ratio_code{code}"] = coarse_ratio(100, T_BEND[code])
-        figures[f"t2_gain_ratio_code{code}"] = coarse_ratio(120, T2_BEND[code])
-    figures["t_gain_ratio"] = figures["t_gain_ratio_code3"]
-    figures["t2_gain_ratio"] = figures["t2_gain_ratio_code3"]
-    figures["gain_ratio"] = figures["t_gain_ratio_code3"]
-
-    # code 2 only, though the other codes spread by 30 ps
-    figures["cell_spread_ps"] = 10.0
-    figures["t_cell_ps_vc0p30"] = t_delay(0.3) / PS
-    figures["t_cell_ps_vc1p71"] = t_delay(1.71) / PS
-    figures["t2_cell_ps_vc0p30"] = t2_delay(0.3) / PS
-    figures["t2_cell_ps_vc0p80"] = t2_delay(0.8) / PS
-    figures["t_cell_ps_code3_vc0p60"] = t_delay(0.6, 3) / PS
-    figures["t2_cell_ps_code0_vc1p71"] = t2_delay(1.71, 0) / PS
-    return figures
+    slopes = np.abs([
+        (delay(0.8) - delay(0.3)) / 0.5,
+        (delay(1.4) - delay(0.3)) / 1.1,
+        (delay(1.5) - delay(0.8)) / 0.7,
+        (delay(1.5) - delay(1.4)) / 0.1,
+    ])
+    return slopes.max() / slopes.min()
 
 
-def test_expected_figures_by_hand():
-    figures = expected_figures()
-    assert figures["t_gain_ratio_code3"] == pytest.approx(332.8 / 172)
-    assert figures["t_fmin_mhz"] == pytest.approx(1e6 / (5 * 1.5 * 528.2))
-    assert figures["gain_ratio"] > figures["t_gain_ratio_code2"] > figures["t_gain_ratio_code0"]
+def read_point(folder, cells, creep=0.0, kick=KICK):
+    record = Record()
+    record.segment("point", "t", 2, 0.3, 400e6, cells, kick=kick, creep=creep)
+    record.write(folder)
+    segment = line.read_segments(folder)[0]
+    data = line.read_wrdata(folder / "line_run_1.txt", line.VECTORS)
+    return settled_cells(data, segment, PERIOD)
+
+
+def test_point_reads_its_last_chains(tmp_path):
+    # cells 3 ps apart, and a start 40 ps off that has died away by the end
+    cells = np.array([494, 497, 500, 503, 506]) * PS
+    settled = read_point(tmp_path, cells)
+    np.testing.assert_allclose(settled.cells, cells, atol=0.05 * PS)
+    assert abs(settled.drift) < 1e-4
+
+
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_drift_limit_edges(tmp_path, share, passes):
+    # a creep c a cycle moves the line by about 2 c over the last two cycles
+    cells = np.full(5, 500 * PS)
+    creep = share * line.DRIFT_LIMIT * 500 * PS / 2
+    if passes:
+        settled = read_point(tmp_path, cells, creep=creep, kick=0)
+        assert settled.drift == pytest.approx(share * line.DRIFT_LIMIT, rel=0.05)
+    else:
+        with pytest.raises(MeasurementError, match="still moves"):
+            read_point(tmp_path, cells, creep=creep, kick=0)
 
 
 def test_line_cli_end_to_end(line_folder, root):
-    run, printed = run_cli(line_folder, root, vdd="1.71")
+    run, printed = run_cli(line_folder, root)
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
-    for name, value in expected_figures().items():
-        assert printed[name] == pytest.approx(value, rel=1e-5), name
-    assert sum(name.startswith("t_cell_ps_vc") for name in printed) == len(GRID)
-    assert sum(name.startswith("t2_cell_ps_vc") for name in printed) == len(GRID)
-    assert sum(name.startswith("t2_cell_ps_code1_vc") for name in printed) == len(COARSE)
+
+    # band edges from the settled delays, each checked at its own frequency
+    for band in ("t", "t2"):
+        assert printed[f"{band}_fmax_mhz"] == pytest.approx(edge_frequency(band, 3, 1.4) / 1e6, rel=2e-4)
+        assert printed[f"{band}_fmin_mhz"] == pytest.approx(edge_frequency(band, 0, 0.3) / 1e6, rel=2e-4)
+        assert printed[f"{band}_top_swing_pct"] == pytest.approx(100, abs=0.5)
+        assert printed[f"{band}_top_check_mhz"] == pytest.approx(1.01 * edge_frequency(band, 3, 1.4) / 1e6, rel=1e-4)
+        assert printed[f"{band}_top_check_cell_ps"] == pytest.approx(settled(band, 3, 1.4) / PS, abs=0.1)
+        assert printed[f"{band}_fmin_at_check_mhz"] == pytest.approx(edge_frequency(band, 0, 0.3) / 1e6, rel=2e-4)
+        for code in range(4):
+            assert printed[f"{band}_fmax_mhz_code{code}"] == pytest.approx(
+                edge_frequency(band, code, 1.4) / 1e6, rel=2e-4)
+            assert printed[f"{band}_gain_ratio_code{code}"] == pytest.approx(expected_gain_ratio(band, code), rel=2e-3)
+    assert printed["gain_ratio"] == pytest.approx(expected_gain_ratio("t", 3), rel=2e-3)
+
+    # code 2 alone spreads by 6 ps, and the tap paths differ by 1.5 ps rising and -0.5 ps falling
+    assert printed["cell_spread_ps"] == pytest.approx(6, abs=0.05)
+    for code in range(4):
+        assert printed[f"rise_fall_pct_code{code}"] == pytest.approx(stage_mismatch(*SHARES[code]), abs=0.05)
+    assert printed["rise_fall_pct"] == pytest.approx(stage_mismatch(0.40, 0.50), abs=0.05)
+    assert printed["tap_skew_ps"] == pytest.approx(1.5, abs=0.05)
+    assert printed["tap_skew_rise_ps"] == pytest.approx(1.5, abs=0.05)
+    assert printed["tap_skew_fall_ps"] == pytest.approx(-0.5, abs=0.05)
+    assert printed["line_power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert printed["t_cell_ps_vc0p30"] == pytest.approx(settled("t", 2, 0.3) / PS, abs=0.05)
+    assert printed["t2_cell_ps_code0_vc1p50"] == pytest.approx(settled("t2", 0, 1.5) / PS, abs=0.05)
 
     table = (line_folder / "line_table.csv").read_text().splitlines()
-    assert table[0].startswith("band,code,vc,cell_delay_ps,cell1_ps")
-    assert len(table) == 1 + 2 * (len(GRID) + 3 * len(COARSE))
-    rows = [dict(zip(table[0].split(","), text.split(","))) for text in table[1:]]
-    row = next(row for row in rows if row["band"] == "t" and row["code"] == "2")
-    assert float(row["vc"]) == pytest.approx(0.3)
-    assert float(row["cell_delay_ps"]) == pytest.approx(t_delay(0.3) / PS, abs=1e-3)
-    assert float(row["cell5_ps"]) == pytest.approx(t_delay(0.3) / PS + 3, abs=1e-3)
-    row = next(row for row in rows if row["band"] == "t2" and row["code"] == "0")
-    assert float(row["cell_delay_ps"]) == pytest.approx(t2_delay(0.3, 0) / PS, abs=1e-3)
+    assert len(table) == 1 + 2 * 4 * 4
+    row = dict(zip(table[0].split(","), table[1].split(",")))
+    assert float(row["cell_delay_ps"]) == pytest.approx(settled("t", 0, 0.3) / PS, abs=0.05)
 
 
 def test_line_cli_wrong_corner_supply_fails(line_folder, root):
-    run, printed = run_cli(line_folder, root, vdd="1.8")
+    run, printed = run_cli(line_folder, root, vdd="1.71")
     assert run.returncode != 0
     assert printed == {}
     assert "VDD" in run.stderr
 
 
-@pytest.mark.parametrize("vdd, top", [(1.71, [1.5, 1.6, 1.71]), (1.8, [1.6, 1.7, 1.8]), (1.89, [1.7, 1.8, 1.89])])
-def test_bench_grid_at_corners(vdd, top):
-    grid = bench_grid(vdd)
-    assert grid[0] == pytest.approx(0.3)
-    np.testing.assert_allclose(grid[-3:], top)
-    np.testing.assert_allclose(np.diff(grid[:-1]), 0.1)
+@pytest.mark.parametrize("band, side, name", [("t2", "bottom", "t2_fmin_mhz"), ("t", "top", "t_fmax_mhz")])
+def test_edge_without_full_swing_is_not_counted(tmp_path, root, band, side, name):
+    build(tmp_path, swings={(band, side): 0.85})
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode == 0, run.stderr
+    assert name not in printed
+    assert printed[f"{band}_{side}_swing_pct"] == pytest.approx(85, abs=0.5)
+    assert "swings only 85.0%" in run.stderr
+    other = "t_fmin_mhz" if name != "t_fmin_mhz" else "t2_fmin_mhz"
+    assert other in printed
 
 
-@pytest.mark.parametrize("vdd, top", [(1.71, [1.2, 1.5, 1.71]), (1.8, [1.2, 1.5, 1.8]), (1.89, [1.5, 1.8, 1.89])])
-def test_coarse_bench_grid_at_corners(vdd, top):
-    grid = bench_grid(vdd, 0.3)
-    assert grid[0] == pytest.approx(0.3)
-    np.testing.assert_allclose(grid[-3:], top)
+@pytest.mark.parametrize("searches", [
+    [("t2", "top", 0.95, 1.0), ("t2", "top", 1.1, 0.95), ("t2", "top", 1.25, 0.88)],
+    [("t2", "top", 1.25, 0.88), ("t2", "top", 1.1, 0.95), ("t2", "top", 0.95, 1.0)],
+])
+def test_failed_edge_takes_the_outermost_full_swing_further_in(tmp_path, root, searches):
+    build(tmp_path, swings={("t2", "top"): 0.85}, searches=searches)
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode == 0, run.stderr
+    assert printed["t2_fmax_mhz"] == pytest.approx(edge_frequency("t2", 3, 1.1) / 1e6, rel=2e-4)
+    assert printed["t2_fmax_searched"] == 1
+    assert printed["t2_fmax_searched_vc"] == pytest.approx(1.1)
+    assert printed["t2_fmax_searched_swing_pct"] == pytest.approx(95, abs=0.5)
+    # the outer check is still the one reported as the check
+    assert printed["t2_top_swing_pct"] == pytest.approx(85, abs=0.5)
+    assert printed["t_fmax_searched"] == 0
+    assert printed["t2_fmin_mhz"] == pytest.approx(edge_frequency("t2", 0, 0.3) / 1e6, rel=2e-4)
 
 
-def test_line_cli_missing_band_fails(line_folder, capsys):
-    for path in line_folder.glob("line_t2_*.txt"):
-        path.unlink()
-    grid = line_folder / "line_grid.txt"
-    grid.write_text("".join(text for text in grid.read_text().splitlines(True) if not text.startswith("t2 ")))
+def test_failed_edge_with_no_full_swing_further_in_has_no_figure(tmp_path, root):
+    searches = [("t2", "bottom", 0.8, 0.89), ("t2", "bottom", 0.55, 0.88), ("t2", "bottom", 0.425, 0.87)]
+    build(tmp_path, swings={("t2", "bottom"): 0.85}, searches=searches)
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode == 0, run.stderr
+    assert "t2_fmin_mhz" not in printed
+    assert "t2_fmin_searched" not in printed
+    assert "none of the 3 points further in swings 90%" in run.stderr
+    assert "t2_fmax_mhz" in printed
+
+
+def test_passing_edge_ignores_its_search(tmp_path, root):
+    build(tmp_path, searches=[("t", "bottom", 0.55, 1.0)])
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode == 0, run.stderr
+    assert printed["t_fmin_mhz"] == pytest.approx(edge_frequency("t", 0, 0.3) / 1e6, rel=2e-4)
+    assert printed["t_fmin_searched"] == 0
+
+
+def test_garbled_search_record_fails(tmp_path, root):
+    build(tmp_path, swings={("t2", "top"): 0.85}, searches=[("t2", "top", 1.1, 0.95)])
+    last = max(tmp_path.glob("line_run_*.txt"), key=lambda path: int(path.stem.split("_")[-1]))
+    rows = last.read_text().splitlines()
+    last.write_text("\n".join(rows[: len(rows) // 2] + ["1.0e-8 0.5 garbled"]) + "\n")
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode != 0
+    assert printed == {}
+    assert last.name in run.stderr
+
+
+def check_codes():
+    codes = {}
+    for code in range(4):
+        codes[code] = {}
+        for band in ("t", "t2"):
+            cells = np.array([settled(band, code, vc) + cell_offsets(code) for vc in GRID])
+            codes[code][band] = Band(GRID, VDD, cells)
+    return codes
+
+
+@pytest.mark.parametrize("swing, factor, passes", [(90.1, 1.02, True), (89.9, 1.02, False), (95, 0.999, False),
+                                                   (95, 1.0, True)])
+def test_checked_edge_limits(swing, factor, passes):
+    codes = check_codes()
+    edge = edge_frequency("t2", 3, 1.4)
+    check = EdgeCheck(factor * edge, swing, 500 * PS, 1.4)
+    if passes:
+        assert checked_edge("t2", "top", codes, [check]).frequency == pytest.approx(edge, rel=1e-6)
+    else:
+        with pytest.raises(MeasurementError):
+            checked_edge("t2", "top", codes, [check])
+
+
+@pytest.mark.parametrize("factor, words", [(1.04, "swings only"), (1.06, "cannot judge")])
+def test_failed_check_far_above_the_edge_says_so(factor, words):
+    codes = check_codes()
+    check = EdgeCheck(factor * edge_frequency("t", 0, 0.3), 80, 600 * PS, 0.3)
+    with pytest.raises(MeasurementError, match=words):
+        checked_edge("t", "bottom", codes, [check])
+
+
+def inner_check(band, code, vc, swing, factor=1.01, searched=True):
+    delay = settled(band, code, vc)
+    return EdgeCheck(factor * edge_frequency(band, code, vc), swing, delay, vc, searched, delay)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_checked_edge_takes_the_outermost_passing_point(order):
+    codes = check_codes()
+    outer = EdgeCheck(1.01 * edge_frequency("t2", 0, 0.3), 89.9, 900 * PS, 0.3)
+    inner = [inner_check("t2", 0, 0.8, 95, searched=False), inner_check("t2", 0, 0.425, 90.2),
+             inner_check("t2", 0, 0.55, 93)]
+    edge = checked_edge("t2", "bottom", codes, [outer] + inner[::order])
+    assert edge.searched
+    assert edge.check.vc == pytest.approx(0.425)
+    assert edge.frequency == pytest.approx(edge_frequency("t2", 0, 0.425), rel=1e-9)
+
+
+def test_checked_edge_takes_the_grid_point_further_in():
+    codes = check_codes()
+    outer = EdgeCheck(1.01 * edge_frequency("t2", 3, 1.4), 88, 300 * PS, 1.4)
+    edge = checked_edge("t2", "top", codes, [inner_check("t2", 3, 0.8, 92, searched=False), outer])
+    assert edge.searched
+    assert edge.frequency == pytest.approx(edge_frequency("t2", 3, 0.8), rel=1e-9)
+
+
+@pytest.mark.parametrize("factor, swing, delay, passes", [
+    (1.0, 90.0, None, True), (0.999, 95, None, False), (1.01, 89.99, None, False), (1.01, 95, float("nan"), False),
+])
+def test_inner_point_limits(factor, swing, delay, passes):
+    codes = check_codes()
+    outer = EdgeCheck(1.01 * edge_frequency("t2", 3, 1.4), 88, 300 * PS, 1.4)
+    inner = inner_check("t2", 3, 1.1, swing, factor)
+    if delay is not None:
+        inner = inner._replace(point_delay=delay)
+    if passes:
+        assert checked_edge("t2", "top", codes, [outer, inner]).frequency == pytest.approx(
+            edge_frequency("t2", 3, 1.1), rel=1e-9)
+    else:
+        with pytest.raises(MeasurementError, match="none of the 1 points further in"):
+            checked_edge("t2", "top", codes, [outer, inner])
+
+
+def test_point_outside_the_failed_check_is_not_counted():
+    codes = check_codes()
+    outer = EdgeCheck(1.01 * edge_frequency("t2", 0, 0.3), 85, 900 * PS, 0.3)
+    with pytest.raises(MeasurementError, match="none of the 0 points further in"):
+        checked_edge("t2", "bottom", codes, [outer, inner_check("t2", 0, 0.2, 99)])
+
+
+def test_check_at_another_vc_is_refused():
+    codes = check_codes()
+    check = EdgeCheck(1.02 * edge_frequency("t", 3, 1.4), 99, 400 * PS, 0.8)
+    with pytest.raises(MeasurementError, match="check ran at 0.80 V"):
+        checked_edge("t", "top", codes, [check])
+
+
+@pytest.mark.parametrize("fastest", [1, 2])
+def test_edge_at_an_unchecked_code_is_refused(fastest):
+    codes = check_codes()
+    faster = Band(GRID, VDD, codes[3]["t"].cells * 0.9)
+    codes[fastest]["t"] = faster
+    check = EdgeCheck(1.02 * edge_frequency("t", 3, 1.4), 99, 400 * PS, 1.4)
+    with pytest.raises(MeasurementError, match="another code"):
+        checked_edge("t", "top", codes, [check])
+
+
+def test_missing_check_is_refused():
+    with pytest.raises(MeasurementError, match="no check"):
+        checked_edge("t", "top", check_codes(), None)
+
+
+def test_figures_without_checks_leave_edges_out():
+    result, problems = figures(check_codes())
+    assert "t_fmax_mhz" not in result
+    assert any("t_fmax_mhz" in problem for problem in problems)
+    assert result["t_fmax_mhz_code3"] == pytest.approx(edge_frequency("t", 3, 1.4) / 1e6, rel=1e-9)
+
+
+def test_missing_point_leaves_its_curve_out(tmp_path, root):
+    build(tmp_path, skip={("t2", 1, 0.8)})
+    segments = tmp_path / "line_segments.txt"
+    rows = segments.read_text().splitlines()
+    run, printed = run_cli(tmp_path, root)
+    assert run.returncode != 0
+    assert "bench grid" in run.stderr
+    assert len(rows) == 1 + 31 + 4
+
+
+def test_line_cli_missing_segments_fails(line_folder, capsys):
+    (line_folder / "line_segments.txt").unlink()
     assert line.main([str(line_folder)]) != 0
-    assert "2T band" in capsys.readouterr().err
+    assert "line_segments.txt" in capsys.readouterr().err
 
 
-def drop_points(folder, band, numbers, from_grid, code=2):
-    for number in numbers:
-        name = f"{number:02d}" if band == "t" else str(number)
-        (folder / f"line_{band}_{code}_{name}.txt").unlink()
-        if from_grid:
-            grid = folder / "line_grid.txt"
-            rows = grid.read_text().splitlines(True)
-            grid.write_text("".join(row for row in rows if row.split()[:3] != [band, str(code), name]))
-
-
-@pytest.mark.parametrize("band", ["t", "t2"])
-def test_line_cli_gap_in_grid_fails(line_folder, capsys, band):
-    # VC 0.5 to 1.1 V, files and grid rows both gone
-    drop_points(line_folder, band, range(5, 12), from_grid=True)
+def test_line_cli_missing_run_fails(line_folder, capsys):
+    (line_folder / "line_run_7.txt").unlink()
     assert line.main([str(line_folder)]) != 0
-    assert "bench grid" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("code", [0, 3])
-def test_line_cli_gap_in_coarse_grid_fails(line_folder, capsys, code):
-    # VC 0.9 V at one code alone
-    drop_points(line_folder, "t2", [4], from_grid=True, code=code)
-    assert line.main([str(line_folder)]) != 0
-    assert f"code {code}" in capsys.readouterr().err
-
-
-def test_line_cli_missing_top_point_fails(line_folder, capsys):
-    drop_points(line_folder, "t2", [1], from_grid=True)
-    assert line.main([str(line_folder)]) != 0
-    assert "bench grid" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("band, code", [("t", 1), ("t2", 3)])
-def test_line_cli_missing_code_fails(line_folder, capsys, band, code):
-    drop_points(line_folder, band, range(1, len(COARSE) + 1), from_grid=True, code=code)
-    assert line.main([str(line_folder)]) != 0
-    assert f"no points for code {code}" in capsys.readouterr().err
-
-
-def test_line_cli_listed_file_missing_fails(line_folder, capsys):
-    drop_points(line_folder, "t", [7], from_grid=False)
-    assert line.main([str(line_folder)]) != 0
-    assert "line_t_2_07.txt" in capsys.readouterr().err
-
-
-def test_line_cli_unlisted_file_fails(line_folder, capsys):
-    shutil.copy(line_folder / "line_t_2_07.txt", line_folder / "line_t_2_40.txt")
-    assert line.main([str(line_folder)]) != 0
-    assert "line_t_2_40.txt" in capsys.readouterr().err
-
-
-def test_line_cli_file_of_wrong_code_fails(line_folder, capsys):
-    # a code 2 file under a code 3 name: its VC is not the grid's
-    shutil.copy(line_folder / "line_t_2_07.txt", line_folder / "line_t_3_04.txt")
-    assert line.main([str(line_folder)]) != 0
-    assert "line_t_3_04.txt" in capsys.readouterr().err
-
-
-def test_line_cli_grid_without_codes_fails(line_folder, capsys, cases):
-    shutil.copy(cases / "line_grid_no_code.txt", line_folder / "line_grid.txt")
-    assert line.main([str(line_folder)]) != 0
-    assert "line_grid.txt" in capsys.readouterr().err
-
-
-def test_line_cli_missing_grid_fails(line_folder, capsys):
-    (line_folder / "line_grid.txt").unlink()
-    assert line.main([str(line_folder)]) != 0
-    assert "line_grid.txt" in capsys.readouterr().err
+    assert "line_run_7.txt" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize(
     "row",
     [
-        "t 2 03 0.5", "t3 2 03 0.5 4e8", "t 2 x3 0.5 4e8", "t 2 03 half 4e8", "t 2 03 0.5 -4e8",
-        "t 2 03 0.5 4e8 1", "t 4 03 0.5 4e8", "t x 03 0.5 4e8", "band code point vc fin",
+        "point t 2 0.5 4e8 1 1e-9", "dot t 2 0.5 4e8 1 1e-9 2e-9", "point t3 2 0.5 4e8 1 1e-9 2e-9",
+        "point t 4 0.5 4e8 1 1e-9 2e-9", "point t 12 0.5 4e8 1 1e-9 2e-9", "point t x 0.5 4e8 1 1e-9 2e-9",
+        "point t 2 half 4e8 1 1e-9 2e-9", "point t 2 0.5 -4e8 1 1e-9 2e-9", "point t 2 0.5 4e8 1 2e-9 1e-9",
+        "point t 2 0.5 4e8 1 1e-9 nan", "point t 2 0.5 4e8 one 1e-9 2e-9", "point t 2 0.5 4e8 1 -1e-9 2e-9",
+        "top t 2 0.5 6e8 1 1e-9 2e-9",
     ],
 )
-def test_line_cli_garbled_grid_fails(line_folder, capsys, row):
-    grid = line_folder / "line_grid.txt"
-    grid.write_text(grid.read_text() + row + "\n")
-    assert line.main([str(line_folder)]) != 0
-    assert "line_grid.txt" in capsys.readouterr().err
+def test_garbled_segments_fail(tmp_path, row):
+    (tmp_path / "line_segments.txt").write_text("kind band code vc fin run start stop\n" + row + "\n")
+    with pytest.raises(MeasurementError, match="line_segments.txt"):
+        line.read_segments(tmp_path)
 
 
-def test_line_cli_grid_disagrees_with_file_fails(line_folder, capsys):
-    grid = line_folder / "line_grid.txt"
-    rows = grid.read_text().splitlines()
-    # swap the VC of two points
-    first = rows.index(f"t 2 05 {GRID[-5]:.4f} {1 / PERIOD:.6e}")
-    second = rows.index(f"t 2 06 {GRID[-6]:.4f} {1 / PERIOD:.6e}")
-    rows[first], rows[second] = rows[first].replace(" 05 ", " 06 "), rows[second].replace(" 06 ", " 05 ")
-    grid.write_text("\n".join(rows) + "\n")
-    assert line.main([str(line_folder)]) != 0
-    assert "the grid says" in capsys.readouterr().err
+def test_overlapping_segments_fail(tmp_path, cases):
+    shutil.copy(cases / "line_segments_overlap.txt", tmp_path / "line_segments.txt")
+    with pytest.raises(MeasurementError, match="before the segment above"):
+        line.read_segments(tmp_path)
 
 
-def test_line_cli_wrong_input_frequency_fails(line_folder, capsys):
-    vc = GRID[-4]
-    write_point(line_folder / "line_t2_2_4.txt", vc, t2_delay(vc) + t2_offsets(vc), False, period=2.4e-9)
-    assert line.main([str(line_folder)]) != 0
-    assert "MHz" in capsys.readouterr().err
+@pytest.mark.parametrize(
+    "rows, words",
+    [
+        (["point t 0 0.3 4e8 2 0 3.5e-8", "point t 0 0.8 4e8 2 0 3.5e-8"], "new transient"),
+        (["point t 0 0.3 4e8 1 0 3.5e-8", "bottom t 0 0.3 3e8 2 3.5e-8 5e-8"], "follows no point"),
+        (["point t 0 0.3 4e8 1 0 3.5e-8", "bottom t 0 0.8 3e8 1 3.5e-8 5e-8"], "another band, code or VC"),
+        (["point t 0 0.3 4e8 1 0 3.5e-8", "bottom t2 0 0.3 3e8 1 3.5e-8 5e-8"], "another band, code or VC"),
+        (["search t2 3 1.1 4e8 1 0 3e-8", "top t2 3 1.0 1e9 1 3e-8 4e-8"], "another band, code or VC"),
+        (["search t2 3 1.1 4e8 1 0 3e-8", "search t2 3 1.0 4e8 1 0 3e-8"], "new transient"),
+    ],
+)
+def test_segments_out_of_order_fail(tmp_path, rows, words):
+    (tmp_path / "line_segments.txt").write_text("\n".join(["kind band code vc fin run start stop"] + rows) + "\n")
+    with pytest.raises(MeasurementError, match=words):
+        line.read_segments(tmp_path)
 
 
-def test_line_cli_garbled_file_fails(line_folder, capsys):
-    path = line_folder / "line_t_0_05.txt"
+def test_check_after_its_point_is_read(tmp_path):
+    rows = ["kind band code vc fin run start stop", "point t 0 0.3 4e8 1 0 3.5e-8",
+            "bottom t 0 0.3 3.2e8 1 3.5e-8 5.5e-8", "point t 0 0.8 4e8 2 0 3.5e-8"]
+    (tmp_path / "line_segments.txt").write_text("\n".join(rows) + "\n")
+    segments = line.read_segments(tmp_path)
+    assert [(segment.kind, segment.run) for segment in segments] == [("point", 1), ("bottom", 1), ("point", 2)]
+    assert segments[1].fin == pytest.approx(3.2e8)
+
+
+def test_plan_with_a_missing_check_fails():
+    segments = [line.Segment("point", band, code, vc, 400e6, 1, 0, 1)
+                for band in ("t", "t2") for code in range(4) for vc in GRID]
+    segments.append(line.Segment("top", "t", 3, 1.4, 6e8, 1, 1, 2))
+    segments.append(line.Segment("bottom", "t", 0, 0.3, 3e8, 1, 1, 2))
+    segments.append(line.Segment("top", "t2", 3, 1.4, 8e8, 1, 1, 2))
+    with pytest.raises(MeasurementError, match="2T band needs bottom edge checks"):
+        line.check_plan(segments, VDD)
+
+
+def grid_segments():
+    segments = [line.Segment("point", band, code, vc, 400e6, 1, 0, 1)
+                for band in ("t", "t2") for code in range(4) for vc in GRID]
+    for band in ("t", "t2"):
+        segments.append(line.Segment("top", band, 3, 1.4, 6e8, 1, 1, 2))
+        segments.append(line.Segment("bottom", band, 0, 0.3, 3e8, 1, 1, 2))
+    return segments
+
+
+@pytest.mark.parametrize("extra, words", [
+    ([line.Segment("search", "t2", 3, 1.7, 400e6, 2, 0, 1)], "off the usable range"),
+    ([line.Segment("search", "t2", 0, 0.2, 400e6, 2, 0, 1)], "off the usable range"),
+    ([line.Segment("search", "t2", 2, 1.1, 400e6, 2, 0, 1), line.Segment("top", "t2", 2, 1.1, 1e9, 2, 1, 2)],
+     "top edge checks at code 3 only"),
+    ([line.Segment("search", "t", 0, 0.55, 500e6, 2, 0, 1)], "runs at 500.0 MHz"),
+])
+def test_plan_with_a_bad_search_fails(extra, words):
+    line.check_plan(grid_segments(), VDD)
+    with pytest.raises(MeasurementError, match=words):
+        line.check_plan(grid_segments() + extra, VDD)
+
+
+@pytest.mark.parametrize("vdd, third", [(1.71, 1.31), (1.8, 1.4), (1.89, 1.15)])
+def test_grid_at_corners(vdd, third):
+    np.testing.assert_allclose(line.expected_grid(vdd), [0.3, 0.8, third, 1.5])
+
+
+def test_garbled_run_fails(line_folder, capsys):
+    path = line_folder / "line_run_3.txt"
     lines = path.read_text().splitlines()
     lines[100] = " ".join(lines[100].split()[:-1])
     path.write_text("\n".join(lines) + "\n")
     assert line.main([str(line_folder)]) != 0
-    assert "line_t_0_05.txt" in capsys.readouterr().err
+    assert "line_run_3.txt" in capsys.readouterr().err
 
 
-def test_line_cli_missing_vector_fails(line_folder, capsys):
-    path = line_folder / "line_t2_3_3.txt"
-    path.write_text(path.read_text().replace("c3n", "c3x", 1))
+def test_missing_stage_node_fails(line_folder, capsys):
+    path = line_folder / "line_run_5.txt"
+    path.write_text(path.read_text().replace("xline.xc3.midp", "xline.xc3.mid", 1))
     assert line.main([str(line_folder)]) != 0
-    assert "c3n" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("turning_code", [2, 0])
-def test_line_cli_turning_gain_keeps_band_figures(tmp_path, root, turning_code):
-    # At one code the T-band delay turns up again above 1.2 V, as at the slow corner.
-    def turning(vc, code=2):
-        bend = 2000 * (vc - 1.2) ** 2 if vc > 1.2 and code == turning_code else 0
-        return t_delay(vc, code) + bend * PS
-
-    write_line(tmp_path, t_curve=turning)
-    run, printed = run_cli(tmp_path, root)
-    assert run.returncode == 0, run.stderr
-    assert "changes sign" in run.stderr
-    assert f"t_gain_ratio_code{turning_code}" in run.stderr
-    for name in ("gain_ratio", "t_gain_ratio", f"t_gain_ratio_code{turning_code}"):
-        assert name not in printed, name
-    expected = expected_figures()
-    other = 3 - turning_code
-    for name in ("t2_gain_ratio", f"t_gain_ratio_code{other}", "t2_fmax_mhz", "t2_fmin_mhz", "t_fmax_mhz",
-                 "t_fmin_mhz", "cell_spread_ps"):
-        assert printed[name] == pytest.approx(expected[name], rel=1e-5), name
-
-    # the turning code's shortest delay is the grid point at 1.2 or 1.3 V, inside the usable range
-    top = 1.3 if turning_code == 2 else 1.2
-    assert printed[f"t_fmax_mhz_code{turning_code}"] == pytest.approx(
-        1 / (5 * turning(top, turning_code)) / 1e6, rel=1e-5
-    )
+    assert "xline.xc3.midp" in capsys.readouterr().err
 
 
 def test_line_cli_needs_a_folder(monkeypatch):
@@ -368,87 +590,99 @@ def test_line_cli_needs_a_folder(monkeypatch):
 
 
 def band(delay, spread_at=None, spread=0.0):
-    vc = GRID
-    cells = np.tile(delay(vc)[:, None], (1, 5))
+    cells = np.tile(delay(GRID)[:, None], (1, 5))
     if spread_at is not None:
-        index = int(np.argmin(np.abs(vc - spread_at)))
+        index = int(np.argmin(np.abs(GRID - spread_at)))
         cells[index] += np.array([-0.5, 0, 0, 0, 0.5]) * spread
-    return Band(vc, 1.8, cells)
+    return Band(GRID, 1.8, cells)
+
+
+def t_curve(vc):
+    return settled("t", 2, vc)
+
+
+def t2_curve(vc):
+    return settled("t2", 2, vc)
 
 
 @pytest.mark.parametrize("first, second", [(4 * PS, 9 * PS), (9 * PS, 4 * PS)])
 def test_cell_spread_worst_of_bands(first, second):
-    bands = [band(t_delay, 0.5, first), band(t2_delay, 1.2, second)]
+    bands = [band(t_curve, 0.3, first), band(t2_curve, 1.4, second)]
     assert cell_spread(bands) == pytest.approx(9 * PS)
 
 
 def test_cell_spread_ignores_points_outside_usable_range():
-    assert cell_spread([band(t_delay, 1.5, 30 * PS), band(t2_delay, 0.9, 2 * PS)]) == pytest.approx(2 * PS)
-
-
-def code_set(t_curves, t2_curves):
-    return {code: {"t": band(t_curves[code]), "t2": band(t2_curves[code])} for code in range(4)}
-
-
-def bent(offset, bend):
-    return lambda vc: (offset - 100 * vc - bend * vc**2) * PS
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_gain_ratio_is_worst_band(swap):
-    delays = (t_delay, t2_delay)[::-1] if swap else (t_delay, t2_delay)
-    result, problems = figures(code_set([delays[0]] * 4, [delays[1]] * 4))
-    assert problems == []
-    assert result["gain_ratio"] == pytest.approx(250 / 135, rel=1e-9)
-    assert result["gain_ratio"] == max(result["t_gain_ratio"], result["t2_gain_ratio"])
+    assert cell_spread([band(t_curve, 1.5, 30 * PS), band(t2_curve, 0.8, 2 * PS)]) == pytest.approx(2 * PS)
 
 
 @pytest.mark.parametrize("order", [(0, 3), (3, 0)])
 def test_gain_ratio_is_worst_code(order):
     # one steep code among three mild ones, in either place
-    curves = [bent(600, 10)] * 4
-    curves[order[0]] = bent(600, 100)
-    result, problems = figures(code_set(curves, [bent(900, 10)] * 4))
-    assert problems == []
-    steep = (100 + 200 * 1.5) / (100 + 100 * 0.7)
-    mild = (100 + 20 * 1.5) / (100 + 10 * 0.7)
-    assert result["gain_ratio"] == pytest.approx(steep, rel=1e-9)
+    codes = check_codes()
+    mild = {code: codes[code]["t"] for code in range(4)}
+    for code in range(4):
+        codes[code]["t"] = Band(GRID, VDD, np.tile(((600 - 100 * GRID - 10 * GRID**2) * PS)[:, None], (1, 5)))
+    codes[order[0]]["t"] = Band(GRID, VDD, np.tile(((600 - 100 * GRID - 100 * GRID**2) * PS)[:, None], (1, 5)))
+    result, _ = figures(codes)
+    steep = (100 + 100 * (1.4 + 1.5)) / (100 + 100 * (0.3 + 0.8))
     assert result[f"t_gain_ratio_code{order[0]}"] == pytest.approx(steep, rel=1e-9)
-    assert result[f"t_gain_ratio_code{order[1]}"] == pytest.approx(mild, rel=1e-9)
-    assert result["t2_gain_ratio"] == pytest.approx(mild, rel=1e-9)
-
-
-@pytest.mark.parametrize("fast, slow", [(3, 0), (0, 3), (1, 2)])
-def test_reach_takes_fastest_and_slowest_code(fast, slow):
-    curves = [bent(600, 10)] * 4
-    curves[fast] = bent(400, 10)
-    curves[slow] = bent(800, 10)
-    result, problems = figures(code_set(curves, curves))
-    assert problems == []
-
-    # usable range 0.3 to 1.4 V at VDD 1.8 V, a grid point
-    assert result["t_fmax_mhz"] == pytest.approx(1e6 / (5 * (400 - 140 - 19.6)), rel=1e-9)
-    assert result["t_fmin_mhz"] == pytest.approx(1e6 / (5 * (800 - 30 - 0.9)), rel=1e-9)
-    assert result["t2_fmax_mhz"] == pytest.approx(2 * result["t_fmax_mhz"], rel=1e-9)
-    assert result[f"t_fmax_mhz_code{fast}"] == result["t_fmax_mhz"]
-    assert result[f"t_fmin_mhz_code{slow}"] == result["t_fmin_mhz"]
-    other = ({0, 1, 2, 3} - {fast, slow}).pop()
-    assert result[f"t_fmax_mhz_code{other}"] == pytest.approx(1e6 / (5 * (600 - 140 - 19.6)), rel=1e-9)
-
-
-def test_cell_match_is_code_2_alone():
-    codes = code_set([t_delay] * 4, [t2_delay] * 4)
-    codes[3]["t"] = band(t_delay, 0.5, 40 * PS)
-    codes[2]["t2"] = band(t2_delay, 0.9, 3 * PS)
-    result, problems = figures(codes)
-    assert problems == []
-    assert result["cell_spread_ps"] == pytest.approx(3.0)
+    assert result["t_gain_ratio"] == pytest.approx(steep, rel=1e-9)
+    assert result[f"t_gain_ratio_code{order[1]}"] < steep
+    assert mild
 
 
 def test_delay_range_sees_interior_extremes():
     cells = np.full((GRID.size, 5), 500 * PS)
-    cells[4] = 620 * PS
-    cells[9] = 410 * PS
+    cells[1] = 620 * PS
+    cells[2] = 410 * PS
     dmin, dmax = delay_range(Band(GRID, 1.8, cells))
     assert dmin == pytest.approx(410 * PS)
     assert dmax == pytest.approx(620 * PS)
+
+
+def stage_rows(mismatches, vcs=(0.3, 0.8, 1.4)):
+    # one stage with rise and fall set apart by the given percent at each VC point, the rest equal
+    stages = {}
+    for code, values in mismatches.items():
+        for vc, value in zip(vcs, values):
+            delays = np.full((4, 2), 200 * PS)
+            delays[2] = [(200 + value) * PS, (200 - value) * PS]
+            stages["t2", code, vc] = delays
+    return stages
+
+
+@pytest.mark.parametrize("order", [(4, 12), (12, 4)])
+def test_rise_fall_worst_point(order):
+    stages = stage_rows({0: (order[0], 2, order[1])})
+    assert line.rise_fall(stages, VDD, 0) == pytest.approx(max(order), rel=1e-9)
+
+
+def test_rise_fall_leaves_out_points_above_the_usable_range():
+    stages = stage_rows({0: (3, 2, 1)})
+    stages["t2", 0, 1.5] = np.array([[300 * PS, 100 * PS]] * 4)
+    assert line.rise_fall(stages, VDD, 0) == pytest.approx(3, rel=1e-9)
+
+
+def test_rise_fall_needs_every_usable_point():
+    stages = stage_rows({0: (3, 2)}, vcs=(0.3, 0.8))
+    with pytest.raises(MeasurementError, match="1.40"):
+        line.rise_fall(stages, VDD, 0)
+
+
+def test_rise_fall_with_a_code_missing_is_not_printed():
+    stages = stage_rows({0: (3, 2, 1), 1: (3, 2, 1), 2: (3, 2, 1)})
+    result, problems = figures(check_codes(), stages=stages)
+    assert "rise_fall_pct" not in result
+    assert result["rise_fall_pct_code2"] == pytest.approx(3, rel=1e-9)
+    assert any("rise_fall_pct_code3" in problem for problem in problems)
+
+
+def test_gain_ratio_needs_the_whole_grid():
+    # with 0.8 V gone the two ends alone would give a ratio of 1
+    codes = check_codes()
+    whole = codes[0]["t"]
+    codes[0]["t"] = Band(whole.vc[[0, 2, 3]], VDD, whole.cells[[0, 2, 3]])
+    result, problems = figures(codes)
+    assert "t_gain_ratio_code0" not in result
+    assert "gain_ratio" not in result
+    assert any("0.80" in problem for problem in problems)
