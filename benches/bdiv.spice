@@ -25,10 +25,10 @@ Xbb bypi 0 0 vdd vdd bandl sky130_fd_sc_hd__buf_2
 
 * supply of the 800 MHz divider measured on its own
 Vm8d vdd vdd8d 0
-X8d clk8d rst band y8d vdd8d 0 bdiv
-X8b clk8b rst bandl y8b vdd 0 bdiv
-X10d clk10d rst band y10d vdd 0 bdiv
-X10b clk10b rst bandl y10b vdd 0 bdiv
+X8d clk8d rst vdd band y8d vdd8d 0 bdiv
+X8b clk8b rst vdd bandl y8b vdd 0 bdiv
+X10d clk10d rst vdd band y10d vdd 0 bdiv
+X10b clk10b rst vdd bandl y10b vdd 0 bdiv
 
 * detector input (two TSPC clock inputs and one kit flop clock pin, about 11 fF) plus wire
 Cl8d y8d 0 13f
@@ -73,7 +73,7 @@ foreach c 8d 8b 10d 10b
     let first_ok = 0
   else
     let d_first = t_y - t_ck
-    if y_reset gt low or d_first lt 0 or d_first gt 300p
+    if y_reset gt low or d_first lt 0 or d_first gt 450p
       let first_ok = 0
     end
   end

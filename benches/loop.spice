@@ -1,9 +1,26 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
-* The range code comes through the override, at the code where the VC comparators' search settles
-* at 800 MHz: 3 at tt and ss, 2 at ff, where code 3 settles with VC near 0.27 V, under the low
-* comparator. The header names no corner, so the fast corner is told by its 1.89 V supply.
-.param fin=800e6 bandlevel=1 ripple=9m tripple=660n code={vdd > 1.85 ? 2 : 3}
+* The RTL drives the range code onto the line, written through its override at the code where the
+* VC comparators' search settles at 800 MHz: 3 at tt and ss. At ff code 2 pulls VC down to
+* 0.30 V, where the line stops carrying edges, and code 1 stops at VC 1.54 V with the line still
+* 54 ps long, so ff runs code 1 and does not lock on the present cell. The header names no
+* corner, so the fast corner is told by its 1.89 V supply.
+.param fin=800e6 bandlevel=1 code={vdd > 1.85 ? 1 : 3}
 .include loop_setup.spice
+
+* input clock through a 50 ohm source with equal edges
+* A kit buffer as the driver stretches the high time by about 17.5 ps at tt, which moves every
+* odd phase by the same amount, so the clock comes from a plain source impedance. The source is a
+* saturated sine with the 32 ps 10 to 90% edges of a 40 ps ramp. A pulse source puts four corners
+* in every input cycle, each one a breakpoint where ngspice restarts at a tenth of the step, and
+* they cost about a quarter of the run's time points. clkpulses stops the input in the low half
+* after that many pulses for a loss-of-reference run, and 0 runs it on.
+.param clkpulses=0
+.param clkedge={2.197/(6.2831853*fin*32p)} tclkstop={clkpulses > 0 ? 0.5n+(clkpulses-0.25)/fin : 1}
+Bclk clk_src 0 V = {vdd/2}*(1+tanh({clkedge}*sin({6.2831853*fin}*(time-0.5n))))*(time < {tclkstop} ? 1 : 0)
+.include loop_rtl.spice
+
+* The ripple follows the includes, because the set-up's own default would override it.
+.param ripple=9m tripple=680n
 
 .control
 set num_threads=1
@@ -15,16 +32,17 @@ set wr_vecnames
 * the control block's RTL, compiled into the run folder
 shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
 
-* acquisition to 660 ns, then 100 ns in lock with 18 mV peak to peak at 50 MHz on the supply
+* acquisition to 680 ns, then 22 ns with 18 mV peak to peak at 50 MHz on the supply
 * The ripple window runs on in the same transient, because Icarus under d_cosim cannot be
-* restarted by a second analysis. The post judges lock up to 660 ns and jitter from 680 ns.
-tran 20p 760n 0 25p
+* restarted by a second analysis. The post judges lock up to 680 ns and jitter from 681 ns.
+tran 20p 702n 0 25p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)
 let dn = v(xdll.dn)
 let vc = v(xdll.vc)
 wrdata loop.txt ref fed up dn v(up_wide) v(dn_wide) vc v(vdd) i(vsup) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(clk_in) v(harm)
+wrdata loop_start.txt v(clk_en) v(run) v(swap) v(locked) v(vc_high) v(xdll.tap0) v(xdll.tap5) v(xdll.first) v(xdll.fedseen) v(xdll.refseen) v(xdll.tapread)
 wrdata loop_ripple.txt v(vdd) vc v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 rusage time
 .endc

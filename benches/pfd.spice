@@ -4,11 +4,11 @@ quorum-taps pfd testbench
 
 Vdd vdd 0 {vdd}
 
-* ref every 2.5 ns from 5 ns, fed edge k paired with ref edge k+1
+* ref every 2.5 ns from 7.5 ns, fed edge k paired with ref edge k
 * comparisons: 7.5 and 10 aligned, 12.5 ref leads 200 ps, 15 fed leads 200 ps,
 * 17.5 ref leads 40 ps, 20 ref leads 80 ps, 22.5 fed leads 40 ps, 25 fed leads 80 ps,
 * 27.5 aligned, 30 fed missing, 32.5 aligned
-Vref refi 0 pulse(0 {vdd} 5n 50p 50p 1.2n 2.5n)
+Vref refi 0 pulse(0 {vdd} 7.5n 50p 50p 1.2n 2.5n)
 Vfed fedi 0 pwl(0 0 7500p 0 7550p {vdd} 8750p {vdd} 8800p 0 10000p 0 10050p {vdd} 11250p {vdd}
 + 11300p 0 12700p 0 12750p {vdd} 13950p {vdd} 14000p 0 14800p 0 14850p {vdd} 16050p {vdd} 16100p 0
 + 17540p 0 17590p {vdd} 18790p {vdd} 18840p 0 20080p 0 20130p {vdd} 21330p {vdd} 21380p 0
@@ -140,11 +140,6 @@ let dn_wide_40 = f_d40 gt half
 let dn_wide_80 = f_d80 gt half
 let wide_aligned = (f_ua gt half) + (f_da gt half)
 print up_wide_80 up_wide_40 dn_wide_80 dn_wide_40 wide_aligned
-
-* first ref edge after run gives no up pulse
-meas tran up_first max v(up) from=4.9n to=7.4n
-let first_edge_masked = up_first lt low
-print first_edge_masked
 
 * slip: set by the ref edge at 32.5 ns, cleared by run
 meas tran s_before max v(slip) from=3n to=32.4n

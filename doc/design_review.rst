@@ -250,3 +250,138 @@ The third review worked through the first transistor loop and its CI run.
      - The loop bench, which logs its CPU time and prints the VC where the ripple window starts.
        d_cosim's Icarus shim cannot run a second analysis, so the ripple window follows the
        acquisition in the same transient, already in lock.
+
+Review of the transistor loop
+-----------------------------
+
+The fourth review worked from the landed transistor loop, its clean-clone CI run and separate runs
+of the same netlists, then had the revised plan read twice more against concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR23
+     - At ss and 800 MHz the first pulse after clk_en narrows from 611 ps at c0 to 406 ps at c4
+       and dies in cell 5, so the feedback divider starts one pulse late and the loop compares
+       edges one input period apart (+1060 ps). A restart repeats it.
+     - S
+     - The line runs for at least 8 input cycles with the dividers and the detector in reset
+       before run, and the pairing is built from the feedback side (DR28).
+     - The loop bench at ss and 800 MHz (lock_every_corner), whose RTL sequence runs the line
+       before run, and the logic bench's check on every start that at least 8 input pulses pass
+       the gate before run.
+   * - DR24
+     - Plain starved stages need 2.8 to 3.3 times their delay to finish a swing, so the first
+       cell swung fully at 800 MHz only up to a 375 ps cell at tt and stopped below the 733 ps
+       that the 2T band's bottom needs at 546 MHz.
+     - S
+     - Cross-coupled inverters on their own starving pairs, short enough to keep the T band's
+       short end at ss. The pairs run at 0.8 of the main leg, because at 1 to 1.5 times the
+       keepers hold their nodes and the line stops at 546 MHz (cell failure notes).
+     - Own rows swing_800 and swing_546 (swing bench) at every corner, and the cell's chain
+       sweep (sweep_chain). Missed, listed with their figures.
+   * - DR25
+     - The band edges were taken from delays measured at 400 MHz, so t2_band_bottom passed while
+       the line stops switching at 546 MHz in the 2T band.
+     - S
+     - A band edge counts only where the line switches with at least 90% swing at that edge's
+       own frequency.
+     - The line bench checks each band edge at its own frequency and counts it only with at
+       least 90% swing; tests in tests/test_line.py hold an edge that does not swing out.
+   * - DR26
+     - After a stopped reference the last feedback edge drives VC to 0 V within two system
+       cycles, long before the freeze, and the logic case compared the preset with itself.
+     - S
+     - After lock either window flag freezes the pump at once through a gate in the fast domain,
+       enabled by the locked output.
+     - The fast freeze gate in the dll top level, and the logic bench's reference_loss case,
+       which compares VC just before the stop with VC during the loss. Open: the transistor run
+       with the reference stopped in lock (loop_release bench) has not been run.
+   * - DR27
+     - CI took 66 minutes and 309 CPU-minutes on 8 cores with the ff loop not simulating.
+     - S
+     - Under 200 CPU-minutes and 45 minutes of wall time, no bench over 20 CPU-minutes at a
+       corner; every bench takes only the points and comparisons its figures need.
+     - The README's run-time table from the clean-clone CI run, whose CPU table .ci/run prints
+       from each simulator run's own record.
+   * - DR28
+     - A common release of both dividers pairs wrongly for about two thirds of release phases
+       over D from 0.555 T to 1.985 T, and the first comparison cannot show it when D is below T.
+     - S
+     - The feedback side starts first, and the reference divider starts on the first or second
+       tap0 edge after the first feedback edge, by a reading of D against T taken in step 2.
+     - The logic bench's release sweeps around the edge model of the start-up (D from VDD of
+       0.9 T to 2T - 20 ps in the 2T band, 0.6 T in the T band), and the loop benches at tt, ss
+       and ff with the feedback-side start on transistors. Open: the transistor run with the
+       release inside the old wrong-pairing window (loop_release bench) has not been run.
+   * - DR29
+     - A 75 ns lag carried by the model would break the 400-cycle lock time at 800 MHz.
+     - S
+     - Every lag between VC and the line delay stays under 40 ns taken as one pole, measured in
+       each band.
+     - The model bench, which takes the bias lag from a step across lock in each band (11 to 24
+       ns at tt, ss and ff, one pole).
+   * - DR30
+     - Rejecting locks outside the comparator trips would cut 11% of the current at the top of
+       VC at ss.
+     - S
+     - A lock reached before the timeout is kept wherever VC sits; the trips only choose a step
+       after a timeout. The T band reaches at least 630 MHz at ss on the schematic.
+     - The logic bench's range cases, in which a lock before the timeout is kept wherever VC
+       sits, and the line bench's T band top at ss.
+   * - DR31
+     - A latched freeze after one flagged comparison leaves the loop open with locked high.
+     - S
+     - The fast freeze follows the window flags and is not latched.
+     - The fast freeze gate follows the window flags; the logic bench's missing-pulse cases in
+       each band must stay locked with the pump running.
+   * - DR32
+     - lock_t, the three loop runs and swing alone took about 145 CPU-minutes.
+     - S
+     - Each bench gives up what its figures do not need, and the README keeps each bench's CPU
+       time.
+     - As DR27.
+   * - DR33
+     - run retimed on tap5 released the divider's asynchronous reset off a tap edge, so the first
+       feedback edge could land at the release or come as a runt.
+     - S
+     - run enables the dividers' toggle synchronously, reset is for step 1 only, and the D
+       reading goes through a copy of the capture path.
+     - Own row divider_start (bdiv_start bench at ss): 25 enables over one 800 MHz period, each
+       first output edge within 50 ps of the divider's own clock-to-output delay and no runt.
+   * - DR34
+     - A wrong pairing with D above T walks the line towards 3T, where it stops, and a timeout
+       repeated the same start.
+     - S
+     - The reading's uncertain window lies wholly below T, and a lock timeout takes the other
+       reading.
+     - The logic bench's starts with the reading forced wrong at T + 20 ps and 1.35 T, which
+       must relock at 2T.
+   * - DR35
+     - The other reading fired on disagreements it did not cause, and a live harmonic check
+       restarted good starts from D below 1.25 T.
+     - S
+     - One toggle per start sequence, cleared on lock and on a band or code change; the harmonic
+       check is armed after the flags are quiet and must persist as long as a flag restart.
+     - The logic bench's swap_rules and harmonic_forced cases.
+   * - DR36
+     - Minimum-length keepers move each crossing by 1.7 to 3.5 ps a cell under mismatch, against
+       1 ps an edge for the whole cell.
+     - S
+     - Keepers get 0.5 ps a crossing in the spacing budget, and their size is chosen from
+       keeper-only mismatch, the swing limits and the fully-on cell at ss together.
+     - The keeper-only mismatch runs of the chain sweep (cell failure notes) and the spacing
+       row. Open: the keepers move a crossing by 4 to 5 ps rms a cell against the 0.5 ps line,
+       listed.
+   * - DR37
+     - The reading flops loaded tap0's clock and not tap5's, putting 9 to 60 ps on the phases.
+     - S
+     - tap5 carries one dummy clock pin for every flop that tap0 clocks.
+     - The dummy clock pins on tap5 in the dll top level, and the spacing in lock printed by
+       the loop bench.

@@ -325,12 +325,12 @@ bench. Its tables hold every code in both bands at 400 MHz.
      - Source
    * - tt
      - the earlier cell
-     - model bench run that measured every code (``build/model_run_tt3``, an earlier session's
-       folder that is not kept); windows, lags and stop point typed in with it
+     - model bench run that measured every code (``build/model_run_tt3``, a run folder that
+       is not kept); windows, lags and stop point typed in with it
    * - ss
      - the earlier cell
-     - model bench run that measured every code (``build/model_ss``, an earlier session's folder
-       that is not kept); windows, lags and stop point typed in with it
+     - model bench run that measured every code (``build/model_ss``, a run folder that is not
+       kept); windows, lags and stop point typed in with it
    * - ff
      - the present cell
      - the ``table`` mode by hand with the kit's ff header: the T band from the point records

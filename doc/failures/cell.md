@@ -151,3 +151,31 @@ top of VC at ss the n side still runs about 9% low.
 **The bias settles more slowly.** With the cells at twice the diode width the stage currents
 need 55 to 75 ns to settle within 0.2% after a 0.1 V step (bias_settle_ns, biasgen bench), up
 from 28 to 52 ns.
+
+## Bias generator low end at ff
+
+**A lower floor did not bring the T band's bottom under 400 MHz at ff.** With the redesigned cell
+the longest T-band cell at ff (code 0, VC 0.3 V, 400 MHz) is about 410 ps, which puts the band's
+bottom near 487 MHz (line bench, build/line/line_A_ff2, schematic). We tried to lower only the
+current at the bottom of VC. The p-well of XMB1 was fed from the VC copy through an lvt diode
+(XMB6) in place of XRB1, so that it sits near 0 V at VC 0.3 V and still reaches its ceiling at
+high VC, and XMF1 was narrowed while XMB1 was widened to keep the current at the ceiling.
+
+The first version cut the code 0 stage current at VC 0.3 V, ff, from 17.8 to 14.1 uA and left it
+within 3% from VC 0.9 V up at every corner (DC sweep, build/bias/sweep, schematic). The line's
+T-band bottom check then ran at 421.9 MHz (build/bias/line_c1_ff, from the deck's segment record), because the
+cell lengthened by only about 16% for a 21% cut in current. The settling after a VC step grew
+from 54.6 to 60.8 ns at ff, -40 C and from 75.4 to 79.1 ns at tt, 125 C (build/bias/biasgen_c1_ff,
+biasgen_c1_tt), since the steeper low end makes the low steps larger and the p-well is not yet at
+its ceiling near VC 0.8 V at tt.
+
+The second version removed XMF1 and left the whole floor to XMB1 (12.2 uA at VC 0.3 V, ff). The
+T-band bottom check moved to 354.7 MHz at ff (build/bias/line_c2_ff, segment record), but at tt the
+line then stopped passing edges at 800 MHz at code 3 near VC 0.55 V (swing bench,
+build/bias/swing_c2_tt) and in the 2T band at code 0, VC 0.3 V (build/bias/line_c2_tt). The
+settling grew to 80.1 ns at ff, 125 C (build/bias/biasgen_c2_ff).
+
+Both floor devices share vbf, so the current at high VC fixes the low-VC current to within the
+body effect's range at the ceiling (about 2.3 to 1 at ff in the DC sweep), and near 12 uA the line already
+stops at 800 MHz. The bias generator was left as it was, and the T band's bottom at ff
+needs a longer cell at a given current rather than a lower floor.

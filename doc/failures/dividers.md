@@ -23,3 +23,15 @@ removed it, and the paths are now 120 ps and 115 ps at tt.
 ## Edge counting in ngspice
 
 ngspice has no sum() over a vector. We count edges with mean() times the vector length.
+
+## Reset released inside a clock-high phase
+
+The band dividers used to start when run released their TSPC reset. A stage released while its
+clock is high moves its output at the release, off any clock edge, and at ss the release could fall
+close enough to the falling clock edge to give a runt. The divider now has a kit clock gate in
+front (dlclkp), and run enables the gate, so the first clock the divider sees is a whole pulse.
+Reset only holds the divider while the clock is stopped. The bdiv_start bench enables 25 dividers
+50 ps apart over one 800 MHz period at ss, and every first output edge must come the divider's own
+clock-to-output delay after a clock edge, with no runt before it. On the schematic at ss every
+divider started on a clock edge, the first edge at most 36.5 ps off the later ones and no output
+above 2 mV before it (build/startup/bdiv_start_ss, 70 s CPU).

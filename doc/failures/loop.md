@@ -74,10 +74,9 @@ because the high down current had been adding gain.
 The first ripple run was a second transient after `reset`, started from the acquisition's final
 VC. With the control block under d_cosim, ngspice's Icarus shim refuses a second run ("This VVP
 simulation has already run and can not be reused"), and the run was void (loop bench, ss). The
-ripple window now follows the acquisition in the same transient: from 660 ns the supply carries
-9 mV of 50 MHz sine through a second source in series, and a triangle source with corners every
-6.25 ps holds the step to 200 points a cycle. The loop is in lock when the ripple starts, so no
-restart transient enters the jitter, and the post judges jitter from 680 ns.
+ripple window now follows the acquisition in the same transient: from 680 ns the supply carries
+9 mV of 50 MHz sine through a second source in series. The loop is in lock when the ripple
+starts, so no restart transient enters the jitter, and the post judges jitter from 681 ns.
 
 ## XSPICE halved the loop bench's speed
 
@@ -147,3 +146,97 @@ figure (453 to 519 ps against 5 ps, by design) and raises duty distortion at ss 
 (build/loopss_clkin_wide2_ss). We have not put it into the clkin block, because it needs the
 first-pulse row restated and an acquisition that runs to about 675 ns at ss. A start that does not
 depend on a pulse crossing an idle line would need neither, so this stays open.
+
+## Ripple window ran on a clean supply
+
+The loop bench set `ripple` and `tripple` on its first line and then included the shared set-up,
+whose own defaults (no ripple, a start at 1 s) came later. ngspice keeps the last definition of a
+parameter, so every ripple window so far ran with a flat 1.8 V supply and at the acquisition's
+25 ps step (loop bench, tt, build/startup/loop_tt1: VDD between 1.8 and 1.8 V from 670 to 760 ns).
+The supply_jitter figures up to then measured a clean supply. The deck now sets both after the
+includes, and a deck that wants other values must do the same.
+
+## Step limit of the ripple window
+
+The tick source that holds the ripple window at 200 points a cycle had a corner every 6.25 ps and a
+1 fs flat top. After every corner ngspice restarts at a tenth of the gap to the next one, so on a
+small test deck it took 20,048 points over 10 ns against 1,766 with a 6.25 ps maximum step. The
+tick then had a corner every 25 ps and no short segment, which gave 1,817 points over 10 ns (about
+230 a cycle, the longest step 13 ps), the cost of a 6.25 ps maximum step. It has since been
+removed (next note).
+
+## Ripple window stopped at tt on a tick corner
+
+Twice at tt the loop bench locked and then stopped inside the ripple window with "Timestep too
+small", at 690.5 ns naming xdll.refhold (build/startup/loop_tt4) and at 687.875 ns naming an
+internal node of the detector's kit flop (build/startup/loop_tt5). Both times fall exactly on a
+corner of the 25 ps tick source, with ref and fed falling. The point on the corner was accepted
+with normal values and no XSPICE warning, and the step reported at the end, 3.1e-23 s, is the
+minimum step cut once more by 8. So Newton failed at the first step after the corner and at every
+shorter step down to the minimum. That rules out a breakpoint placed an ulp away, because ngspice
+drops breakpoints and d_cosim's step cuts that come closer than ten minimum steps. We did not find
+the element that fails. An ss run with a pulse system clock (build/startup/loop_ss4) and a tt run
+with a pulse input clock (build/startup/loop_tt3) got through their windows with the tick.
+
+We removed the tick source, and the ripple window now runs on the deck's 25 ps maximum step, 50
+points a cycle. On the same cells netlist as loop_tt5, with nothing else changed, tt runs to its
+end and locks with the same figures to the last digit (build/loop2/tt_tree, schematic). The
+ripple jitter there is 13.3 ps pp against 17.6 ps in loop_tt3 with the tick, so the coarser grid
+may read it somewhat low. This fix is proven at tt only.
+
+## 2T start missed its tap0 edge at ss
+
+With the feedback-side start the reference divider must start on the first tap0 edge after the
+first feedback edge when D at VDD is above T. In the 2T band fedseen, which opens the reference
+capture gate, went through four buffers, as many as the capture clock, and then through two
+gates, so a tap0 edge that came less than about 150 ps after the feedback edge was not caught. At
+ss on code 3 D at VDD is 2T - 183 ps, and in the loop bench (RTL code, build/startup/loop_ss2,
+schematic) the tap0 edge came 145 ps after the tap5 edge. The reference divider started one edge
+late, the first comparison was feedback-first by 1397 ps, and VC ran down to 0.07 V as the loop
+drove the line towards 3T. The restart with the other reading started the reference one edge
+later still (-2647 ps). The set path and its copy in the D reading now have one buffer, so the
+capture threshold lies before the tap0 edge instead of after it. Near D = T the earlier threshold
+moves where the reading changes, and the reading, which shares it, keeps the pairing right there.
+
+## Loop bench over its CPU budget
+
+The loop deck costs about 47 ms a time point at every corner, three quarters of it in device
+evaluation (1764 transistors in the dll, 476 of them in the start-up logic), at about four Newton
+iterations a point. With the step held to 25 ps a run costs about 2.4 CPU-minutes every 60 ns
+whatever the line is doing, so the old 760 ns run took 30 CPU-minutes at tt
+(build/startup/loop_tt1). Three changes took points out without touching the judged span. The
+system clock runs its first 15 cycles at 5 ns, so clk_en comes at 80 ns instead of 225 ns. The
+input clock is a saturated sine instead of a pulse, whose four corners a cycle were breakpoints
+worth about a quarter of the points. The ripple window's tick has corners 25 ps apart. The ss run
+then took 18.1 CPU-minutes for 702 ns (build/startup/loop_ss4) against 24.1 for 644 ns with the
+pulse clock (build/startup/loop_ss3). Without the tick the tt run takes 15.9 CPU-minutes for
+702 ns (build/loop2/tt_tree). What is left is the judged span itself: 100 comparisons are
+250 ns, and the ss acquisition takes another 264 ns.
+
+## Overshoot with the regenerative cell
+
+On the regenerative cell the loop overshoots by 17.0% at tt and 18.6% at ss from VC at
+VDD (build/startup/loop_tt3, loop_ss4, schematic), against 7.3% on the old cell
+(build/startup/loop_tt1) and the 10% that a start from VDD may take. Both still lock. The rise
+points at a higher line gain near the lock point with the new cell and bias, which the model has
+to confirm before the pump current or the loop capacitor is set again.
+
+## ff start on code 2 with the regenerative cell
+
+At ff on code 2 the new line is fast: D at VDD is 995 ps, below T (build/startup/loop_ff4, RTL
+code, schematic). The reading said below T, the reference divider took the second tap0 edge
+after the first feedback edge, and the first comparison was the right one, feedback-first by
+1503 ps. The loop came to +102 ps within 20 comparisons, but VC went on down to 0.30 V, where
+the line no longer carries an 800 MHz edge, the pairing was lost and the control block restarted
+(clk_en low at 240 ns). The restart with the other reading paired wrongly, and a third start came
+at 700 ns. Code 2 puts the lock point near the bottom of VC at ff on this cell, so the overshoot
+runs past the switching limit. The code the search settles on at ff has to be found again for
+this cell, and the overshoot brought back under 10%.
+
+Code 1 at ff does not lock either (build/loop2/ff_ob, a copy of the loop deck run outside
+signoff on the committed cells netlist, schematic). The first start swung between -1.0 and
++1.3 ns with VC between 0.62 and 1.45 V, and the control block restarted at 240 ns with swap. The
+second start settled at +54 ps with VC at 1.54 V and stayed there to 680 ns. The line is still
+too long there, and the pump has no more up current to give so close to VDD. At ff the lock point
+lies near the bottom of VC on code 2 and above 1.54 V on code 1, so neither code gives the loop
+room. The run took 21.8 CPU-minutes.

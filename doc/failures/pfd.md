@@ -45,3 +45,14 @@ below 40 ps.
 
 A `>` or `<` inside a let was read as an output redirect ("ambiguous output redirect"). The bench
 uses gt and lt.
+
+## First-reference-edge mask hid the pairing
+
+The detector ignored the first reference edge after run, so that a reference edge arriving before
+any feedback edge could not start the first comparison. From VC at VDD a right pairing makes the
+first comparison feedback-first and a wrong one reference-first, and the mask threw away exactly
+the edge that would have shown the difference. The pairing is now built from the
+feedback side in the dll top level (the feedback divider starts first, the reference divider on
+the first or second tap0 edge after the first feedback edge), and the mask and its dummy copy on
+the feedback input are gone. The bench drops its masked-edge check and pairs feedback edge k with
+reference edge k from the first comparison.
