@@ -16,7 +16,11 @@ def main(root):
         return 1
     runs = defaultdict(float)
     for record in records:
-        key = "/".join(record.parent.relative_to(root).parts[:3])
+        # bench/corner, with the mismatch samples of a corner summed together
+        parts = record.parent.relative_to(root).parts
+        key = "/".join(parts[-2:]).split("_sample_")[0]
+        if "faults" in parts:
+            key = f"fault {parts[parts.index('faults') + 1]}"
         for line in record.read_text().splitlines():
             words = line.split()
             if len(words) == 3 and words[0] in ("ngspice", "vvp"):

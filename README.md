@@ -74,7 +74,7 @@ that is missed stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| lock in the T band at 480 MHz (lock_typical) | 1 | see below | | | lock_t, schematic |
+| lock in the T band at 480 MHz (lock_typical) | 1 | 1 (clean-clone CI run) | | | lock_t, schematic |
 | lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 1 | 1 | 0 | loop, schematic |
 | static error (ps) | at most 25 | 10.12 | 2.86 | no figure | loop, schematic |
 | power at 800 MHz (mW) | at most 8 | 6.05 | 5.43 | no figure | loop, schematic |
@@ -148,7 +148,29 @@ the committed plot's runs of the first cell; `make lock` redraws it).
 
 ## Run times
 
-The README's run-time table comes from the clean-clone CI run and is filled in after it.
+Clean-clone CI run of c742b00 (`CI=true bash .ci/run`, empty HOME, 8 cores): SIGNOFF OPEN, 21 of
+41 spec items passed, 43 min of wall time and 230 CPU-minutes (13,704 s user, 118 s system), over
+the 200 CPU-minutes that CI must stay under (ci_budget in `signoff/pending`). lock_typical was met
+there (lock_t at 680 ns). CPU minutes of each simulator run in that CI run, from `.ci/cpu`'s
+records:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 18.1 | 16.2 | 25.4 (no lock) |
+| lock_t | 15.6 | | |
+| line | 11.5 | 12.1 | 18.5 |
+| model | 7.6 | 5.5 | 15.1 |
+| agree | 7.2 | 6.5 | 21.9 (no figure) |
+| spacing, 16 samples | 19.7 | | |
+| swing | 1.6 | 1.1 | 4.8 |
+| logic | 1.3 | | |
+| biasgen (27 and 125 C) | 1.8 | 2.1 | 1.8 |
+| vccmp, clkin, cp, bdiv, pfd, others | about 2 each corner | | |
+
+The loop at ff and agree at ff exceed 20 CPU-minutes, both spent on an ff line that cannot reach
+the lock point. The closed-loop benches use trap integration with `reltol=2e-3`, the KLU solver
+and 50 points a cycle (the ripple window too, see ripple_step in `signoff/pending`). The XSPICE
+bridges cut trtol to 1, and every loop bench sets it back to 7 (doc/failures/lock_t.md).
 
 ## Using it
 
