@@ -267,7 +267,7 @@ def phase_errors(ref_edges, fed_edges, first=None):
     settled = inside[0] if inside.size else count
     limit = np.full(count, 0.5 * period)
     limit[:settled] = np.where(errors[:settled] < 0, period, 0.5 * period)
-    beyond = np.flatnonzero(np.abs(errors) >= limit)
+    beyond = np.flatnonzero(np.abs(errors) > limit)
     if beyond.size:
         n = beyond[0]
         share = "a whole" if limit[n] == period else "half the"

@@ -329,13 +329,20 @@ class PhaseLoop:
                 self._input_edge()
             elif kind == "fed":
                 if self._line[0][0] >= 1.0 - 1e-9:
-                    self._line.pop(0)
-                    self._fed_edge()
+                    self._line_arrival()
             elif kind == "reset":
                 self._finish_reset()
+            self._after_event()
         self._integrate(t_s)
         self._follow_run()
         self._flag_unpartnered()
+
+    def _line_arrival(self):
+        self._line.pop(0)
+        self._fed_edge()
+
+    def _after_event(self):
+        pass
 
     def _next_event(self):
         candidates = [(self._next_input, "input")]

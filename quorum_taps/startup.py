@@ -91,28 +91,15 @@ class StartupLoop(PhaseLoop):
 
     # time
 
-    def advance(self, t_s):
-        while True:
-            self._follow_run()
-            event_time, kind = self._next_event()
-            if event_time > t_s:
-                break
-            self._integrate(event_time)
-            if kind == "input":
-                self._input_edge()
-            elif kind == "fed":
-                if self._line[0][0] >= 1.0 - 1e-9:
-                    self._fed_edge()
-            elif kind == "reset":
-                self._finish_reset()
-            self._flag_unpartnered()
-            if self.freeze and not self.rtl_freeze and (not self.gated or self.gated[-1][1] is not None):
-                self.gated.append([self.time_s, None])
-            elif self.gated and self.gated[-1][1] is None and not self.freeze:
-                self.gated[-1][1] = self.time_s
-        self._integrate(t_s)
-        self._follow_run()
+    def _line_arrival(self):
+        self._fed_edge()
+
+    def _after_event(self):
         self._flag_unpartnered()
+        if self.freeze and not self.rtl_freeze and (not self.gated or self.gated[-1][1] is not None):
+            self.gated.append([self.time_s, None])
+        elif self.gated and self.gated[-1][1] is None and not self.freeze:
+            self.gated[-1][1] = self.time_s
 
     def _next_event(self):
         event = super()._next_event()
