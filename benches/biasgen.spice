@@ -9,11 +9,11 @@ Vvc vc 0 pwl(0 {vcv} 20n {vcv} 20.1n {vcv + vstep})
 * the line reference pulls 10 uA from ibias
 Iref ibias 0 10u
 
-* range code 2, the nominal bias
+* range code 2 in the T band, the nominal bias
 Vrng0 rng0 vdd 0
 Vrng1 rng1 vdd 0
 Vrng2 rng2 0 0
-Xbias vc ibias rng0 rng1 rng2 vbn vbp vdd 0 biasgen
+Xbias vc ibias 0 rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 
 * stage 1 starving pair of one cell, on its own supply
 Vddr vddr 0 {vdd}

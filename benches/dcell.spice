@@ -14,7 +14,7 @@ Iref ibias 0 10u
 Vrng0 rng0 vdd 0
 Vrng1 rng1 vdd 0
 Vrng2 rng2 0 0
-Xbias vc ibias rng0 rng1 rng2 vbn vbp vdd 0 biasgen
+Xbias vc ibias 0 rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 
 * band level
 Vauxsrc auxsrc 0 {auxv}

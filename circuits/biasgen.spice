@@ -1,6 +1,6 @@
 * biasgen: quasi-linear bias for the delay cells, I = A/(B - VC)
 
-.subckt biasgen vc ibias rng0 rng1 rng2 vbn vbp vdd vss
+.subckt biasgen vc ibias band rng0 rng1 rng2 vbn vbp vdd vss
 
 * reference input and its mirrors
 XMR1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; reference diode, L 1 for mirror accuracy
@@ -47,6 +47,15 @@ XMD1B vbp vbp legs1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 a
 XMS1B legs1 rng1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMS1A
 XMD1C vbp vbp legs0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74  ; code 0, 0.65 of code 2
 XMS1C legs0 rng0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMS1A
+
+* code 0 in the T band
+* The T band runs the cells at twice the 2T band's current, so the same code 0 cannot give the
+* T band's long end at ff and keep the 2T line switching at VC 0.3 V. This leg widens the code 0
+* diode in the T band only, to about 0.45 of the code 2 current, and the 2T band and codes 1 to
+* 3 do not see it.
+XMD1D vbp vbp legt1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  ; about 550 ps T-band cell at ff, code 0, VC 0.3 V
+XMS1D legt1 band legt2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on in the T band, two in series so twice XMS1A
+XMS1E legt2 rng0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; on at code 0, as XMS1D
 
 XMD2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; 0.8 of the code 2 diode, its larger drain voltage makes up the rest
 XMD3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half the cells' n starving device, as on the p side

@@ -3,7 +3,7 @@
 .subckt vcdl inp inn vc ibias band rng0 rng1 rng2 c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n tap0 tap5 harm vdd vss
 
 * bias and band
-xbias vc ibias rng0 rng1 rng2 vbn vbp vdd vss biasgen
+xbias vc ibias band rng0 rng1 rng2 vbn vbp vdd vss biasgen
 xaux band vss vss vdd vdd aux sky130_fd_sc_hd__inv_1
 
 * cells

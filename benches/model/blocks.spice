@@ -18,7 +18,7 @@ Xfz 0 vdd 0 vdd band vdd 0 vcleak ibias_fz vdd 0 cp
 Vrng0 rng0 vdd 0
 Vrng1 rng1 vdd 0
 Vrng2 rng2 0 0
-Xbias vcleak ibias_bg rng0 rng1 rng2 vbn vbp vdd 0 biasgen
+Xbias vcleak ibias_bg band rng0 rng1 rng2 vbn vbp vdd 0 biasgen
 
 * a reference for each pump, the frozen one also feeding the bias generator
 Xiup ibias_up ibl_up vdd 0 iref

@@ -179,3 +179,40 @@ Both floor devices share vbf, so the current at high VC fixes the low-VC current
 body effect's range at the ceiling (about 2.3 to 1 at ff in the DC sweep), and near 12 uA the line already
 stops at 800 MHz. The bias generator was left as it was, and the T band's bottom at ff
 needs a longer cell at a given current rather than a lower floor.
+
+## T band long end at ff
+
+**A weaker code 0 for both bands stopped the 2T line first.** The T band runs the cells with their
+auxiliary legs on, at twice the 2T band's current for the same bias, and one code 0 served both
+bands. We widened the code 0 leg of the summing diode (XMD1C) from 0.58 um to 1.1, 1.5 and 2.0 um.
+At ff, VC 0.3 V the stage 1 current at code 0 fell from 17.8/15.4 uA (n/p) to 16.4/13.9,
+15.5/13.0 and 14.5/12.0 uA, and the T-band cell went from 406 ps to 424, 439 and 462 ps. Over the
+same steps the 2T line at VC 0.3 V lost edges at 400 MHz from 1.5 um on and stopped in cell 1 at
+2.0 um, which leaves the whole line bench without figures. The T band's bottom needs about 526 ps
+for 380 MHz, so no width served both bands (reduced copies of the line deck, build/range/ln_old_ff,
+ln_w1p1_ff, ln_w1p5_ff, ln_w2p0_ff, schematic). The fix needs the band on the bias generator.
+
+**A T-band leg on the code 0 diode was taken instead.** The bias generator now takes the band. In
+the T band at code 0 an extra diode leg (XMD1D, lvt 2.2/0.35, behind switches on band and rng0)
+brings the cell current to about 0.45 of code 2 (DC sweep, build/range/sw_newT_*). The 2T band and
+codes 1 to 3 are unchanged. On the line bench (schematic, build/range/line_tt, line_ss, line_ff) the
+T band now ends at 293.7, 257.4 and 357.0 MHz (tt/ss/ff), with a 560 ps cell at ff, code 0,
+VC 0.3 V. The other line rows held, with t_band_top at 783.7/609.7/1031.8 MHz and gain_ratio at
+1.63/1.61/1.94. By the line table the 400 MHz lock at ss now sits near VC 1.26 V on code 0, the top
+of the comparator window, so ss takes code 1 there (about 0.49 V).
+
+Note that at this low current a point can pass the bench's settling test while its delay still
+creeps. The same netlist read 539 ps instead of 560 ps in a copy of the deck
+(build/range/ln_full_t2p2_ff). The bias lag at the ff lock point (T band, 400 MHz, VC 0.4 to
+0.5 V) is 11.0 ns as one pole (build/range/lag_new_t_c0_ff), against 11.9 to 12.3 ns in the 2T
+band at code 1 (build/range/lag_new_2t_c1_ff, lag_old_2t_c1_ff).
+
+**The bias's n to p split does not give the 2T band's long end at ff.** At ff the 2T outer check
+(code 0, VC 0.3 V, 415 MHz) fails at 88.6%, because every mid node tops out at 1.68 V of 1.89 V.
+The outputs swing 96% and the mid nodes' low level reaches the rail (build/range/line_ff), so the
+p side is the slow one, with 17.8/15.4 uA (n/p) in each stage 1 starving device at code 0,
+VC 0.3 V (DC sweep, build/range/sw_old_ff). We changed the vbn copy XMD2 from 1.6 um to 1.0, 1.3
+and 1.9 um, which scales the n current alone. The check gave 84.4, 89.0 and 87.6%
+(build/range/ln_n1p0_ff, ln_n1p3_ff, ln_n1p9_ff, copies of the line deck), and at VC 0.8 V the
+check near 670 MHz gave 79.6 to 87.8% or stopped the line. None reached 90%, so XMD2 stays at
+1.6 um and the rising edge of the cell's mid node remains the limit.
