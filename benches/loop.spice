@@ -1,9 +1,7 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
 * The RTL drives the range code onto the line, written through its override at the code where the
-* VC comparators' search settles at 800 MHz: 3 at tt and ss. At ff code 2 pulls VC down to
-* 0.30 V, where the line stops carrying edges, and code 1 stops at VC 1.54 V with the line still
-* 54 ps long, so ff runs code 1 and does not lock on the present cell. The header names no
-* corner, so the fast corner is told by its 1.89 V supply.
+* VC comparators' search settles at 800 MHz: 3 at tt and ss, and at ff the table's code 1, which
+* locks near VC 1.0 V. The header names no corner, so the fast corner is told by its 1.89 V supply.
 .param fin=800e6 bandlevel=1 code={vdd > 1.85 ? 1 : 3}
 .include loop_setup.spice
 
@@ -20,7 +18,7 @@ Bclk clk_src 0 V = {vdd/2}*(1+tanh({clkedge}*sin({6.2831853*fin}*(time-0.5n))))*
 .include loop_rtl.spice
 
 * The ripple follows the includes, because the set-up's own default would override it.
-.param ripple=9m tripple=680n
+.param ripple=9m tripple=610n
 
 .control
 set num_threads=1
@@ -32,10 +30,11 @@ set wr_vecnames
 * the control block's RTL, compiled into the run folder
 shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
 
-* acquisition to 680 ns, then 22 ns with 18 mV peak to peak at 50 MHz on the supply
+* acquisition to 610 ns, then 22 ns with 18 mV peak to peak at 50 MHz on the supply
+* The lock run ends once the slowest corner has held lock for its 100 comparisons (about 250 ns).
 * The ripple window runs on in the same transient, because Icarus under d_cosim cannot be
-* restarted by a second analysis. The post judges lock up to 680 ns and jitter from 681 ns.
-tran 20p 702n 0 25p
+* restarted by a second analysis. The post judges lock up to 610 ns and jitter from 611 ns.
+tran 20p 632n 0 25p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)

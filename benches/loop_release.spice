@@ -1,5 +1,5 @@
 loop_release: 2T band at 800 MHz from VC preset, run released inside the old wrong-pairing window
-.param fin=800e6 bandlevel=1 code={vdd > 1.85 ? 2 : 3}
+.param fin=800e6 bandlevel=1 code={vdd > 1.85 ? 1 : 3}
 .include loop_setup.spice
 
 * input clock through a 50 ohm source with equal edges

@@ -3,6 +3,8 @@
 
 * Pump scale: each up and down unit has 4*cpscale fingers (20 uA at cpscale = 1). Keep 4*cpscale
 * an integer. The replica stays at one finger, and matching holds at any scale.
+* The band leg adds a quarter unit in the T band only. The 2T loop runs on the bare unit, because
+* its line gain is about twice the T band's and the bias lag rang it at 40 uA.
 .param cpscale=1
 
 * control logic
@@ -20,19 +22,19 @@ XMNA vba vba vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * up units, 20 uA each at 1 uA/um
 XMPU1 su ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={20*cpscale} nf={4*cpscale} ad={2.9*cpscale} as={1.45*(2*cpscale+1)} pd={21.16*cpscale} ps={10.58*(2*cpscale+1)} $ L 1 for gm*ro near 500
-XMPU2 su gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={20*cpscale} nf={4*cpscale} ad={2.9*cpscale} as={1.45*(2*cpscale+1)} pd={21.16*cpscale} ps={10.58*(2*cpscale+1)} $ band leg, copy of XMPU1
+XMPU2 su gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={5*cpscale} nf=1 ad={1.45*cpscale} as={1.45*cpscale} pd={2*(5*cpscale+0.29)} ps={2*(5*cpscale+0.29)} $ T band leg, one finger of XMPU1
 
 * down units, 20 uA each at 1.25 uA/um
 XMNU1 sd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W={16*cpscale} nf={4*cpscale} ad={2.32*cpscale} as={1.16*(2*cpscale+1)} pd={17.16*cpscale} ps={8.58*(2*cpscale+1)} $ gm/ID 15, Vdsat 0.1 V for vc down to 0.3 V
-XMNU2 sd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W={16*cpscale} nf={4*cpscale} ad={2.32*cpscale} as={1.16*(2*cpscale+1)} pd={17.16*cpscale} ps={8.58*(2*cpscale+1)} $ band leg, copy of XMNU1
+XMNU2 sd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W={4*cpscale} nf=1 ad={1.16*cpscale} as={1.16*cpscale} pd={2*(4*cpscale+0.29)} ps={2*(4*cpscale+0.29)} $ T band leg, one finger of XMNU1
 
-* band leg gates, minimum size, static
-XMBP1 gpb band ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP2 gpb bandb ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP3 gpb band vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN1 gnb band vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN2 gnb bandb vbn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN3 gnb bandb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* band leg gates, minimum size, static, on in the T band
+XMBP1 gpb bandb ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP2 gpb band ibias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP3 gpb bandb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN1 gnb bandb vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN2 gnb band vbn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN3 gnb band vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up steering
 XMSU1 ua upb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ lvt, so a 120 ps upb pulse at ss still turns it on
@@ -51,7 +53,7 @@ XMHD dump hold sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.8
 * replica, a quarter of the main path with its switches always on
 * The trim holds rep at vc, so the down units copy the up units at the drain voltages they see in use.
 XMPR rsu ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMPU1, 5 uA
-XMPR2 rsu gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follows the band so the switch drops track the main path
+XMPR2 rsu gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMPU2, a whole finger, because a narrow quarter missed the main leg by 12%
 XMRU1 rua vss rsu vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of XMSU1 and XMEU
 XMRU2 rep vss rua vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRD2 rep vdd rda vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XMSD1 and XMED

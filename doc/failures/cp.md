@@ -57,3 +57,23 @@ These were run once with the cp bench outside the signoff corners and are not ye
 In the cold slow case the lvt pmos switch again conducts over only part of the 120 ps upb pulse that
 buf_2 delivers, so the up charge falls short. In the hot fast case the reference gives 16 uA, the 2T band
 runs at 64 uA, and the up units leave saturation at the top of the range.
+
+## Narrow replica legs for the T band leg
+
+When the band leg became one finger that is on in the T band only (for the loop gain, see the
+loop notes), we first cut the replica's band legs to a quarter of it (pmos W 1.25 um, nmos W 1 um)
+so that the replica would stay a quarter of the main path. At tt the T band then read 24.6 uA up
+against 27.7 uA down, a 12.5% mismatch (cp bench at tt, schematic, in build/loop3/cp_tt, a folder
+the run after the fix reused). The narrow nmos leg gives much less than a quarter of a 4 um
+finger, so the trim raised vbn for every down unit. The replica's band legs are whole fingers
+again (W 5 and 4 um), the same devices as the main band leg. Matching is then 0.95% at tt, 4.47%
+at ss (T band at VC 1.31 V) and 1.06% at ff (build/loop3/cp_tt, cp_ss and cp_ff).
+
+## Pump scaled to 40 and 50 uA on the present switches
+
+To cut the 2T loop gain through the capacitor instead of the current, we tried cpscale 2 with the
+one-finger band leg (40 uA in the 2T band, 50 uA in the T band), switches and replica unchanged.
+Matching missed: 8.2% at tt and 11.7% at ss, with 3.4% at ff (build/loop3/cpB_tt, cpB_ss and
+cpB_ff, schematic). The steering switches and the replica's quarter-size switches were sized for
+40 uA at most, so the T band's 50 uA leaves them short of headroom at the top of the range. We
+went back to cpscale 1. A pump for these currents needs its switches and replica sized again.

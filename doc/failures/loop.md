@@ -240,3 +240,52 @@ second start settled at +54 ps with VC at 1.54 V and stayed there to 680 ns. The
 too long there, and the pump has no more up current to give so close to VDD. At ff the lock point
 lies near the bottom of VC on code 2 and above 1.54 V on code 1, so neither code gives the loop
 room. The run took 21.8 CPU-minutes.
+
+## ff undershoot drops the 2T line at 800 MHz
+
+At 800 MHz the 2T line runs each cell at 500 ps against a 625 ps half period, and it drops edges
+from about 550 ps. A loop that undershoots the line by more than about 10% of the cell delay
+therefore loses its pairing. At ff on code 1 the gain per comparison was about 0.2 (0.5 pF,
+40 uA), against a bias lag of 15 to 28 ns, or 6 to 11 comparisons. In build/loop2/ff_ob the first
+start took VC from 1.9 V to 0.59 V in 16 comparisons, the line dropped an edge (a 13.4 ns up
+pulse), and the second try did the same at VC 0.80 V. The tt and ss runs overshot 17 to 19%, just
+short of that limit.
+
+We swept the model with its measured lag first. Halving the 2T gain brought ff code 1 from 23.7%
+to 6.2% and tt and ss under 3%, and every band edge still locks within 400 input cycles. On
+transistors (copies of the loop deck to 420 ns, build/loop3) ff locked with no restart at twice,
+2.5 times and three times the capacitor, overshooting 12.0%, 6.6% and 3.1%. Raising the capacitor
+alone would also slow the T band, so we kept its gain and cut only the 2T band's. The pump's band
+leg is now one finger that is on in the T band (25 uA, was 20) and off in the 2T band (20 uA, was
+40), and the capacitor is 17.7 um square (about 0.64 pF). That is 0.4 of the old 2T gain, the same
+as the 2.5 times capacitor, and the T band's gain is unchanged.
+
+With the lock run cut to 610 ns (build/loop3/tt, ss and ff, schematic, post run by hand with
+`--stop 610n --ripple-stop 632n --ripple-from 611n`):
+
+| corner | locked | lock (input cycles) | static error (ps) | overshoot | VC in lock (V) | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 0 | none | final error 27.6 | 0.4% | 0.640 | 19.2 |
+| ss | 1 | 167 | 4.51 | 0.2% | 0.778 | 17.4 |
+| ff | 1 | 116 | 1.35 | 6.6% | 1.022 | 26.5 |
+
+ff and ss lock. At tt the loop settles at about -25 ps and drifts to -27.6 ps by 610 ns with VC
+nearly still, so the pump balances with the dn pulse about 25 ps longer than up. That is a fixed
+charge of about 0.5 fC per comparison, which gave the old 10.1 ps at 40 uA and doubles as a time
+error at 20 uA. The static error scales with 1/I, so the 2T gain has to come down through the
+capacitor and not the current. The next step is a 2.5 times capacitor with 40 uA in the 2T band,
+and a T band current raised to 50 uA to keep its gain. A pump scaled to 40 and 50 uA on the present
+switches missed pump_match (8.2% at tt, 11.7% at ss, build/loop3/cpB_tt and cpB_ss), so the
+switches and the replica must be sized for it first.
+
+## Pump band pin tied to a rail
+
+Two variants kept the 2T current up by tying the pump's band pin to a rail in the dll instead of
+the band net: both units on in both bands (40 uA) with a 1 pF capacitor, and the one-finger leg
+on in both bands (25 uA) with 0.64 pF. Neither loop run got past its operating point. At tt, ss
+and ff ngspice's gmin and source stepping failed (singular matrix at a node of the VC comparators'
+ladder) and the transient operating point ran on for over 30 minutes, and the T-band lock_t run of
+the first variant had used 51 CPU-minutes without finishing (build/integ2 and build/integ3, runs
+stopped by hand). The same netlist with the band net on the pin converges at once, so the cause
+lies in the operating point's path and not in the circuit's function. It was not found, and the
+pump stays on the band net.
