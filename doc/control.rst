@@ -131,11 +131,13 @@ clock runs.
 
 For each count the table takes the code that leaves the fewest corners with their lock VC outside
 the comparator window, and among those the one whose worst lock VC lies nearest the window's
-middle (17/36 of VDD). The curves are the line bench's per-code tables on the present cell at tt
-(``build/line/line_A_tt``) and ss (``build/line/line_A_ss2``) and the model's typed-in ff figures,
-each over 0.3 to 1.5 V. The band edges then start at T0 (400 MHz), 2T0 (546 MHz) and 2T1
-(800 MHz). Above about 528 MHz in the T band no code keeps both ss and ff inside the window on
-this cell, and codes 3 (T) and 2 and 3 (2T) are reached only through the search.
+middle (17/36 of VDD). The table was set from the line bench's per-code tables at tt and ss, before
+the bias generator gained its T-band leg at code 0. Applied again to the model's typed-in figures
+at tt, ss and ff, which carry that leg, the rule moves the bins to 145 and 160 counts in the T band
+and 218 in the 2T band. That is within 3 counts (1% of the frequency) of the table, so the table
+was kept. The band edges start at T0 (400 MHz), 2T0 (546 MHz) and 2T1 (800 MHz). Above about
+556 MHz in the T band no code keeps both ss and ff inside the window, and codes 3 (T) and 2 and 3
+(2T) are reached only through the search.
 
 The window flags never choose the code. On a lock timeout the block enters SENSE with ``clk_en``
 still high, raises ``vc_strobe`` for 2 cycles, and reads the synchronised ``vc_high`` and ``vc_low``
@@ -171,13 +173,16 @@ stays in the same initial-code bin. A count in a new bin takes the table's code 
 search. With the range override set, ``rng`` follows CTRL bits 6:5 and only HOLD strobes the
 comparators.
 
-The search relies on the pump driving VC towards VDD when the code is too slow. Under the
-feedback-side start it does not when the line at VDD is already longer than the band's multiple:
-the first feedback edge then pairs with a ``tap0`` edge one period too late, the detector asks for
-more delay and VC falls to 0 V. In the model's ss figures this happens at 546 MHz (2.13 ns at T2
-against T = 1.83 ns), where the search steps down to T0 instead of up to 2T0. The fix belongs to
-the start-up circuit (a reference-first start when the reading finds D above the band's multiple)
-and is not in the RTL.
+The search relies on the pump driving VC towards VDD when the code is too slow. In the T band it
+does not do so when the line at VDD is already longer than T. The first feedback edge then pairs
+with the ``tap0`` edge one period late, the detector asks for more delay, and VC falls until the
+line either stops short of 2T or settles there with quiet flags. Both end with a line longer than
+1.25 T, where the harmonic sample reads high, and a T-band start from a line shorter than T never
+gets there. So in the T band a high harmonic sample turns the reading into ``vc_high`` whatever
+the comparators say, and a harmonic restart during ACQUIRE is taken as the same reading, because
+a line that settles at 2T never reaches the timeout. The step then needs three such readings, as
+any T-band step does. For example, a code stretched to 1.15 T at VDD at 546 MHz steps from T2 to
+T3 and locks there (``range_long_line_timeout`` and ``range_long_line_harmonic``).
 
 Ports
 -----
@@ -343,22 +348,22 @@ at lock, and it is never high at a start whose band or code differs from the sta
 and no output may be unknown. At every start the gate must have passed at least 8 input pulses
 before ``run`` rose (14 at 400 MHz and 30 at 800 MHz in the model). A lock counts only if the
 model's last error is within the specification's 25 ps and the line delay is within 3% of T or
-2T. That is tighter than the 60 ps window behind the flags on purpose, because a line that ends
-just short of the lock point keeps both flags quiet. The range cases take the band and code they
-must end at from the model's ``edge_code`` in the band the count picks, or in the 2T band where
-the T band cannot reach 546 MHz and up.
+2T. That is tighter than the flag windows (59, 87 and 38 ps at tt, ss and ff) on purpose, because
+a line that ends just short of the lock point keeps both flags quiet. The range cases take the band
+and code they must end at from the model's ``edge_code`` in the band the count picks, or in the 2T
+band where the T band cannot reach 546 MHz and up.
 
 Results
 -------
 
 The results below come from ``signoff sim signoff/quorum_taps.toml logic --corner tt`` in the run
-folder ``build/logic/run8``, on the RTL (Icarus 13, cocotb 2.1.0, ngspice 45 for the d_cosim check).
+folder ``build/logic2/run4``, on the RTL (Icarus 13, cocotb 2.1.0, ngspice 45 for the d_cosim check).
 The loops were closed around the model's typed-in figures, which come from schematic block benches
-in the runs named in ``quorum_taps/model.py``. The tt and ss figures are still from the previous
-cell, and the ff figures from the present one. No transistor was simulated in this run. The bench
-ran 64 cases and found 10 failed checks in 3 of them. Verilator and Yosys were clean. The bench took
-88 s of CPU time. Lock times count system cycles from the start of the case or from the change that
-the case makes.
+on the present cell, bias generator, pump and loop capacitor, in the runs named in
+``quorum_taps/model.py`` and in the model document. No transistor was simulated in this run. The
+bench ran 66 cases and found no failed check. Verilator and Yosys were clean. The bench took 77 s of
+CPU time. Lock times count system cycles from the start of the case or from the change that the
+case makes.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +373,7 @@ the case makes.
      - Result
    * - ``lock_400``, ``lock_546``, ``lock_555``, ``lock_565``, ``lock_574``, ``lock_800``
      - lock in the band the count picks, count read back, no failure flags
-     - pass (227 to 231 cycles)
+     - pass (228 to 232 cycles)
    * - ``lock_400_system_fast``, ``_slow``, ``lock_800_system_fast``, ``_slow``
      - band edges with the system clock 100 ppm off each way
      - pass
@@ -398,9 +403,9 @@ the case makes.
      - one feedback edge dropped after lock, restart and relock at 2T
      - pass
    * - ``lost_pairing_acquiring_800``
-     - edge dropped during acquisition, VC at a rail with a constant error, a comparator reading
-       after the timeout, relock without ``lock_fail``
-     - pass (VC 1.758 V, +633 ps)
+     - edge dropped during acquisition, VC still past a comparator trip with a constant error, a
+       comparator reading after the timeout, relock without ``lock_fail``
+     - pass (VC 1.726 V, +191 ps)
    * - ``harmonic_546_fast_corner``
      - overrides to 2T and to the code of ``edge_code`` with ``design_parameters("ff")``, dropped
        edge in lock, relock at 2T within two restarts
@@ -413,8 +418,8 @@ the case makes.
        clears
      - pass
    * - ``swap_rules``
-     - ``swap`` after a harmonic restart at the same band and code (2T3), cleared at lock, and
-       low at a start with a new code or band
+     - ``swap`` after a harmonic restart at the same band and code (the code of ``edge_code`` at
+       800 MHz), cleared at lock, and low at a start with a new code or band
      - pass
    * - ``hold_minimum``
      - HOLD with a 40-cycle and a 0-cycle minimum and VC reading high at once
@@ -435,19 +440,14 @@ the case makes.
    * - ``range_400_tt`` to ``range_800_tt``
      - search from the table's code to a true lock at 400, 480, 546, 574 and 800 MHz, at the
        band and code of ``edge_code``
-     - pass (T0, T1, T2, 2T0, 2T1)
-   * - ``range_400_ss``, ``range_480_ss``, ``range_574_ss``, ``range_800_ss``
+     - pass (T0, T1, T2, 2T0, 2T1, each at the table's code)
+   * - ``range_400_ss`` to ``range_800_ss``
      - the same at ss
-     - pass (T0, T3 after two steps from T1, 2T0, 2T3 after two steps from 2T1)
-   * - ``range_546_ss``
-     - the same at 546 MHz, expecting 2T0
-     - missed (lock, setting and status code, the search ends at T0), see below
-   * - ``range_546_ff``, ``range_574_ff``, ``range_800_ff``
+     - pass (T0, T1, T2, 2T0, 2T1, each at the table's code)
+   * - ``range_400_ff`` to ``range_800_ff``
      - the same at ff
-     - pass (T1 after one step, 2T0, 2T1)
-   * - ``range_400_ff``, ``range_480_ff``
-     - the same at 400 and 480 MHz
-     - missed (reachable, setting, and lock or its error), no code reaches them in the ff line
+     - pass (T0, T0 after one step from T1 in 1516 cycles, T1 after one step from T2 in 1519
+       cycles, 2T0, 2T1)
    * - ``range_initial_code``
      - the table's code is on ``rng`` when the clock opens
      - pass
@@ -461,7 +461,7 @@ the case makes.
    * - ``range_overshoot``
      - VC moved 10% past the lock point two cycles into ACQUIRE, lock within 420 cycles with no
        strobe and no code change
-     - pass (lock 69 cycles after the move)
+     - pass (lock 72 cycles after the move)
    * - ``restart_clears_search``
      - a restart written during ACQUIRE after the search stopped at T0 (250 MHz) clears it, and
        the next timeout reads the comparators again
@@ -469,7 +469,12 @@ the case makes.
    * - ``range_steps_past_the_other_reading``
      - 480 MHz with the band override at 2T, search from 2T2 down to the code of ``edge_code``,
        where after each timeout the other reading ends in a harmonic restart or a reading of its own
-     - pass (2T0 after 1550 cycles)
+     - pass (2T0 after 1328 cycles)
+   * - ``range_long_line_timeout``, ``range_long_line_harmonic``
+     - 546 MHz on the ss figures with the table's T-band code stretched to 1.15 T at VDD, and to
+       1.5 T or 2 T at 0.8 V, so that each start ends in a timeout or in a harmonic restart; the
+       search must step up to the setting of ``edge_code``
+     - pass (T3 after one step from T2, 1518 and 783 cycles)
    * - ``range_new_bin``
      - a move from 800 to 600 MHz takes the new bin's code
      - pass
@@ -484,24 +489,7 @@ the case makes.
      - pass, one restart at every phase
    * - ``start_2t_0p40_gain_floor``
      - a start from 0.40 T at 546 MHz with G = 0.025, no restart
-     - pass (110 cycles at every phase)
-
-``range_546_ss`` stays a listed miss. At 546 MHz the count picks the T band and the table starts at
-T2, where the ss line is 2.13 ns at VDD against T = 1.83 ns, so no T-band code can lock. Under the
-feedback-side start the first feedback edge pairs with the ``tap0`` edge after it, the detector asks
-for more delay, and VC falls to 0 V. The timeouts read ``vc_low``, and the search steps down to T0
-instead of up to 2T0, where the model locks at 1.07 V. At T0 the line ends 38 ps short of 2T with
-both flags quiet, and the harmonic check restarts it about every 165 cycles, so the lock timeout
-never comes and ``lock_fail`` never rises. With the previous table the search started at T3 and
-read ``vc_low`` there at -1054 ps (the case run alone in ``build/logic/dev546``, traced in
-``build/logic/trace546``). The fix belongs to the start-up circuit, as described under Range code.
-
-``range_400_ff`` and ``range_480_ff`` stay listed misses as well. In the ff figures the T band's
-longest cell is 410.6 ps (code 0 at 0.3 V), so no code reaches 400 or 480 MHz, which need 500 and
-417 ps. At 400 MHz the search steps down to T0 and stops with ``lock_fail``, as it must. At
-480 MHz the line ends 30 ps short of T at the bottom of VC with both flags quiet (the ff window is
-39 ps), so the block declares lock, which the bench's 25 ps check refuses. Both come from the
-line's reach at ff, not from the control block.
+     - pass (112 cycles at every phase)
 
 The model raises ``slip`` only together with a held window flag, so ``slip_while_acquiring`` drives
 the input for one cycle itself. ``harmonic_forced`` does the same for ``harm``, because the restart
@@ -547,6 +535,12 @@ cases that cover it run there (run folders ``build/logic/mut/NAME/run``). Every 
      - ``range_steps_past_the_other_reading`` (lock, setting)
    * - a restart for the other reading drops the unpaired reading
      - ``range_steps_past_the_other_reading``, ``range_800_ff`` (lock, setting)
+   * - no high harmonic sample at the T-band reading (``build/logic2/mut_no_sense_harm``)
+     - ``range_long_line_timeout`` (setting, the search ends at T1)
+   * - no harmonic restart taken as a reading (``build/logic2/mut_no_harm_step``)
+     - ``range_long_line_harmonic`` (lock, setting, stuck at T2)
+   * - neither, the RTL before the rule (``build/logic2/mut_norule``)
+     - ``range_long_line_timeout``, ``range_long_line_harmonic`` (3)
 
 The reset test (``tests/logic/reset_tb.sv``, Icarus) holds reset with no reference, releases it,
 runs 200 cycles without and 400 cycles with a reference, and reads every register. No output bit
@@ -572,18 +566,18 @@ Each fault was applied to a copy of the tree and the same bench run there.
      - Failed checks
      - Cases that caught it
    * - none
-     - ``build/logic/run8``
-     - 10
+     - ``build/logic2/run4``
+     - 0
      -
    * - ``band_follows_count`` (the band loads from every window)
-     - ``build/logic/fault_band_follows_count/run``
-     - 23
+     - ``build/logic2/fault_band_follows_count/run``
+     - 13
      - ``hysteresis_555_to_570`` (band moved in lock), ``harmonic_546_fast_corner`` and
        ``harmonic_546_short_line`` (lock dropped), ``range_steps_past_the_other_reading``
    * - ``range_single_reading`` (a single reading steps the code)
-     - ``build/logic/fault_range_single_reading/run``
-     - 11
-     - ``range_lost_pairing`` (code moved from 2T1)
+     - ``build/logic2/fault_range_single_reading/run``
+     - 10
+     - ``range_lost_pairing`` (code moved from 2T1), ``start_2t_t_plus_20ps_wrong`` (lock
+       error at every release phase)
 
-The sign-off faults check needs the bench to pass without the fault first, which it does not do
-while the misses above stand. The block has not been through the OpenROAD flow here.
+The block has not been through the OpenROAD flow here.

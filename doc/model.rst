@@ -186,13 +186,12 @@ at code 2 in each band and the blocks, and writes ``typed_figures.json`` for the
 Results
 -------
 
-Every figure below is from the model with parameters from the schematic blocks, with the
-present cell and bias generator, one ``signoff sim`` run a corner.
-The tt and ff runs picked their first codes from the control block's earlier count table (T band:
-code 1 below a count of 142, code 2 from 142, code 3 from 170; 2T band: code 0 below 195, then
-codes 1, 2 and 3 from 195, 222 and 245), which the control block has since replaced.
+Every figure below is from the model with parameters from the schematic blocks, with the present
+cell, the bias generator with its T-band leg at code 0, and the pump of 25 uA (T) and 20 uA (2T)
+on a 0.64 pF loop capacitor, one ``signoff sim`` run a corner (``build/logic2/model_tt3``,
+``model_ss3`` and ``model_ff3``).
 
-.. list-table:: Model bench, every band edge (schematic blocks, present cell)
+.. list-table:: Model bench, every band edge (schematic blocks, present cell, pump and capacitor)
    :header-rows: 1
    :widths: 24 10 16 16 17 17
 
@@ -204,143 +203,172 @@ codes 1, 2 and 3 from 195, 222 and 245), which the control block has since repla
      - 2T, 800 MHz
    * - Code used
      - tt
-     - 0 (code 1 cannot reach 500 ps)
-     - 3
      - 0
-     - 3
+     - 2
+     - 0
+     - 1
    * - G
      - tt
-     - 0.021
-     - 0.016
-     - 0.162
-     - 0.080
+     - 0.053
+     - 0.032
+     - 0.065
+     - 0.050
    * - G at 10% overshoot (``gain_cap``)
      - tt
-     - none from 1/16 to 16 times
-     - 0.087
-     - 0.084
-     - 0.070
+     - 0.239
+     - 0.176
+     - 0.133
+     - 0.108
    * - Bandwidth (f)
      - tt
-     - 0.0035
-     - 0.0025
-     - 0.0141
-     - 0.0066
+     - 0.0086
+     - 0.0051
+     - 0.0054
+     - 0.0041
    * - Overshoot (%)
      - tt
      - 0
-     - 0.0
-     - 647
-     - 11.8
+     - 0
+     - 0.8
+     - 0.5
    * - Lock from start (input cycles)
      - tt
-     - 112
-     - 130
-     - 202
-     - 142
+     - 65
+     - 109
+     - 64
+     - 84
    * - Code used
      - ss
-     - 1
-     - 3
      - 0
-     - 3
+     - 2
+     - 0
+     - 1
    * - G
      - ss
-     - 0.019
-     - 0.020
-     - 0.146
-     - 0.079
+     - 0.057
+     - 0.022
+     - 0.060
+     - 0.051
    * - G at 10% overshoot (``gain_cap``)
      - ss
-     - 0.075
-     - 0.058
-     - 0.096
-     - 0.067
+     - 0.171
+     - 0.149
+     - 0.132
+     - 0.104
    * - Bandwidth (f)
      - ss
-     - 0.0031
-     - 0.0032
-     - 0.0126
-     - 0.0066
+     - 0.0096
+     - 0.0036
+     - 0.0050
+     - 0.0042
    * - Overshoot (%)
      - ss
+     - 0
+     - 0
      - 0.1
-     - 0.4
-     - 17.8
-     - 12.9
+     - 0.6
    * - Lock from start (input cycles)
      - ss
-     - 98
-     - 116
-     - 118
-     - 134
+     - 58
+     - 133
+     - 86
+     - 108
+   * - Code used
+     - ff
+     - 0
+     - 1 (code 2 cannot reach 348 ps)
+     - none reaches it
+     - 1
+   * - G
+     - ff
+     - 0.055
+     - 0.028
+     -
+     - 0.064
+   * - G at 10% overshoot (``gain_cap``)
+     - ff
+     - 0.227
+     - 0.156
+     -
+     - 0.103
+   * - Bandwidth (f)
+     - ff
+     - 0.0091
+     - 0.0046
+     -
+     - 0.0053
+   * - Overshoot (%)
+     - ff
+     - 0
+     - 0
+     -
+     - 4.5
+   * - Lock from start (input cycles)
+     - ff
+     - 74
+     - 101
+     -
+     - 122
 
-At tt (``build/model/tt5``) every edge locks, so ``lock_cycles`` (202) and ``bw_ratio``
-(0.0141) are printed and meet their limits. The lags came out at 11.3 ns in the T band (400 MHz,
-code 0, VC 0.3 to 0.6 V) and 21.7 ns in the 2T band (800 MHz, code 3, 0.3 to 0.7 V), both under
-the 40 ns of DR29. At 546 MHz on code 0 the line stops below 0.7 V with a cell of 0.83 of the half
-period (stop search at 0.5 V), so the 546 MHz start-up, whose G of 0.162 is twice its cap, runs
-past lock into the region where the line drops edges. It loses pairing there and still locks in
-202 cycles, and the overshoot it prints (647%) is the lost pairing rather than a lag overshoot.
-The 800 MHz edge overshoots by 11.8%, beyond the 10% that a start from VDD may take. The random
-jitter estimate at 800 MHz on code 3 is 1.35 ps from the cells, 1.77 ps from the bias generator
-and 0.21 ps from the pump, 2.23 ps in all.
+At tt every edge locks at the control block's first code, in at most 109 cycles with a bandwidth
+of at most 0.0086, so ``lock_cycles`` and ``bw_ratio`` meet their limits. Every edge runs a G
+under its cap, and the largest overshoot is 0.8% (2T, 546 MHz). The lags came out at 6.3 ns in
+the T band (400 MHz, code 0, VC 0.8 to 1.0 V) and 13.7 ns in the 2T band (800 MHz, code 1, 1.0 to
+1.2 V), both under the 40 ns of DR29. The 800 MHz line stops below 0.9 V, at 0.856 of the half
+period. The random jitter estimate at 800 MHz on code 1 is 1.35 ps from the cells, 1.78 ps from
+the bias generator and 0.24 ps from the pump, 2.25 ps in all. The run took 497 CPU seconds.
 
-At ss (``build/model/ss1``) every edge locks at the control block's first code, in at most 134
-cycles, with a bandwidth of at most 0.0126, so both rows are met. The 2T band overshoots by
-17.8% at 546 MHz and 12.9% at 800 MHz, and both edges run a G above their caps. The lags were
-19.9 ns (T band, 400 MHz, code 1, 0.3 to 0.6 V) and 23.6 ns (2T band, 800 MHz, 0.6 to 0.9 V).
-At ss the line at 546 MHz on code 0 still switches at 0.3 V, with its longest cell at 0.889 of
-the half period. The jitter estimate is 1.83 ps. The run took 413 CPU seconds.
+At ss every edge locks at the first code as well, in at most 133 cycles with a bandwidth of at most
+0.0096, and the largest overshoot is 0.6%. The lags were 10.2 ns (T band, 400 MHz, 1.1 to 1.3 V)
+and 16.3 ns (2T band, 800 MHz, 1.1 to 1.3 V). The line at 546 MHz on code 0 still switches at
+0.3 V, with its longest cell at 0.889 of the half period. The jitter estimate is 1.88 ps. The run
+took 315 CPU seconds.
 
-At ff (``build/model/ff2``) the line reaches neither band's low edge, so ``lock_cycles`` and
-``bw_ratio`` are not printed and both rows fail. At 400 MHz the T band's longest cell is 410.6 ps
-(code 0, VC 0.3 V) against the 500 ps that lock needs, and at 546 MHz the 2T band's code 0 gives
-722.8 ps at 0.8 V against 732.6 ps, while at 0.7 V the line already loses edges. The other two edges
-lock: 574 MHz on code 1 (codes 3 and 2 cannot reach 348 ps) in 98 cycles with a bandwidth of
-0.0045, and 800 MHz on code 3 in 186 cycles with 0.0080 and 4.2% overshoot. The lags were 12.3 ns
-(T band, 574 MHz, code 1) and 21.6 ns (2T band, 800 MHz). The random jitter estimate is 3.17 ps,
-over the stretch goal of 3 ps, with 2.87 ps of it from the bias generator. That run took 1302 CPU
-seconds, over the 20 CPU-minutes a bench may take, because five curves went to codes that could
-not lock. A code that cannot reach lock now goes from VDD - 0.4 V straight to the bottom of VC,
-which saves two points on each such curve, and no ff run has checked it yet.
-
-The tt run spent 547 CPU seconds in ngspice and 14 s in the script (562 s of user and system
-time in all): blocks 32 s, the four edge curves 51, 90, 125 and 171 s, the code-0 curve at
-400 MHz 69 s and the noise decks 8 s. The 2T curves cost most, because their points run 35 to
-65 ns and the 800 MHz points at a 25 ps step.
+At ff the T band now reaches 400 MHz (code 0, 554.9 ps at 0.3 V) and locks in 74 cycles, but no 2T
+code reaches 546 MHz (code 0 gives 649.3 ps at 0.9 V against 732.6 ps, and the line stops below),
+so ``lock_cycles`` and ``bw_ratio`` are not printed and both rows fail at ff. The 800 MHz edge
+locks on code 1 in 122 cycles with 4.5% overshoot, and 574 MHz on code 1 in 101 cycles. The jitter
+estimate is 2.58 ps, 2.19 ps of it from the bias generator. The run took 939 CPU seconds. Its stop
+points print as 1.315 and 1.857 of the half period, which no stopped line can give, so the stop
+search needs a look before its figure is used.
 
 Typed-in figures
 ----------------
 
 ``design_parameters`` gives the model's parameters without ngspice, for the control block's
-bench. Its tables hold every code in both bands at 400 MHz.
+bench. Its tables hold every code in both bands at 400 MHz, at 0.3, 0.6, 0.9, 1.2 V and VDD,
+interpolated linearly onto the 0.1 V grid. All three corners describe the present cell, the bias
+generator with its T-band leg at code 0, and the pump and loop capacitor of 25 uA (T), 20 uA (2T)
+and 17.7 um square. Each table comes from the ``table`` mode run by hand on the header and cells
+of a ``signoff sim`` model run, and the pump, capacitor, reset pulse, leak and flag windows from
+the blocks deck alone, on the same cells with the present pump, because the pump changed after
+the model runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 60
+   :widths: 10 45 45
 
    * - Corner
-     - Cell
-     - Source
+     - Line tables and lags
+     - Blocks and stop point
    * - tt
-     - the earlier cell
-     - model bench run that measured every code (``build/model_run_tt3``, a run folder that
-       is not kept); windows, lags and stop point typed in with it
+     - ``build/logic2/table_tt2``, on the cells of ``build/logic2/model_tt2``
+     - ``build/logic2/blocks_tt``; stop point 0.856 of the half period from
+       ``build/logic2/model_tt2`` (800 MHz, code 1, VC 0.9 V)
    * - ss
-     - the earlier cell
-     - model bench run that measured every code (``build/model_ss``, a run folder that is not
-       kept); windows, lags and stop point typed in with it
+     - T band ``build/logic2/table_ss2`` (cells of ``build/logic2/model_ss2``), 2T band
+       ``build/logic2/table_ss``, run before the T-band leg, which the 2T band does not see
+     - ``build/logic2/blocks_ss``; the line switched at every point, so no stop point
    * - ff
-     - the present cell
-     - the ``table`` mode by hand with the kit's ff header: the T band from the point records
-       of ``build/model/table_ff_t`` (whose run stopped in the 2T band and was refitted with the
-       bench's own fits), the 2T band, pump, capacitor, reset pulse, leak, windows and the 2T lag
-       from ``build/model/table_ff_2t``. Points at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated
-       linearly onto the grid. No point stopped, so no stop point.
+     - T band ``build/logic2/table_ff2`` (cells of ``build/logic2/model_ff2``), 2T band
+       ``build/model/table_ff_2t``
+     - ``build/logic2/blocks_ff``; no table point stopped, so no stop point
 
-The tt and ss tables still describe the earlier cell, and their flag windows (60 ps)
-and 2T stop point (0.88) were typed in without a run behind them.
+The lags in the tables are the table mode's step from 0.3 to 0.6 V at code 2 in each band: 16.1
+and 18.1 ns at tt, 18.9 and 24.0 ns at ss, 17.6 and 14.9 ns at ff (T and 2T), all under the 40 ns
+of DR29. The flag windows are 59.3, 87.2 and 37.7 ps (tt, ss, ff). Since the tables are taken at
+400 MHz, a 2T cell in them is shorter than the same cell at 800 MHz, where the model bench measures
+its 800 MHz edge, so lock VC from the tables lies lower than in the model bench.
 
 Agreement with the transistor loop
 ----------------------------------

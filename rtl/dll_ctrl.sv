@@ -5,7 +5,8 @@
 // Lock follows 64 cycles of quiet window flags, and a held flag, slip, a harmonic sample that
 // disagrees once the flags are quiet, a count outside the band or a lock timeout restarts it.
 // After a harmonic disagreement, a timeout or a slip before lock the next start takes the other
-// D reading (swap), and after a timeout the VC comparators step the code once two readings agree.
+// D reading (swap). After a timeout the VC comparators step the code once two readings agree, and
+// in the T band a high harmonic sample reads as a line too slow for the code.
 
 `timescale 1ns / 1ps
 
@@ -422,6 +423,9 @@ module dll_ctrl #(
     logic [1:0] range_code;
     logic       searching;
 
+    logic       too_long;
+    logic       harm_step;
+    logic       reading_done;
     logic       reading_high;
     logic       reading_low;
     logic       confirmed;
@@ -433,8 +437,16 @@ module dll_ctrl #(
     logic [1:0] next_bin;
     logic       reuse;
 
-    assign reading_high = high_sync && !low_sync;
-    assign reading_low  = low_sync && !high_sync;
+    // In the T band a start from VDD only reaches a line longer than 1.25 T, where harm reads
+    // high, when the line at VDD is already longer than T. The feedback-side start then pairs one
+    // period late and drives VC towards 0 V, so harm high means the code is too slow whatever the
+    // comparators say. A harmonic restart there is taken as the same reading, because a line that
+    // settles at 2T with quiet flags never reaches the timeout.
+    assign too_long     = !band && harm_sync;
+    assign harm_step    = state == ACQUIRE && harm_fault && too_long && search_enabled && !loop_fault && !timed_out;
+    assign reading_done = (state == SENSE && sense_done) || harm_step;
+    assign reading_high = too_long || (high_sync && !low_sync);
+    assign reading_low  = !too_long && low_sync && !high_sync;
     assign confirmed    = pending[swap] && pending_high[swap] == reading_high;
     assign position     = {band, range_code};
     assign target       = reading_high ? position + 3'd1 : position - 3'd1;
@@ -481,7 +493,7 @@ module dll_ctrl #(
                 entry_band[next_home]  <= next_home;
                 entry_code[next_home]  <= override_en ? RESET_CODE : next_bin;
             end
-        end else if (state == SENSE && sense_done) begin
+        end else if (reading_done) begin
             if (!reading_high && !reading_low) begin
                 pending <= '0;
             end else if (!confirmed) begin
@@ -577,8 +589,8 @@ module dll_ctrl #(
             // that outlasts the timeout without a high reading also raises it, and keeps waiting.
             if (state == HOLD && timed_out) lock_fail <= 1'b1;
             else if (state == ACQUIRE && timed_out && !search_enabled) lock_fail <= 1'b1;
-            else if (state == SENSE && sense_done && !reading_high && !reading_low) lock_fail <= 1'b1;
-            else if (state == SENSE && sense_done && confirmed && target_blocked) lock_fail <= 1'b1;
+            else if (reading_done && !reading_high && !reading_low) lock_fail <= 1'b1;
+            else if (reading_done && confirmed && target_blocked) lock_fail <= 1'b1;
             else if (next_state == LOCKED) lock_fail <= 1'b0;
         end
     end

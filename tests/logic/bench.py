@@ -3,6 +3,7 @@
 import json
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -20,7 +21,7 @@ SYSTEM_PERIOD_PS = 20000
 # The prescaled edges are replayed one step late, which is only a fixed delay on the count.
 PRESC_DELAY_PS = 25000
 LOCK_DEADLINE = 700
-# the specification's lock tolerance, tighter than the 60 ps window that the flags use
+# the specification's lock tolerance, tighter than the flag windows (38 to 87 ps)
 LOCKED_ERROR_S = 25e-12
 MULTIPLE_TOLERANCE = 0.03
 
@@ -606,11 +607,14 @@ async def lost_pairing_acquiring_800(dut):
     h = await begin(dut, "lost_pairing_acquiring_800", 800e6)
     await drop_edge_while_acquiring(h)
     await h.cycles(150)
+    # VC stops where the pump runs out of headroom, which lies past a comparator trip but not
+    # always within 50 mV of the rail.
     vdd = h.parameters.vdd
     stuck = h.samples[-1]
-    rail = stuck["vc"] > vdd - 0.05 or stuck["vc"] < 0.05
+    past_trip = stuck["vc"] > HIGH_TRIP * vdd or stuck["vc"] < LOW_TRIP * vdd
+    still = max(abs(s["vc"] - stuck["vc"]) for s in h.samples[-20:]) < 1e-3
     constant = max(abs(s["error"] - stuck["error"]) for s in h.samples[-20:]) < 5e-12
-    h.check("stuck state", rail and constant and stuck["up_wide"] != stuck["dn_wide"],
+    h.check("stuck state", past_trip and still and constant and stuck["up_wide"] != stuck["dn_wide"],
             f"VC {stuck['vc']:.3f} V, error {stuck['error'] * 1e12:.0f} ps")
     read = await h.until(lambda s: s["vc_strobe"] and s["clk_en"], 300)
     h.check("reading taken", read is not None, "no comparator reading after the lock timeout")
@@ -680,11 +684,14 @@ async def harmonic_forced(dut):
 @cocotb.test()
 async def swap_rules(dut):
     # A harmonic restart takes the other reading at the next start if band and code stay, and a
-    # lock or a new band or code clears it. At code 3 the line is 1.5 T long at VDD, so the other
-    # reading pairs wrongly and the loop needs one more restart before it locks.
+    # lock or a new band or code clears it. At 800 MHz every 2T code is longer than T at VDD, so the
+    # other reading pairs wrongly and the loop needs one more restart before it locks.
     h = await begin(dut, "swap_rules", 800e6)
+    first = edge_code(h.parameters, 800e6, True)
+    second = next(code for code in (first + 1, first - 1)
+                  if 0 <= code < 4 and lock_vc(h.parameters, 800e6, True, code) is not None)
     await h.cycles(3)
-    await h.write(CTRL, ENABLE | RANGE_OVERRIDE | 3 << 5 | HOLD_DEFAULT << 8)
+    await h.write(CTRL, ENABLE | RANGE_OVERRIDE | first << 5 | HOLD_DEFAULT << 8)
     await h.expect_lock("lock", 1)
 
     async def harmonic_restart(label, change=None):
@@ -697,16 +704,17 @@ async def swap_rules(dut):
         return h.samples[-1]
 
     start = await harmonic_restart("same setting")
-    h.check("other reading at the same setting", start["swap"] and position(start["band"], start["code"]) == "2T3",
+    h.check("other reading at the same setting",
+            start["swap"] and position(start["band"], start["code"]) == position(1, first),
             f"swap {start['swap']} at {position(start['band'], start['code'])}")
     await h.expect_lock("relock", 1, limit=2000)
     h.check("cleared at lock", not h.samples[-1]["swap"])
 
-    start = await harmonic_restart("new code", lambda: h.write(CTRL, ENABLE | RANGE_OVERRIDE | 2 << 5
+    start = await harmonic_restart("new code", lambda: h.write(CTRL, ENABLE | RANGE_OVERRIDE | second << 5
                                                               | HOLD_DEFAULT << 8))
-    h.check("cleared on a new code", not start["swap"] and start["code"] == 2,
+    h.check("cleared on a new code", not start["swap"] and start["code"] == second,
             f"swap {start['swap']} at code {start['code']}")
-    await h.expect_lock("lock at code 2", 1, limit=2000)
+    await h.expect_lock("lock at the new code", 1, limit=2000)
 
     async def new_band():
         h.set_frequency(480e6)
@@ -1003,6 +1011,53 @@ async def range_steps_past_the_other_reading(dut):
     h.check("setting", code is not None and found == position(1, code), f"{found}, expected 2T{code}")
     h.check("no lock_fail", not last["lock_fail"])
     h.finish()
+
+
+def long_line(parameters, fin_hz, code, start_periods, settle_periods, settle_vc=0.8):
+    """T-band figures with one code's curve moved so that the line is start_periods input periods
+    long at VDD and settle_periods long at settle_vc."""
+    period = 1.0 / fin_hz
+    table = parameters.delay_t.copy()
+    curve = table[code]
+    top = float(np.interp(parameters.vdd, parameters.vc, curve))
+    middle = float(np.interp(settle_vc, parameters.vc, curve))
+    scale = (settle_periods - start_periods) * period / CELLS / (middle - top)
+    table[code] = start_periods * period / CELLS + scale * (curve - top)
+    return replace(parameters, delay_t=table)
+
+
+async def long_line_case(dut, name, settle_periods):
+    # At 546 MHz the table's T-band code of the ss figures is stretched to 1.15 T at VDD, so no VC
+    # locks it at T. The feedback-side start pairs one period late and VC falls, and the search must
+    # step up anyway.
+    fin = 546e6
+    code = control_code(fin, False)
+    parameters = long_line(design_parameters("ss"), fin, code, 1.15, settle_periods)
+    h = await begin(dut, name, fin, parameters=parameters)
+    band, wanted = expected_setting(parameters, fin)
+    h.check("reachable", wanted is not None and (band, wanted) != (0, code),
+            f"edge_code gives {position(band, wanted) if wanted is not None else 'none'}")
+    await h.expect_lock("lock", band, limit=SEARCH_DEADLINE)
+    last = h.samples[-1]
+    found = position(last["band"], last["code"])
+    h.check("setting", wanted is not None and found == position(band, wanted),
+            f"{found}, the model's edge_code gives {position(band, wanted) if wanted is not None else 'none'}")
+    h.check("no lock_fail", not last["lock_fail"])
+    h.dut._log.info("%s: %s at %s after %d cycles", name, "locked" if last["locked"] else "not locked", found,
+                    len(h.samples))
+    h.finish()
+
+
+@cocotb.test()
+async def range_long_line_timeout(dut):
+    # 1.5 T at 0.8 V keeps the line near 1.75 T at 0.3 V, so the flags hold until the timeout
+    await long_line_case(dut, "range_long_line_timeout", 1.5)
+
+
+@cocotb.test()
+async def range_long_line_harmonic(dut):
+    # 2T at 0.8 V settles with quiet flags, so only the harmonic check ends each start
+    await long_line_case(dut, "range_long_line_harmonic", 2.0)
 
 
 @cocotb.test()

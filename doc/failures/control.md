@@ -56,8 +56,14 @@ harmonic check restarts it about every 165 cycles, and with the timeout never re
 never rises (logic bench, model figures, case range_546_ss, build/logic/run8, and with the previous
 table run by itself in build/logic/dev546 with its trace in build/logic/trace546).
 
-Fix: not made. The control block cannot tell this state from a line that is too fast, because
-both leave VC at 0 V with `dn_wide` held. The start-up circuit can: when its reading finds D at
-VDD above the band's multiple, pairing the first feedback edge with the tap0 edge before it gives
-an up error that holds VC at VDD, and the search then steps up. The case stays in the bench as a
-listed miss.
+Fix: the control block can tell the two states apart after all, through the harmonic sample.
+A T-band start from a line shorter than T never takes the line past 1.25 T, and beyond that the
+sample reads high, while a line too fast for the code reads low at the bottom of VC. In the T band
+a high sample therefore turns the timeout's reading into `vc_high`, and a harmonic restart during
+ACQUIRE is taken as the same reading, because a line that settles at 2T with quiet flags never
+reaches the timeout. The start-up circuit stays as it is. On the present cell no T-band code at ss
+is longer than T at VDD any more (304 ps a cell at T2), so range_546_ss now locks at T2, and two
+cases stretch the ss figures' T2 to 1.15 T at VDD at 546 MHz instead: range_long_line_timeout
+and range_long_line_harmonic both step to T3 and lock (build/logic2/run4). With the RTL before the
+fix the first ends at T1 and the second never locks (build/logic2/mut_norule), and each half of
+the rule is needed by one of them (build/logic2/mut_no_sense_harm, mut_no_harm_step).

@@ -47,3 +47,27 @@ On the present cell the control block's code for 440 MHz (code 1) put the lock a
 curve is nearly flat. The transistor loop crept from -316 ps to -45 ps in 300 ns and never came
 within 25 ps (`build/model/agree_tt3`, 727 CPU seconds). The bench now takes the code as an
 option, and the configuration runs 520 MHz on code 1, with lock at 0.87 V at tt.
+
+## Typed-in tables of the present cell with the earlier pump
+
+Cause: with the tt tables of the present cell typed in and the earlier pump (40 uA in the 2T band,
+0.51 pF), the control block's bench lost most of its 2T cases at tt (41 failed checks,
+build/logic2/run1). At 800 MHz on code 1 the first start ran past lock by more than 7% of the cell
+and into the VC range where the tt line stops at 800 MHz (0.856 of the half period), lost its
+pairing and stuck at +225 ps with VC at 1.7 V, where the up current gives out. The model bench saw
+the same loop as 12.3% overshoot at 800 MHz (build/logic2/model_tt).
+
+Fix: the pump now gives 20 uA in the 2T band and the loop capacitor is 0.64 pF (circuits/cp.spice,
+circuits/dll.spice), and the typed-in pump and capacitor come from the blocks deck on that pump.
+The 2T overshoot at 800 MHz fell to 0.5% at tt (build/logic2/model_tt3), and the bench passes
+(build/logic2/run4).
+
+## Table run stopped by a port change
+
+Cause: the bias generator gained a band pin while the table mode ran at tt, and the 2T decks that
+read the new line against the run's older cells stopped on "Too many parameters for subcircuit
+type biasgen" (build/logic2/table_tt). The table mode reads the line from the tree but the cells
+from its model run.
+
+Fix: a new model run at each corner first, then the table mode on its cells
+(build/logic2/model_tt2 and table_tt2).
