@@ -68,7 +68,7 @@ Cl7 ph7 0 20f
 Cl8 ph8 0 20f
 Cl9 ph9 0 20f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -471,6 +471,7 @@ def run_table(corner, bands=(0, 1)):
 CLK_EN_TIME = 2e-9
 RUN_CYCLES = 10
 END_HOLD = 30
+GIVE_UP = 1.5
 
 
 def run_time(fin):
@@ -610,11 +611,15 @@ def run_agree(corner, fin, band, offset, code=None):
         },
     )
     session = blocks.Session(deck, 1800)
-    tmax = 25e-12 if fin > 600e6 else 40e-12
-    # The first stop is where the model would have its figure, with a fifth to spare.
+    tmax = min(40e-12, 1 / (50 * fin))
+    # The first stop is where the model would have its figure, with a fifth to spare. A loop
+    # that has not settled by GIVE_UP times the model's settling misses the agreement by over a
+    # third, so the run ends there rather than at AGREE_STOP.
     compare_period = (2 if band else 1) / fin
-    first = 1.2 * t_model + (END_HOLD + 2) * compare_period
-    stop = released + min(max(first, blocks.AGREE_FIRST), blocks.AGREE_STOP)
+    hold = (END_HOLD + 2) * compare_period
+    first = 1.2 * t_model + hold
+    longest = min(GIVE_UP * t_model + hold, blocks.AGREE_STOP)
+    stop = released + min(max(first, blocks.AGREE_FIRST), longest)
     try:
         while True:
             session.run_until(stop, tmax)
@@ -631,9 +636,13 @@ def run_agree(corner, fin, band, offset, code=None):
                 t_transistor = settled(t_times, t_errors, "transistor loop")
                 break
             except MeasurementError:
-                if stop >= released + blocks.AGREE_STOP:
-                    raise
-            stop += blocks.AGREE_MORE
+                if stop >= released + longest - 1e-12:
+                    raise MeasurementError(
+                        f"transistor loop: the error is not within 25 ps for {END_HOLD} comparisons"
+                        f" by {(stop - released) * 1e9:.0f} ns, {GIVE_UP:g} times the model's"
+                        f" settling of {t_model * 1e9:.0f} ns"
+                    ) from None
+            stop = min(stop + blocks.AGREE_MORE, released + longest)
     finally:
         cpu["loop"] = session.finish()
     figure("transistor_cpu_s", cpu["loop"])

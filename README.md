@@ -22,7 +22,7 @@ block in SystemVerilog measures the input, picks the band, starts the loop and s
           |                              [bdiv] ref                              [bdiv] fed
           |                                 +-------------> [pfd] <-----------------+
           |                                                   | up/dn   \ up_wide dn_wide slip
-          |                                                 [cp] -- VC -- MIM 0.5 pF
+          |                                                 [cp] -- VC -- MIM 0.64 pF
           |                                                   |          \
           |                                                [iref]      [biasgen] --> vbn/vbp to every cell
           +--> [clkbuf] --> [presc] --> presc_clk
@@ -74,41 +74,43 @@ that is missed stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| lock in the T band at 480 MHz (lock_typical) | 1 | 1 (clean-clone CI run) | | | lock_t, schematic |
-| lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 1 | 1 | 0 | loop, schematic |
-| static error (ps) | at most 25 | 10.12 | 2.86 | no figure | loop, schematic |
-| power at 800 MHz (mW) | at most 8 | 6.05 | 5.43 | no figure | loop, schematic |
-| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | 13.3 | 18.6 | no figure | loop, schematic |
-| spacing in lock at 800 MHz (ps, stretch) | at most 15 | 11.0 | 1.73 | no figure | loop, schematic |
+| lock in the T band at 480 MHz (lock_typical) | 1 | no figure (the transient stopped at 315 ns, timestep too small) | | | lock_t, schematic |
+| lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 0 | 1 | 1 | loop, schematic |
+| static error (ps) | at most 25 | 27.6 (end of run, no lock) | 4.51 | 1.35 | loop, schematic |
+| power at 800 MHz (mW) | at most 8 | no figure (no lock) | 5.39 | 6.97 | loop, schematic |
+| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | no figure | 19.6 | 29.4 | loop, schematic |
+| spacing in lock at 800 MHz (ps, stretch) | at most 15 | no figure | 3.64 | 8.32 | loop, schematic |
 | T band top (MHz) | at least 574 | 783.7 | 609.7 | 1031.8 | line, schematic |
-| T band bottom (MHz) | at most 400 | 393.4 | 345.0 | 487.8 | line, schematic |
-| 2T band top (MHz) | at least 800 | 1211.7 | not searched | no figure | line, schematic |
-| 2T band bottom (MHz) | at most 546 | 453.2 | not searched | no figure | line, schematic |
-| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 1.68 | 1.70 | 1.96 | line, schematic |
-| spacing under mismatch at 800 MHz (ps) | at most 15 | no figure (12 of 16 samples 25.8 to 131.9) | | | spacing, schematic |
-| lock time from start (input cycles) | at most 400 | 202 | 134 | no figure | model |
-| bandwidth over input frequency | at most 0.05 | 0.0141 | 0.0126 | no figure | model |
-| model against transistors, settling (%) | at most 20 | 9.25 | 12.0 | no figure | agree, model and schematic |
-| random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 2.23 | 1.83 | 3.17 | model |
-| logic bench failures | 0 | 10 | | | logic, RTL in Icarus |
+| T band bottom (MHz) | at most 400 | 293.7 | 257.4 | 357.0 | line, schematic |
+| 2T band top (MHz) | at least 800 | 1211.7 | 1007.7 | no figure | line, schematic |
+| 2T band bottom (MHz) | at most 546 | 453.9 | 497.3 | no figure | line, schematic |
+| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 1.63 | 1.61 | 1.94 | line, schematic |
+| spacing under mismatch at 800 MHz (ps) | at most 15 | no figure (14 of 16 samples 41.4 to 112.8) | | | spacing, schematic |
+| lock time from start (input cycles) | at most 400 | 109 | 133 | no figure | model |
+| bandwidth over input frequency | at most 0.05 | 0.0086 | 0.0096 | no figure | model |
+| model against transistors, settling (%) | at most 20 | 6.47 | 21.2 | no figure | agree, model and schematic |
+| random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 2.25 | 1.88 | 2.58 | model |
+| logic bench failures | 0 | 0 | | | logic, RTL in Icarus |
 | logic unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
-Runs: loop build/loop2/tt_tree and ss_tree (ff: build/loop2/ff_ob on code 1 and
-build/startup/loop_ff4 on code 2, neither locked), line build/line2/line_tt and line_ff and
-build/line/line_A_ss2 (the ss line ran before the inward search of the 2T edges), spacing
-build/line/sp16_tt2, model build/model/tt5, ss1 and ff2, agree build/model/agree_tt4 and
-agree_ss1, logic build/logic/run8. lock_t at 640 ns held 94 comparisons after its last error
-beyond 25 ps against the 100 that lock needs (build/integ/lock_t_tt), and the bench now runs to
-680 ns. Own rows: swing_800 90.7/89.55/92.5%, swing_546 86.0/86.2/80.4%, rise_fall 49.4/19.5/79.1%
-(tt/ss/ff, swing and line benches), cell_match 15.5 ps at tt, detector reset pulse 118.5/148.2/95.1
-ps and up-to-dnb skew 1.47/4.55/3.69 ps, divider_start met at ss (36.5 ps worst offset). The
-clean-clone CI run's figures follow under Run times.
+Runs: loop build/loop3/tt, ss and ff (lock run to 610 ns, judged by hand with the present post
+line because the runs started before it changed), line build/range/line_tt, line_ss and line_ff,
+spacing build/budget/sig/spacing_tt, model build/logic2/model_tt3, model_ss3 and model_ff3, agree
+build/budget/sig/agree_tt, build/integ4/agree_ss and build/budget/sig/agree_ff, lock_t build/integ4/lock_t_tt, logic build/logic2/run4 and build/integ2/logic. Own rows:
+swing_800 90.7/89.55/92.5%, swing_546 86.0/86.2/80.4% (tt/ss/ff, swing bench, build/line/swing_A_*),
+rise_fall 49.4/20.6/78.1% and cell_match 14.1 ps at tt (line bench), pump_match 0.95/4.47/1.06%
+(build/loop3/cp_*), detector reset pulse 118.5/148.2/95.1 ps and up-to-dnb skew 1.47/4.55/3.69 ps,
+divider_start met at ss (36.5 ps worst offset). Both logic faults are caught against the clean
+logic bench (13 and 10 failed checks, build/logic2/fault_*). The clean-clone CI run's figures
+follow under Run times.
 
 ## Range code
 
 The line covers each band at a corner through a 2-bit range code. Three switched legs on the bias
 generator's summing diode scale the current that the cells mirror to about 0.65, 0.8, 1 and 1.3
-of the code-2 current. The control block picks the starting code from the frequency count, and
+of the code-2 current. A fourth leg, on only at code 0 in the T band, takes code 0 there down to
+about 0.45, because the T band runs its cells at twice the 2T band's current and at ff its long
+end needs a longer cell than the 2T band's code 0 can run at 400 MHz. The control block picks the starting code from the frequency count, and
 after a lock timeout two clocked comparators on VC (trips at VDD - 0.45 V and 0.35 V) tell it
 whether the line is too slow or too fast at that code. It steps only when two successive
 timeouts give the same reading, so an overshoot, a long acquisition or a lost pairing cannot
@@ -116,7 +118,7 @@ move the code (doc/control.rst). The code found is kept for each band.
 
 | code | rng2 rng1 rng0 | current, share of code 2 |
 |---|---|---|
-| 0 | 0 0 0 | about 0.65 |
+| 0 | 0 0 0 | about 0.65 (2T band), about 0.45 (T band) |
 | 1 | 0 0 1 | about 0.8 |
 | 2 | 0 1 1 | 1 |
 | 3 | 1 1 1 | about 1.3 |
@@ -131,15 +133,18 @@ at ff.
 
 ## Status
 
-The loop locks on transistors at 800 MHz at tt and ss with its whole start-up sequence, band and
-range code taken from the control block's RTL through d_cosim. The regenerative cell swings 90%
-at 800 MHz up to a 543 ps cell at tt, against 472 ps for the first cell, and brought the T band at
-ss from 471 to 610 MHz and the gain ratio under 2. It costs range at ff. There the longest T-band
-cell is about 410 ps, so the T band ends at 488 MHz, no code lets the 800 MHz loop lock (code 2
-pulls VC to 0.30 V, where the line stops, and code 1 lifts it to 1.54 V, where the pump has no up
-current left), and the model rows have no figure. At 546 MHz the line still stops switching
-before the 806 ps point, and the cells' keepers move a crossing by several ps under mismatch, so
-spacing has no figure. These are recorded in doc/failures/cell.md, loop.md and spacing.md.
+The loop runs on transistors at 800 MHz with its whole start-up sequence, band and range code
+taken from the control block's RTL through d_cosim, and locks there at ss and ff. The ff loop used
+to ring into the VC range where the 2T line drops its edges, so the 2T band now runs at 0.4 of its
+former gain per comparison (20 uA on 0.64 pF), while the T band keeps its gain (25 uA). At tt the
+lower 2T current doubles a fixed pump charge of about 0.5 fC per comparison into a 27.6 ps static
+error, 2.6 ps past the limit, so the tt loop at 800 MHz does not lock and its power is not taken.
+The fix is a larger capacitor with the 40 uA 2T pump, which needs the pump's switches sized for a
+T band current of 50 uA (doc/failures/loop.md). The T band now reaches 357 MHz at ff through a
+T-band-only leg at code 0. The 2T band's long end at ff still has no edge with 90% swing, because
+the cells' mid nodes stop short of the rail at low current, and the cells' keepers move a crossing
+by several ps under mismatch, so spacing has no figure. These are recorded in doc/failures/cell.md,
+loop.md and spacing.md.
 
 ![lock transient](doc/lock_transient.png)
 

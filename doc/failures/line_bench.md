@@ -151,3 +151,71 @@ to. A trim that runs out of its 30 checks short of the target prints no swing.
 Runs build/line/swing_A_tt, swing_A_ss and swing_A_ff, schematic. At tt and ff code 3 cannot
 make the cell longer than 543 and 512 ps, so swing_800 there belongs to that cell and not to
 550 ps.
+
+## Run time
+
+The line bench took 11.5, 12.1 and 18.5 CPU-minutes at tt, ss and ff in the clean-clone CI run.
+We tried two changes that bring it down without touching the points or the settling test. Neither
+the line bench nor the swing bench keeps them (see the last paragraphs). The deck solves with KLU, and the
+clock is a saturated sine (a tanh of a sine, 32 ps from 10 to 90%) instead of a
+pulse. A pulse puts four breakpoints in every input cycle, where ngspice restarts at first order
+with a tenth of the step, and a 25 ns point at 400 MHz now takes 520 time points instead of 670.
+The sine starts each point so that its first rising edge comes at 0.32 ns, as the ramp's middle
+did, and an edge check restarts it from the bottom of its swing 0.3 ns after the point's end, so
+the check begins a quarter period later than before and runs that much longer.
+
+We compared the two decks on the same netlists, each run from the earlier run's own deck with
+only the bench body exchanged (schematic, build/budget/lt_tt and lt_ff against build/line2/line_tt
+and line_ff, CPU on a host shared with other simulations).
+
+| | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| CPU (s) | 586 | 353 | 985 | 973 |
+| transients, time points | 38, 49.2k | 35, 33.5k | 32, 39.3k | 38, 44.2k |
+| t_fmax_mhz | 783.7 | 783.5 | 1031.8 | 1031.9 |
+| t_fmin_mhz | 393.4 | 393.9 | 487.8 | 487.8 |
+| t2_fmax_mhz | 1211.7 at 1.175 V | 1213.2 at 1.175 V | no figure | 1283.5 at 0.8875 V |
+| t2_fmin_mhz | 453.2 at 0.4875 V | no figure | no figure | 552.5 at 0.675 V |
+| gain_ratio | 1.681 | 1.739 | 1.960 | 1.978 |
+| cell_spread_ps | 15.5 | 13.2 | 15.9 | 10.1 |
+| rise_fall_pct | 49.4 | 49.4 | 79.1 | 78.2 |
+| tap_skew_ps | 7.3 | 7.5 | 8.9 | 7.3 |
+
+Cell delays moved by 0.3% in the median and 1.3% at worst. The edge rows moved because both 2T
+middle checks sit on the 90% line. At tt the code 0 check at 0.8 V read 90.02% before and 89.97%
+after, at a frequency 0.33% higher because that point passed its settling test 5 ns earlier, so
+no search ran and t2_fmin has no figure. Code 0 swings 89.7 to 90.3% everywhere from 0.3 to 0.8 V
+at its own frequency, so the row stands or falls by a few hundredths of a percent. At ff the same
+check at 661 MHz read 86.3% with the pulse, 87.8% with the pulse and KLU, 94.5% with the sine and
+KLU and 0.1% (the line stopped) with the sine alone (build/budget/bkf_*), so the 2T band's long end
+at ff is not a figure that any of these decks can be trusted to repeat. At ff the more frequent
+passes ran six search points more, which is why its CPU hardly moved. Taking the search runs out
+of both, the two changes save about 30% at tt and 29% at ff.
+
+At ff each time point takes 13 to 15 Newton iterations, against 6 at tt (ngspice's rusage on one
+code's four points), and neither abstol, rshunt, gmin, vntol nor reltol changed that. The chain
+delays of a settling ff point jump by up to 20 ps from chain to chain (0.8% of the line), more
+than the 0.4% step of the settling test, so at ff the test ends a point by chance as often as by
+settling.
+
+Two edge checks run with fewer than 50 points a cycle, because the deck fixes a point's step
+before it knows the check's frequency. The 2T top check at 16 ps ran at 1372 MHz at tt (46 points
+a cycle) and 1820 MHz at ff (34), and the 2T bottom check at 0.8 V at 40 ps ran at 588 and
+661 MHz (43 and 38).
+
+The swing bench takes the same two changes. On the netlists of build/cell/swing_A2_tt and
+swing_A2_ff (schematic) it took 82 s against 119 s at tt and 210 s against 297 s at ff
+(build/budget/sw_tt and sw_ff). swing_800 read 90.22% against 90.71% at tt at the same 543 ps
+cell, and 92.39% against 92.51% at ff. swing_546 read 85.6% against 86.0% at tt after 18 trim
+checks instead of 9, and at ff the 546 MHz trim ran out of its 30 checks with the line stopping
+and starting again, so it prints no swing (87.9% at its end) where it printed 80.4% before. Both
+546 MHz figures miss the row either way. The swing bench keeps its pulse deck, because swing_800
+at ss sits half a point under the row and the new deck was not run at ss.
+
+The line bench itself keeps the pulse clock and the default solver. On the present circuits the
+KLU and sine deck lost two figures that the pulse deck printed: t2_fmin at tt (0.8 V check 89.95%,
+build/budget/sig/line_tt, against 453.9 MHz in build/range/line_tt) and gain_ratio at ff, where
+the 2T code 0 point at 0.3 V was refused by the settling test (build/budget/sig/line_ff, against
+1.94 in build/range/line_ff). The ff chain noise is numerical. One ff point at a 50 ps step jumps
+by up to 30 ps between chains, and at a 10 ps step it settles smoothly for 32 s of CPU against
+30 s (build/budget/j50, j10). No bench uses the shorter step yet.

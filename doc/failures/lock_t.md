@@ -122,3 +122,13 @@ of wall time.
 
 Fix: fewer time points, not another drive. The fast system clock start moves clk_en from about 245
 ns to about 96 ns at 800 MHz, and the loop runs stop once the held comparisons are done.
+
+## The stop cannot come in
+
+lock_t took 15.6 CPU-minutes in the clean-clone CI run, against 10 that the budget allows. Its
+stop is set by the lock definition, not by margin. In the run at 640 ns (build/integ/lock_t_tt,
+tt, schematic) the error stayed between -20 and -25 ps from 355 to 444 ns, and its last
+comparison beyond 25 ps came at 444.1 ns, so the 100 comparisons that lock needs end at 652 ns
+at 480 MHz. The step is already 40 ps, within 4% of the 50 points a cycle that timing needs, and
+the pulse input stays for the reason above. lock_t comes under budget only with a loop that
+settles faster in the T band.

@@ -135,3 +135,17 @@ Without mismatch (`spacing_nominal`, build/line/spnom_A_tt, spnom_A_ss and spnom
 At ff the T band at 480 MHz needs code 0, and the trim spent its 30 checks on two code moves,
 each of which restarts the bias from a step. The ff figures were printed by running the post
 step again on that folder once it kept the 2T band's figures apart from a refused T band window.
+
+## Run time
+
+The 16 mismatch samples took 19.7 CPU-minutes in the clean-clone CI run, against 12 that the
+budget allows. The deck now solves with KLU. On sample 2 of build/line/sp16_tt2, rerun on its own
+netlist, that took 36 s against 56 s of CPU with six trim checks as before, and moved every
+pair by at most 1.3 ps (error_ps 85.2 against 84.3, build/budget/sp_klu_2 and sp_old_2).
+
+**A sine clock moved the odd phases.** The saturated sine that saves the line bench a fifth of
+its time points (tanh of a sine with the same 36 ps from 10 to 90% as the 45 ps ramp) took
+sample 2 to 33 s, but it moved the pairs by 1 to 4 ps with alternating sign (error_ps 88.5,
+build/budget/sp_new_2). clkin turns the two shapes into slightly different high times, and the
+odd phases follow the input's high time at about 1.5 ps per ps. The spacing bench keeps the
+pulse.
