@@ -50,7 +50,7 @@ XMED vc holdb da vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87
 XMDD dump vdd db vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMHD dump hold sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* replica, a quarter of the main path with its switches always on
+* replica, a quarter of the main path in the 2T band and two fifths in the T band, switches always on
 * The trim holds rep at vc, so the down units copy the up units at the drain voltages they see in use.
 XMPR rsu ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMPU1, 5 uA
 XMPR2 rsu gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMPU2, a whole finger, because a narrow quarter missed the main leg by 12%
