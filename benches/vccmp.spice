@@ -35,7 +35,7 @@ Vlevel src src3 dc {level}
 Rsrc src vc {rsrc}
 
 * loop capacitor, as in the dll
-xcloop vc 0 sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
+xcloop vc 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * block under test, each flag into a kit flip-flop as in the control block
 xdut vc strobe vc_high vc_low vdd_dut 0 vccmp

@@ -1,11 +1,9 @@
 * Charge pump: current steering, replica-trimmed sink, dump follower
 .subckt cp up upb dn dnb band freeze preset vc ibias vdd vss
 
-* Pump scale: each up and down unit has 4*cpscale fingers (20 uA at cpscale = 1). Keep 4*cpscale
-* an integer. The replica stays at one finger, and matching holds at any scale.
-* The band leg adds a quarter unit in the T band only. The 2T loop runs on the bare unit, because
-* its line gain is about twice the T band's and the bias lag rang it at 40 uA.
-.param cpscale=1
+* The 2T band runs on the main units alone (40 uA) and the T band adds the band leg (50 uA). The
+* replica is a quarter of the main path in both bands, fingers and switches alike, so its current
+* density matches the main path's wherever the trim holds it.
 
 * control logic
 xholdb freeze preset vss vss vdd vdd holdb sky130_fd_sc_hd__nor2_1
@@ -20,13 +18,13 @@ XMND vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.5
 XMPA vba ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA reference for the nmos tails
 XMNA vba vba vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA/um, tails copy it at the same density
 
-* up units, 20 uA each at 1 uA/um
-XMPU1 su ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={20*cpscale} nf={4*cpscale} ad={2.9*cpscale} as={1.45*(2*cpscale+1)} pd={21.16*cpscale} ps={10.58*(2*cpscale+1)} $ L 1 for gm*ro near 500
-XMPU2 su gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W={5*cpscale} nf=1 ad={1.45*cpscale} as={1.45*cpscale} pd={2*(5*cpscale+0.29)} ps={2*(5*cpscale+0.29)} $ T band leg, one finger of XMPU1
+* up units, 40 uA at 1 uA/um, and the 10 uA band leg
+XMPU1 su ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ L 1 for gm*ro near 500
+XMPU2 su gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 2.5 um fingers, so the replica's band leg is one of them
 
-* down units, 20 uA each at 1.25 uA/um
-XMNU1 sd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W={16*cpscale} nf={4*cpscale} ad={2.32*cpscale} as={1.16*(2*cpscale+1)} pd={17.16*cpscale} ps={8.58*(2*cpscale+1)} $ gm/ID 15, Vdsat 0.1 V for vc down to 0.3 V
-XMNU2 sd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W={4*cpscale} nf=1 ad={1.16*cpscale} as={1.16*cpscale} pd={2*(4*cpscale+0.29)} ps={2*(4*cpscale+0.29)} $ T band leg, one finger of XMNU1
+* down units, 40 uA at 1.25 uA/um, and the 10 uA band leg
+XMNU1 sd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ gm/ID 15, Vdsat 0.1 V for vc down to 0.3 V
+XMNU2 sd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 um fingers, as the replica's band leg
 
 * band leg gates, minimum size, static, on in the T band
 XMBP1 gpb bandb ibias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,29 +35,29 @@ XMBN2 gnb band vbn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMBN3 gnb band vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up steering
-XMSU1 ua upb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ lvt, so a 120 ps upb pulse at ss still turns it on
-XMSU2 ub up su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMEU vc hold ua vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ series hold switch
-XMDU dump vss ub vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies XMEU so both branches steer at the drive crossing
-XMHU dump holdb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMSU1 ua upb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ lvt, so a 120 ps upb pulse at ss still turns it on, W 4 keeps 50 uA in saturation at vc 1.4 V
+XMSU2 ub up su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMEU vc hold ua vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ series hold switch
+XMDU dump vss ub vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ copies XMEU so both branches steer at the drive crossing
+XMHU dump holdb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * down steering
-XMSD1 da dn sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ lvt, gate area close to the pmos switch
-XMSD2 db dnb sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMED vc holdb da vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ series hold switch
-XMDD dump vdd db vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMHD dump hold sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMSD1 da dn sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ lvt, gate area close to the pmos switch
+XMSD2 db dnb sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMED vc holdb da vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ series hold switch
+XMDD dump vdd db vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMHD dump hold sd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
-* replica, a quarter of the main path in the 2T band and two fifths in the T band, switches always on
+* replica, a quarter of the main path in both bands, switches always on
 * The trim holds rep at vc, so the down units copy the up units at the drain voltages they see in use.
-XMPR rsu ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMPU1, 5 uA
-XMPR2 rsu gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMPU2, a whole finger, because a narrow quarter missed the main leg by 12%
-XMRU1 rua vss rsu vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of XMSU1 and XMEU
-XMRU2 rep vss rua vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRD2 rep vdd rda vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XMSD1 and XMED
-XMRD1 rda vdd rsd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNR rsd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of XMNU1
-XMNR2 rsd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR rsu ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two fingers of XMPU1, 10 uA
+XMPR2 rsu gpb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of XMPU2
+XMRU1 rua vss rsu vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XMSU1 and XMEU
+XMRU2 rep vss rua vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD2 rep vdd rda vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of XMSD1 and XMED
+XMRD1 rda vdd rsd vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR rsd vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two fingers of XMNU1
+XMNR2 rsd gnb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of XMNU2
 * rep pole, 50 fF
 * At 0.5 pF the trim took about 30 ns to follow VC, so after a fast acquisition the down current
 * stayed up to 55% high and carried VC past lock. 50 fF follows within a few mV and still settles

@@ -108,12 +108,14 @@ xflag up_wide dn_wide vss vss vdd vdd flag sky130_fd_sc_hd__or2_1
 xfreeze locked flag freeze vss vss vdd vdd pumpfreeze sky130_fd_sc_hd__a21o_1
 
 * pump, reference and loop capacitor
-* 0.64 pF, 17.7 um square, with 25 uA (T) and 20 uA (2T) for a gain per comparison of about 0.05
+* 1.25 pF, 25 um square, with 50 uA (T) and 40 uA (2T) for a gain per comparison of about 0.05
 * at 800 MHz at tt and 0.08 at ff. The bias lags VC by 11 to 28 ns. With 0.5 pF and 40 uA the ff
-* loop at 800 MHz undershot into the VC range where the 2T line drops its edges, and lost its pairing.
+* loop at 800 MHz undershot into the VC range where the 2T line drops its edges, and lost its
+* pairing. The pump's fixed charge per comparison sets the static error as a time of Q/I, so the
+* gain comes down through the capacitor and not the current.
 xcp up upb dn dnb band pumpfreeze preset vc ibias_cp vdd vss cp
 xiref ibias_cp ibias_line vdd vss iref
-xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
+xcloop vc vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 xvccmp vc strobe vc_high vc_low vdd vss vccmp
 
 * frequency counter clock

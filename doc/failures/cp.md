@@ -77,3 +77,25 @@ Matching missed: 8.2% at tt and 11.7% at ss, with 3.4% at ff (build/loop3/cpB_tt
 cpB_ff, schematic). The steering switches and the replica's quarter-size switches were sized for
 40 uA at most, so the T band's 50 uA leaves them short of headroom at the top of the range. We
 went back to cpscale 1. A pump for these currents needs its switches and replica sized again.
+
+## Quarter replica at 40 and 50 uA on the 20 uA switches
+
+The pump now runs 40 uA in the 2T band and 50 uA in the T band, and the replica is a quarter of
+the main path in both bands (two unit fingers and one of the band leg's four 2.5 um fingers).
+On the 20 uA switches (pmos W 2 um, nmos W 4 um, replica quarters) matching was met, 3.51% at tt,
+2.90% at ss and 1.32% at ff (build/pump/cp1_tt, cp1_ss and cp1_ff, schematic). The up side ran
+out of headroom at VC 1.4 V, though, with the T band's up current 45.9 uA against 51.3 uA at the
+bottom (tt), and the net charge per comparison went to -0.44 fC at tt and -1.00 fC at ss (T band),
+against 0.09 fC before. The switches carry two to two and a half times their former current, so
+their drop and the su node's swing at each crossing grew with it. Doubling the pmos switches alone
+(build/pump/cp_v3_tt) fixed the headroom but left -0.32 fC at tt, because the up and down sides
+then no longer cross alike. Both sides' switches and their replica quarters are now twice as wide
+(pmos 4 um, nmos 8 um), which gives 0.54% at tt, 0.64% at ss and 1.42% at ff. The worst net charge
+per comparison is then -0.07, +0.21 and -0.04 fC (build/pump/cp_tt, cp_ss and cp_ff, schematic). The
+folders of the earlier runs in this section were not kept, and these three are a rerun of the final pump.
+
+The one-finger replica of the 2T band had halved the trim loop's bandwidth, and rep trailed VC by
+up to 58 mV at ss while VC slewed (pump_slew bench, trim_tracking). With the replica at a quarter of
+the 40 uA path it carries 10 uA again, and on the same 50 fF rep capacitor the largest gap is 30.9 mV
+at tt, 34.2 mV at ss and 27.0 mV at ff, ringing out within 7.9, 11.8 and 5.5 mV (build/pump/slew_tt,
+slew_ss and slew_ff, schematic).

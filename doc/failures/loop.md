@@ -289,3 +289,28 @@ the first variant had used 51 CPU-minutes without finishing (build/integ2 and bu
 stopped by hand). The same netlist with the band net on the pin converges at once, so the cause
 lies in the operating point's path and not in the circuit's function. It was not found, and the
 pump stays on the band net.
+
+## 2T loop on the 40 uA pump and 1.25 pF
+
+With 40 uA in the 2T band, 50 uA in the T band and the capacitor at 25 um square (about 1.25 pF),
+the gain per comparison is the same as with 20 uA on 0.64 pF, and the pump's fixed charge now reads
+as half the time error. The loop locks at all three corners (build/pump/loop_tt, loop_ss and
+loop_ff, schematic, signoff sim with the post as in the configuration):
+
+| corner | locked | lock (input cycles) | static error (ps) | overshoot | VC in lock (V) | power (mW) | ripple jitter (ps pp) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 129 | 9.87 | 0.27% | 0.619 | 6.06 | 20.8 | 18.9 |
+| ss | 1 | 165 | 3.53 | 0.42% | 0.777 | 5.44 | 19.1 | 17.8 |
+| ff | 1 | 106 | 2.64 | 6.64% | 1.022 | 7.04 | 25.0 | 29.2 |
+
+At tt the error now settles near -13 ps, against -25 to -27.6 ps at 20 uA, which confirms that the
+balance sits at a fixed charge and not a fixed time. At ff the error drifts between -1 and +1.4 ps
+and dips to about -17 ps once every 50 ns, and the largest error after lock is 24.9 ps
+(at 266.1 ns), so the ff lock holds with little to spare.
+
+The lock run cannot be cut to bring ff under its 20 CPU-minutes. The stop is set by ss, whose last
+comparison beyond 25 ps comes at 327.9 ns, so its 100th held comparison is at 577.9 ns, and the run
+to 610 ns keeps only 12 comparisons in hand. The ss lock comes no earlier than with the old pump
+(165 against 167 cycles), and cutting the stop to 580 ns would save about 5% of the ff run, against
+the 46% it is over. The stop therefore stays at 610 ns and the ripple window at 611 to 632 ns. The
+CPU times are user plus system time on a host shared with other simulations.
