@@ -23,11 +23,25 @@ Xrunbuf runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Vm vdd vddp 0
 Xdut ref fed run up upb dn dnb up_wide dn_wide slip vddp 0 pfd
 
-* pump switch gates
-Cup up 0 4f
-Cupb upb 0 4f
-Cdn dn 0 4f
-Cdnb dnb 0 4f
+* pump switches at the pump's sizes, 40 uA units, both branches held at mid-range vc
+* The switch gates see their own Miller charge this way, which a plain capacitor misses.
+Vvc vc 0 0.9
+Ipb pbias 0 40u
+XLPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XLPU su pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XLSU1 vc upb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XLSU2 vc up su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+Inb vdd nbias 40u
+XLNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XLNU sd nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XLSD1 vc dn sd 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XLSD2 vc dnb sd 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+
+* wires to the pump
+Cup up 0 2f
+Cupb upb 0 2f
+Cdn dn 0 2f
+Cdnb dnb 0 2f
 
 * flag receivers
 Xrxu 0 up_wide 0 0 vdd vdd rxu sky130_fd_sc_hd__dfxtp_1
@@ -92,13 +106,14 @@ else
   let up_dnb_fall_ps = (t_uf - t_dbr)*1e12
   let dn_upb_rise_ps = (t_dr - t_ubf)*1e12
   let dn_upb_fall_ps = (t_df - t_ubr)*1e12
-  let up_dnb_skew_ps = up_dnb_rise_ps
+  * skews are magnitudes of the worse edge, and the signed edges are printed below
+  let up_dnb_skew_ps = abs(up_dnb_rise_ps)
   if abs(up_dnb_fall_ps) gt abs(up_dnb_rise_ps)
-    let up_dnb_skew_ps = up_dnb_fall_ps
+    let up_dnb_skew_ps = abs(up_dnb_fall_ps)
   end
-  let dn_upb_skew_ps = dn_upb_rise_ps
+  let dn_upb_skew_ps = abs(dn_upb_rise_ps)
   if abs(dn_upb_fall_ps) gt abs(dn_upb_rise_ps)
-    let dn_upb_skew_ps = dn_upb_fall_ps
+    let dn_upb_skew_ps = abs(dn_upb_fall_ps)
   end
   let up_dn_skew_ps = (t_ur - t_dr)*1e12
   print reset_pulse_ps dead_time_ps up_dnb_skew_ps dn_upb_skew_ps

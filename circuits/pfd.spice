@@ -28,50 +28,48 @@ XMD7 qbd fed d3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XMD8 d3 yd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-stack with the clock device
 
 * reset: nor of qbu and qbd, halves swapped so both inputs see the same stack
-XMN1 n1 qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ nor pull-up, reset delay
-XMN2 rst qbd n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ swapped stack half
-XMN3 n2 qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ nor pull-up, reset delay
-XMN4 rst qbu n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ swapped stack half
+XMN1 n1 qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ nor pull-up, sets the reset pulse, ss held under 150 ps
+XMN2 rst qbd n1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ swapped stack half
+XMN3 n2 qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ nor pull-up, sets the reset pulse, ss held under 150 ps
+XMN4 rst qbu n2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ swapped stack half
 XMN5 rst qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, release edge
 XMN6 rst qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, release edge
 
 * switch drives
-* up leaves through three inverters and upb through two plus a pass gate, so the pair
-* switches together. The c-stage widths were trimmed at tt against the skew figures.
-XMPap Pa qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise skew trim, tt
-XMPan Pa qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall skew trim, tt
-XMPbp Pm Pa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the final stage
-XMPbn Pm Pa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the final stage
-XMPcp Pk qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ rise skew trim, tt
-XMPcn Pk qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fall skew trim, tt
-XMPtp Pj vss Pk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate stands in for one inversion
-XMPtn Pj vdd Pk vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, falling edges
-XMPep Pj Pm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pulls the pair together
-XMPen Pj Pm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMPfp Pm Pj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMPfn Pm Pj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMPgp up Pm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 fF switch gate in about 20 ps
-XMPgn up Pm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 fF switch gate
-XMPhp upb Pj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the g stage
-XMPhn upb Pj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the g stage
+* up and dn leave qb through three inverters and upb and dnb through four, so both paths are
+* plain inverters and track over the corners, which a pass gate in the complement did not.
+* The b, c and e widths were trimmed against the up and dnb skew at tt, ss and ff with the
+* pump's switches as the load.
+XMPap Pa qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first of three, light load on qb
+XMPan Pa qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ first of three
+XMPbp Pm Pa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.84 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ sets the falling edge of up
+XMPbn Pm Pa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.82 nf=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22 $ sets the rising edge of up
+XMPgp up Pm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump switch gate in about 20 ps
+XMPgn up Pm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
+XMPcp Pk qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.07 nf=1 ad=1.47 as=1.47 pd=10.72 ps=10.72 $ sets the falling edge of upb
+XMPcn Pk qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.56 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ sets the rising edge of upb
+XMPdp Pl Pk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast stage, keeps the edges sharp
+XMPdn Pl Pk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stage
+XMPep Pj Pl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ with c, falling edge of upb
+XMPen Pj Pl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.49 nf=1 ad=1.302 as=1.302 pd=9.56 ps=9.56 $ with c, rising edge of upb
+XMPhp upb Pj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the g stage
+XMPhn upb Pj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the g stage
+XMQap Qa qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first of three, light load on qb
+XMQan Qa qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ first of three
+XMQbp Qm Qa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.34 nf=1 ad=0.6786 as=0.6786 pd=5.26 ps=5.26 $ sets the falling edge of dn
+XMQbn Qm Qa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.87 nf=1 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 $ sets the rising edge of dn
+XMQgp dn Qm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump switch gate in about 20 ps
+XMQgn dn Qm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
+XMQcp Qk qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.94 nf=1 ad=1.143 as=1.143 pd=8.46 ps=8.46 $ sets the falling edge of dnb
+XMQcn Qk qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets the rising edge of dnb
+XMQdp Ql Qk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast stage, keeps the edges sharp
+XMQdn Ql Qk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stage
+XMQep Qj Ql vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.7 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ with c, falling edge of dnb
+XMQen Qj Ql vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.12 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ with c, rising edge of dnb
+XMQhp dnb Qj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the g stage
+XMQhn dnb Qj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the g stage
 XMPrp qup qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flag tap, light load on qb
 XMPrn qup qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag tap
-XMQap Qa qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise skew trim, tt
-XMQan Qa qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall skew trim, tt
-XMQbp Qm Qa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the final stage
-XMQbn Qm Qa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the final stage
-XMQcp Qk qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ rise skew trim, tt
-XMQcn Qk qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fall skew trim, tt
-XMQtp Qj vss Qk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate stands in for one inversion
-XMQtn Qj vdd Qk vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, falling edges
-XMQep Qj Qm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, pulls the pair together
-XMQen Qj Qm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMQfp Qm Qj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMQfn Qm Qj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMQgp dn Qm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 fF switch gate in about 20 ps
-XMQgn dn Qm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 fF switch gate
-XMQhp dnb Qj vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the g stage
-XMQhn dnb Qj vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the g stage
 XMQrp qdn qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flag tap, light load on qb
 XMQrn qdn qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag tap
 
