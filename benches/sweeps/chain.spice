@@ -7,7 +7,9 @@ chain sweep: regenerative cell sizes against swing, delay and the fully-on floor
 .param starve_pw=4 starve_pl=0.35 starve_nw=2 starve_nl=0.25 stage2_scale=5 aux_scale=1
 .param keep1_n=0.63 keep1_p=0.63 keep1_l=0.15 keep2_n=0.42 keep2_p=0.42 keep2_l=0.15
 .param keep_scale=0.8 keep2_scale=keep_scale keep_pl=starve_pl keep_nl=starve_nl
+.param keep1_pscale=keep_scale keep1_nscale=keep_scale
 .param iref=20u auxv=0 fin=800e6 fullon=0 keepband=0
+.param aux2t=0 ideal=0 ideal_edge=50p keep_on=0 nratio=1
 
 * which runs, and the first current of each
 .param run800=1 run546=1 run630=1 run574=1 ilow800=22 ilow546=13.2 ilow574=20 istep=1.12 points=7 dump=0
@@ -51,8 +53,8 @@ XMI1C midp inn rail1n vss sky130_fd_pr__nfet_01v8 L=0.15 W={stage1_n} nf=1 ad={0
 XMI1D midp inn rail1p vdd sky130_fd_pr__pfet_01v8 L=0.15 W={stage1_p} nf=1 ad={0.29*stage1_p} as={0.29*stage1_p} pd={2*stage1_p+0.58} ps={2*stage1_p+0.58}
 
 * stage 1 keepers and their starving pair
-XMK1P keep1p vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt L={keep_pl} W={keep_scale*starve_pw} nf=1 ad={0.29*keep_scale*starve_pw} as={0.29*keep_scale*starve_pw} pd={2*keep_scale*starve_pw+0.58} ps={2*keep_scale*starve_pw+0.58}
-XMK1N keep1n vbnk vss vss sky130_fd_pr__nfet_01v8 L={keep_nl} W={keep_scale*starve_nw} nf=1 ad={0.29*keep_scale*starve_nw} as={0.29*keep_scale*starve_nw} pd={2*keep_scale*starve_nw+0.58} ps={2*keep_scale*starve_nw+0.58}
+XMK1P keep1p vbpk vdd vdd sky130_fd_pr__pfet_01v8_lvt L={keep_pl} W={keep1_pscale*starve_pw} nf=1 ad={0.29*keep1_pscale*starve_pw} as={0.29*keep1_pscale*starve_pw} pd={2*keep1_pscale*starve_pw+0.58} ps={2*keep1_pscale*starve_pw+0.58}
+XMK1N keep1n vbnk vss vss sky130_fd_pr__nfet_01v8 L={keep_nl} W={keep1_nscale*starve_nw} nf=1 ad={0.29*keep1_nscale*starve_nw} as={0.29*keep1_nscale*starve_nw} pd={2*keep1_nscale*starve_nw+0.58} ps={2*keep1_nscale*starve_nw+0.58}
 XMK1A midn gate1a keep1n vss sky130_fd_pr__nfet_01v8 L={keep1_l} W={keep1_n} nf=1 ad={0.29*keep1_n} as={0.29*keep1_n} pd={2*keep1_n+0.58} ps={2*keep1_n+0.58}
 XMK1B midn gate1b keep1p vdd sky130_fd_pr__pfet_01v8 L={keep1_l} W={keep1_p} nf=1 ad={0.29*keep1_p} as={0.29*keep1_p} pd={2*keep1_p+0.58} ps={2*keep1_p+0.58}
 XMK1C midp gate1c keep1n vss sky130_fd_pr__nfet_01v8 L={keep1_l} W={keep1_n} nf=1 ad={0.29*keep1_n} as={0.29*keep1_n} pd={2*keep1_n+0.58} ps={2*keep1_n+0.58}
@@ -102,17 +104,22 @@ Vdd vdd 0 {vdd}
 * The buffers stand in for the bias generator, and fullon puts both starving gates at the rails.
 Irefp vbpd 0 {iref}
 XDP vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt L={starve_pl} W={starve_pw} nf=1 ad={0.29*starve_pw} as={0.29*starve_pw} pd={2*starve_pw+0.58} ps={2*starve_pw+0.58}
-Irefn vdd vbnd {iref}
+* nratio sets the n current against the p, as the real generator's split does at ss and ff
+Irefn vdd vbnd {iref*nratio}
 XDN vbnd vbnd 0 0 sky130_fd_pr__nfet_01v8 L={starve_nl} W={starve_nw} nf=1 ad={0.29*starve_nw} as={0.29*starve_nw} pd={2*starve_nw+0.58} ps={2*starve_nw+0.58}
 Bvbp vbp 0 V = {fullon} > 0.5 ? 0 : v(vbpd)
 Bvbn vbn 0 V = {fullon} > 0.5 ? v(vdd) : v(vbnd)
 
 * keeper legs, switched off in the T band when keepband is set
-Bvbpk vbpk 0 V = {keepband*auxv} > 0.9 ? v(vdd) : v(vbp)
-Bvbnk vbnk 0 V = {keepband*auxv} > 0.9 ? 0 : v(vbn)
+* keep_on holds the keeper legs off until the line runs, to see whether a start from rest is what
+* latches a line with strong keepers.
+Vkon kon 0 pwl(0 {keep_on > 0 ? 1 : 0} {keep_on + 1p} {keep_on > 0 ? 1 : 0} {keep_on + 0.2n} 0)
+Bvbpk vbpk 0 V = {keepband*auxv} > 0.9 ? v(vdd) : v(vbp) + (v(vdd) - v(vbp)) * v(kon)
+Bvbnk vbnk 0 V = {keepband*auxv} > 0.9 ? 0 : v(vbn) * (1 - v(kon))
 
 * band level
-Vaux aux 0 {auxv}
+* aux2t turns the auxiliary legs on in the 2T runs too, as a check on how a reported cell was biased.
+Vaux aux 0 {max(auxv, aux2t)}
 
 * input through the real clkin, as in the line
 * A buffer pair as the drive put about 70 ps of duty error on the front dummy, which the cells
@@ -120,7 +127,15 @@ Vaux aux 0 {auxv}
 Vck cksrc 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/fin-40p} {1/fin})
 Rck cksrc clk_in 50
 Ven clk_en 0 {vdd}
-Xclkin clk_in clk_en ckb ckbn vdd 0 clkin
+Xclkin clk_in clk_en ckbc ckbnc vdd 0 clkin
+
+* ideal differential drive in place of clkin, when ideal is set
+Vdrp drp 0 pulse(0 {vdd} 0.2n {ideal_edge} {ideal_edge} {0.5/fin-ideal_edge} {1/fin})
+Vdrn drn 0 pulse({vdd} 0 0.2n {ideal_edge} {ideal_edge} {0.5/fin-ideal_edge} {1/fin})
+Rckc ckbc ckb {ideal > 0.5 ? 1g : 1m}
+Rckcn ckbnc ckbn {ideal > 0.5 ? 1g : 1m}
+Rckd drp ckb {ideal > 0.5 ? 1m : 1g}
+Rckdn drn ckbn {ideal > 0.5 ? 1m : 1g}
 
 * keeper offsets of every cell
 .param sf_1a=0 sf_1b=0 sf_1c=0 sf_1d=0 s0_1a=0 s0_1b=0 s0_1c=0 s0_1d=0 s1_1a=0 s1_1b=0 s1_1c=0 s1_1d=0 s2_1a=0 s2_1b=0 s2_1c=0 s2_1d=0 s3_1a=0 s3_1b=0 s3_1c=0 s3_1d=0 s4_1a=0 s4_1b=0 s4_1c=0 s4_1d=0 s5_1a=0 s5_1b=0 s5_1c=0 s5_1d=0 s6_1a=0 s6_1b=0 s6_1c=0 s6_1d=0
@@ -352,6 +367,29 @@ foreach run $plan
         let outworst = pct
       end
     end
+    * swing of each cell, mid and output nodes together, to see where along the line it is lost
+    set cellswing = ""
+    foreach index 1 2 3 4 5
+      let worst = 100
+      set cellname = xc$index
+      set tapname = c$index
+      set midn = "{$cellname}.midn"
+      set midp = "{$cellname}.midp"
+      set outp = "{$tapname}p"
+      set outn = "{$tapname}n"
+      foreach node $midn $midp $outp $outn
+        let hi = -1
+        let lo = -1
+        meas tran hi max v($node) from=$&twin
+        meas tran lo min v($node) from=$&twin
+        let pct = (hi - lo) / v(vdd)[0] * 100
+        if pct < worst
+          let worst = pct
+        end
+      end
+      let rounded = floor(worst * 10 + 0.5) / 10
+      set cellswing = "$cellswing $&rounded"
+    end
     let cell = -1
     if edges = 2
       let cell = dsum / 2 * 1e12
@@ -363,6 +401,7 @@ foreach run $plan
       wrdata chain_f{$run}_i{$irnow}.txt ckb ckbn fp fn c0p c0n c1p c1n c2p c2n xc3.midn xc3.midp c3p c3n xc3.rail1n xc3.rail1p xc3.keep1n xc3.keep1p xc3.rail2n xc3.rail2p xc3.keep2n xc3.keep2p
     end
     echo f$run i $irnow uA: cell $&cell ps, mid swing $&midworst %, out swing $&outworst %, supply $&supply uA
+    echo f$run i $irnow uA: swing of cells 1 to 5:$cellswing %
     destroy all
     let ir = ir * istep
   end

@@ -24,6 +24,34 @@ early and the pulse shortens again), and the line died at 430 to 470 ps whatever
 (tt, build/cell/dump36_k050_tt). The sweep now drives the line through clkin from a 50 ohm
 source, as the line bench does, which moved the limit of the same cell from 465 to 498 ps.
 
+## The held-out study against the chain sweep
+
+**Neither the drive nor the start from rest explains why the study's cell stops here.** The
+study reported 90% swing at 800 MHz up to 576 ps at tt with keeper pairs at 1.5 times the stage
+current. We ran its stated sizes in the chain sweep (starving devices p lvt 2/0.35 and n 1/0.25,
+stage 2 five times, stage 1 inverters 0.84/1.68, stage 2 1.26/2.52, keepers 0.63/0.15 on the mid
+and output nodes, keeper pairs 1.5 times) at 800 MHz and tt, and changed one thing at a time.
+
+| variant | highest current that stops the line | lowest that runs, cell and worst swing | run |
+|---|---|---|---|
+| drive through clkin from 50 ohm | 42.9 uA | 45.5 uA, crossings out of step (653 ps), 91.9%; 48.2 uA, 505 ps, 94.3% | build/cell/why15_clkin_tt |
+| ideal differential drive, 50 ps edges | 42.9 uA | 45.5 uA, 526 ps, 90.1% | build/cell/why15_ideal_tt |
+| keeper legs held off for the first 4 ns | 44.1 uA | 47.6 uA, 510 ps, 93.9% | build/cell/why15_keepon_tt |
+| auxiliary legs on, so keeper pairs at 0.75 of the stage | 20.6 uA (41 uA a stage) | 22.2 uA (44 uA a stage), crossings out of step, 92.1% | build/cell/why15_aux_tt |
+
+The ideal drive moves the limit by less than one current step, so clkin is not the cause. With
+the keepers held off the line starts and then dies once they come on: at 44.1 uA cells 1 to 5
+swung 90.5, 88.7, 32.5, 0 and 0%, so the loss grows along the line and a start from rest plays no
+part. With the auxiliary legs on (a study that counted the stage current with both legs would
+have built this) the line stops at about the same stage current. In every variant the limit
+is 505 to 526 ps, below the 555 ps of our own candidate, and the 576 ps of the study cannot be reached from the
+sizes it states. The difference lies in something the study does not give, so we no longer size
+from its figures.
+
+The same set of runs showed that a cell that cannot finish its swing does not stop in place. Its
+short pulse reaches the next cell with less time to swing, so the loss grows from cell to cell
+and the line dies within three cells, which is why every limit in this file is a cliff.
+
 ## Mid node
 
 **The mid node limited every sizing.** With stage 2 inverters 1.26/2.52 the stage 2 gates are
@@ -130,6 +158,156 @@ A low-threshold stage 1 pfet (pfet_01v8_lvt 1.26/0.35 or 1.68/0.35 in place of 2
 stop the stage 1 rail sagging to about 1.06 V, made the cell faster at a given current but not
 better at a given delay: at 546 MHz, tt, the 90% limit fell to about 710 and 665 ps, and the
 fully-on cell went from 201 to 223 ps (build/cell/K_lvt126_tt, K_lvt168_tt).
+
+**Stronger keepers on the mid node latch the line at ff on the real bias.** In the chain sweep at
+546 MHz (ideal bias, tt unless marked) we tried the mid keepers alone. The sweep runs only 16 ns,
+about nine cycles at 546 MHz, and the line delay is still drifting by then (cell 3's half periods
+added up to 1945 ps against 1832 ps in build/cell/c546_base_tt), so these runs rank the sizings and
+do not give limits.
+
+| mid node change | near the limit | 90% limit | run |
+|---|---|---|---|
+| none (candidate) | 794 ps 85.8%, 758 ps 90.1% | about 757 ps | build/cell/c546_base_tt |
+| keeper pairs 0.9 times, output pairs 0.8 | 814 ps 88.2%, 749 ps 92.2% | about 785 ps | build/cell/c546_k09_tt |
+| p keepers 1.26/0.15 | 794 ps 88.8%, 739 ps 92.5% | about 775 ps | build/cell/c546_kp126_tt |
+| stage 1 pfets 3.36/0.15 | 808 ps 84.2%, 757 ps 89.3% | about 745 ps | build/cell/c546_s1p336_tt |
+| pairs 0.9 times and p keepers 1.26 | 810 ps 90.0%; ff 786 ps 89.9% | about 810 ps | build/cell/c546_combo_tt, _ff |
+| pairs 0.95 times and p keepers 1.26 | 794 ps 91.8%; ff 782 ps 91.7% | above 800 ps, with points out of step | build/cell/c546_k095_tt, _ff |
+
+A p keeper of twice the n keeper's width helps because the p keeper is what lags its own starving
+current, and the mid node's top is the slow end. On the swing bench at ff, though, the sizing with
+pairs at 0.9 times and 1.26 p keepers switched only now and then near 550 ps at 800 MHz and ran out
+of checks at 541 ps, and at 546 MHz it did not switch from VC 0.9 to 1.05 V (870 ps at 1.095 V, run
+stopped there, build/cell/swing_combo_ff). The 1.26 p keepers alone at 0.8 times gave 89.3% at
+800 MHz (547 ps) and at 546 MHz switched only now and then from VC 0.85 to 1.05 V, so the trim
+ended with a stopped line (build/cell/swing_kp126_ff). At ff, code 0 and low VC the real generator
+gives the n devices about 1.16 times the p current (build/range/sw_old_ff), so a keeper pair at 0.9 times acts as about
+1.04 times against the rising mid node, and that node latches.
+
+**Rail capacitance sets the low-current limit.** With half-width starving devices (p lvt 2/0.35,
+n 1/0.25, every leg, switch and keeper pair halved with them, inverters and keepers unchanged) the
+chain sweep's 546 MHz limit moved from about 757 to 815 ps at tt and from about 710 to 815 ps at ff,
+and the cell needed 20 uA instead of 14.5 uA for 810 ps (build/cell/c546_narrow2_tt,
+c546_narrow2_ff). We read this as the rail's own charge. The drains of the starving device and
+the auxiliary leg hold charge on the rail, which every edge draws at once whatever the bias, so at
+low current the node starts early and then finishes at the starved rate. Halving the widths halves
+that charge at the same current. Halving stage 2 alone (2.5 times stage 1) lost the output node
+instead (88.1% at 761 ps, build/cell/c546_s2half_tt). At ss the half-width cell gave 89.8% at
+796 ps at 546 MHz and 91.1% at 548 ps at 800 MHz (build/cell/c546_narrow_ss, c800_narrow_ss), and
+fully on at ss, T band, 288 ps against 259 ps for the candidate (build/cell/fullon_narrow_ss,
+fullon_base_ss).
+
+**The half-width cell on the swing bench missed swing_546 at ss and the T band's top.** The
+half-width cell above, with the bias diodes halved to match (XMD1 0.77 um, the range legs at
+L 0.7, XMD1D 1.1 um), gave the following on the swing bench (build/cell/half_swing_tt, _ss, _ff).
+
+| corner | swing_800 | swing_546 |
+|---|---|---|
+| tt | no figure: the trim ran out of its 30 checks at 560 ps, where the swing was 91.3% | 90.2% (809 ps) |
+| ss | 90.5% (547 ps) | 89.2% (807 ps) |
+| ff | 91.7% (547 ps) | 90.3% (810 ps) |
+
+At ff the 546 MHz trim lost every edge once, at VC 0.62 V. At ss the worst node was the mid node,
+whose top stopped 130 mV short of the supply and whose bottom stopped 56 mV above ground, while the
+outputs swung 94.8% (build/cell/diag_ss_half, a copy of the swing deck that prints every node).
+The narrow starving devices also cost the T band's top at ss. In a copy of the swing deck run in
+the T band at code 3 and 600 MHz, where the trim ends at VC 1.31 V, the cell took 370 ps against
+332 ps for the full-width cell (build/cell/tb_ss_half, tb_ss_old), which is about 540 MHz against
+the 574 MHz of t_band_top. The same copy gives 332 ps where the line bench gave 328 ps for the
+full-width cell, so it ranks the T band's top well enough.
+
+**The auxiliary leg's switch on the rail side and two-finger rail devices met both swing rows.** With the
+switch between the supply and the leg, the leg's device stays on when the switch is off in the 2T
+band. Its channel and both its junctions then hang on the rail next to the starving device's
+drain. With the switch between the rail and the leg, the rail sees only the switch's drain. We
+also drew every device whose drain sits on a rail (the starving devices, the switches and the
+keepers' starving devices) as two fingers around one drain, which halves the rail's junction. The
+widths, the bias generator and every other device stay as in the full-width cell. The table gives
+the worst node swings at 546 MHz and ss on the deck copy that prints every node, and the T-band
+cell at VC 1.31 V, ss, from the copy described above.
+
+| cell | mid swing, 546 MHz, ss | output swing | T-band cell at VC 1.31 V, ss | runs (build/cell/) |
+|---|---|---|---|---|
+| full width | 86.2% (swing bench) | | 332 ps | swing_A2_ss, tb_ss_old |
+| half width | 89.2% | 94.8% | 370 ps | diag_ss_half, tb_ss_half |
+| half width, stage 2 at 4 times stage 1 | 89.8% | 92.9% | not run | diag_ss_s2x4 |
+| half width, mid p keepers 1.26/0.15 | 89.4% | 95.8% | not run | diag_ss_kp126 |
+| half width, vbn diode XMD3 0.84 um | 89.4% | 95.2% | not run | diag_ss_d3084 |
+| half width, vbn copy XMD2 1.3 um | 83.7% | 88.5% | not run | diag_ss_d213 |
+| half width, switch on the rail side | 91.9% | 95.7% | 359 ps | diag_ss_halfswap, tb_ss_halfswap |
+| full width, switch on the rail side | 87.6% | 94.1% | 317 ps | diag_ss_oldswap, tb_ss_oldswap |
+| full width, switch on the rail side, rail devices on two fingers | 91.6% | 96.5% | 320 ps | diag_ss_oldswapfold, tb_ss_oldswapfold |
+| as above, inverters also on two fingers | 90.8% | 94.2% | 313 ps | diag_ss_oldsfi, tb_ss_oldsfi |
+
+We carried the last but one to the benches, because it keeps the full-width cell's T-band top and
+the most swing at 546 MHz. Folding the inverters as well shortens the T-band cell by 7 ps, but their smaller drain
+moves the balance between the mid and output nodes and costs 0.8 points at 546 MHz. Note that a
+two-finger device uses the kit's bin for half its width, which moved the stage currents by a few
+percent at equal gate voltage (DC, build/cell/biasdc/nf.sp). On the swing bench this cell gave the
+following (build/cell/sf_swing_tt, _ss, _ff).
+
+| corner | swing_800 | swing_546 | CPU time |
+|---|---|---|---|
+| tt | 94.7% (552 ps, VC 0.74 V) | 91.9% (805 ps, VC 0.96 V) | 112 s |
+| ss | 93.7% (550 ps, VC 1.02 V) | 91.6% (808 ps, VC 0.97 V) | 163 s |
+| ff | 93.2% (547 ps, VC 0.56 V) | 90.3% (810 ps, VC 0.87 V) | 243 s |
+
+At ff the 546 MHz point sits close to the switching limit. At VC 0.855 V the trim read 811, 758,
+935 and 766 ps on successive checks and then lost every edge, and it settled only at VC 0.87 V.
+The loop must therefore not overshoot past 810 ps at ff and code 0, and the 0.3-point margin of
+swing_546 at ff is the smallest of the six figures. The 800 MHz trim at ss took 28 of its 30 checks,
+because the delay creeps for tens of ns after each VC step.
+
+**The same change moved both bands' delay curves, so the line bench fails with it.** With the
+auxiliary leg cut off from the rail, the 2T-band cell follows its current much more closely and
+is longer at every VC, while the T-band cell got shorter. We think the leg's internal node, which
+now reaches the rail through the closed switch in the T band, adds to the rail's charge there. On
+the line bench at tt (build/cell/sf_line_tt, 507 CPU seconds) the cell at code 0 moved as follows
+against the present cell (build/signoff/quorum_taps/spec/line/tt of the main checkout).
+
+| band, code 0 | VC 0.3 V | VC 0.8 V | VC 1.4 V | VC 1.5 V |
+|---|---|---|---|---|
+| 2T, present cell | 948 ps | 688 ps | 400 ps | 355 ps |
+| 2T, this cell | 1128 ps | 878 ps | 548 ps | 481 ps |
+| T, present cell | 681 ps | 552 ps | 390 ps | 352 ps |
+| T, this cell | 452 ps | 393 ps | 319 ps | 301 ps |
+
+The tt rows were t_band_top 820.7 MHz, t_band_bottom 442.4 MHz (missed, against at most 400),
+t2_band_top 1063.8 MHz, t2_band_bottom 354.5 MHz, gain_ratio 2.03, cell_match 7.98 ps and
+rise_fall 47.0%. At ss and ff the 2T-band point at code 0, VC 0.3 V and 400 MHz lies beyond the
+line's switching limit (a cell of about 1.1 ns at ff and longer at ss, against the 1 ns of 0.4 T
+at 400 MHz). A copy of the swing deck held there at ss read 921 ps for the present cell and about
+1.6 ns, with the nodes no longer swinging fully, for this one (build/cell/le_ss_t2_old,
+le_ss_t2_sf). On the line bench that point loses edges, some of the deck's measures find nothing, and signoff then
+voids every figure of the run (build/cell/sf_line_ss, 460 CPU seconds, and sf_line_ff, 1708 CPU
+seconds). The post step run by hand gives the T band's figures, which signoff does not count.
+
+| corner | t_fmax_mhz | t_fmin_mhz | t_gain_ratio | cell_spread_ps | what the post step reports at the 2T point |
+|---|---|---|---|---|---|
+| ss | 631.7 | 350.4 | 1.95 | 6.64 | an edge is missing |
+| ff | 1080.5 | 655.1 | 1.90 | 11.4 | the delay still moves by 6.3% over its last two cycles |
+
+These are in build/cell/sf_line_ss/post_by_hand.txt and sf_line_ff/post_by_hand.txt. At ff the T
+band's bottom check failed on swing from VC 0.3 to 0.55 V (87.9% at VC 0.3 V and 604 MHz), so
+the band's bottom there is far above the 400 MHz it must reach.
+
+So the cell cannot be taken with the present bias generator. The 2T band needs more current at
+its long end (its code 0 at VC 0.3 V must stay under 0.4 T at 400 MHz, that is under 1 ns at ss
+and ff), and the T band at code 0 needs less current or a smaller node behind the switch. Note that
+narrowing the diodes for more 2T current raises the current of the vbn copy XMD2, which already
+takes the supply to 158.7 uA of 170 at ff. The cell is not taken, and circuits/dcell.spice keeps
+the present one.
+
+**The T band's speed-up comes from the switch's place, and a narrower switch costs the T band's
+top.** In a copy of the swing deck run in the T band at code 0, 300 MHz and VC 0.3 V (tt), the cell
+took 533 ps with the present cell, 376 ps with the switch moved to the rail side alone, 383 ps
+with the rail devices also on two fingers, and 384 ps with the leg's device on two fingers as well
+(build/cell/le_tt_t_old_cells_tt, le_tt_t_old_swap_tt, le_tt_t_sf_cells_tt, le_tt_t_sf_foldaux_tt).
+The leg's own drain is therefore not what speeds it up. Switches of a quarter of the width (p 1 um,
+n 0.84 um in stage 1 and five times that in stage 2) brought the same cell back to 544 ps and gave
+93.7% at 546 MHz and ss (VC 1.06 V), but the T-band cell at VC 1.31 V and ss went from 320 to
+348 ps, about 574 MHz and so at the t_band_top limit (build/cell/le_tt_t_sf_sw1, diag_ss_sf_sw1,
+tb_ss_sf_sw1). That sizing went through neither the swing bench nor the line bench.
 
 ## Bias generator
 
