@@ -641,10 +641,10 @@ def gain_at_overshoot(
 
 TYPED = {
     "tt": dict(
-        # model bench run at tt (build/logic2/model_tt2), schematic: line tables from the table mode
-        # on its header and cells (build/logic2/table_tt2) and stop point from the run itself; pump,
-        # capacitor, reset pulse, leak and windows from its blocks deck on the present pump and loop
-        # capacitor (build/logic2/blocks_tt)
+        # model bench run at tt (build/model/model_tt), schematic, on the 40 and 50 uA pump and the
+        # 1.25 pF loop capacitor: pump, capacitor, reset pulse, leak and windows from its blocks
+        # deck, stop point from the run itself; line tables and lags from the table mode on the same
+        # line circuits (build/logic2/table_tt2)
         vdd=1.8,
         vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8],
         # line decks at 400 MHz at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated onto the grid (ps),
@@ -687,26 +687,26 @@ TYPED = {
         ],
         # blocks deck, pump held up or down (DC, uA)
         i_up_t=[
-            25.03, 25.03, 25.02, 25.01, 24.98, 24.95, 24.90, 24.84,
-            24.75, 24.64, 24.47, 24.16, 23.20, 19.20, 11.07, -0.00,
+            51.73, 51.71, 51.70, 51.67, 51.62, 51.55, 51.45, 51.31,
+            51.13, 50.89, 50.54, 49.90, 47.72, 39.09, 22.39, -0.01,
         ],
         i_dn_t=[
-            24.91, 24.93, 24.94, 24.93, 24.92, 24.89, 24.85, 24.79,
-            24.70, 24.56, 24.33, 23.94, 23.43, 23.14, 23.04, 22.99,
+            51.45, 51.56, 51.62, 51.64, 51.60, 51.54, 51.43, 51.28,
+            51.08, 50.83, 50.49, 49.96, 49.18, 48.59, 48.35, 48.25,
         ],
         i_up_2t=[
-            20.06, 20.05, 20.05, 20.04, 20.02, 19.99, 19.95, 19.90,
-            19.84, 19.75, 19.63, 19.43, 18.89, 16.33, 9.75, -0.00,
+            40.12, 40.11, 40.10, 40.07, 40.04, 39.98, 39.91, 39.80,
+            39.67, 39.50, 39.26, 38.85, 37.78, 32.66, 19.49, -0.01,
         ],
         i_dn_2t=[
-            20.02, 20.04, 20.05, 20.05, 20.03, 20.01, 19.97, 19.92,
-            19.85, 19.76, 19.65, 19.50, 19.34, 19.23, 19.18, 19.16,
+            40.02, 40.07, 40.09, 40.08, 40.05, 40.00, 39.92, 39.80,
+            39.64, 39.47, 39.24, 38.94, 38.60, 38.38, 38.29, 38.25,
         ],
         # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA), flag windows (ps); lag
         # of a step from 0.3 to 0.6 V at code 2 in each band (ns); stop point from the model bench
-        c_loop=0.6402,
+        c_loop=1.268,
         reset_pulse=112.5,
-        leak=-2.949,
+        leak=-2.953,
         lag_t=16.08,
         lag_2t=18.06,
         window_up=59.3,
@@ -715,11 +715,11 @@ TYPED = {
         stop_2t=0.856,
     ),
     "ss": dict(
-        # model bench run at ss (build/logic2/model_ss2), schematic: T band from the table mode
-        # on its header and cells (build/logic2/table_ss2), 2T band from build/logic2/table_ss
-        # (the same 2T circuits, before the T-band code 0 leg); pump, capacitor, reset pulse, leak
-        # and windows from its blocks deck on the present pump and loop capacitor
-        # (build/logic2/blocks_ss); the line switched at every point, so no stop point
+        # model bench run at ss (build/model/model_ss), schematic, on the 40 and 50 uA pump and the
+        # 1.25 pF loop capacitor: pump, capacitor, reset pulse, leak and windows from its blocks
+        # deck; the line switched at every point, so no stop point. Line tables and lags from the
+        # table mode on the same line circuits, the T band from build/logic2/table_ss2 and the 2T
+        # band from build/logic2/table_ss (the same 2T circuits, before the T-band code 0 leg)
         vdd=1.71,
         vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.71],
         # line decks at 400 MHz at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated onto the grid (ps),
@@ -762,26 +762,26 @@ TYPED = {
         ],
         # blocks deck, pump held up or down (DC, uA)
         i_up_t=[
-            26.11, 26.10, 26.09, 26.06, 26.03, 25.97, 25.90, 25.79,
-            25.63, 25.33, 24.56, 22.04, 16.98, 9.82, -0.02,
+            53.82, 53.80, 53.77, 53.72, 53.65, 53.54, 53.38, 53.15,
+            52.81, 52.18, 50.45, 45.00, 34.50, 19.88, -0.06,
         ],
         i_dn_t=[
-            26.00, 26.01, 26.00, 25.98, 25.95, 25.89, 25.79, 25.61,
-            25.24, 24.39, 22.74, 20.98, 19.96, 19.53, 19.35,
+            53.83, 53.99, 54.04, 54.03, 53.97, 53.86, 53.69, 53.45,
+            53.10, 52.50, 51.06, 48.16, 45.74, 44.63, 44.18,
         ],
         i_up_2t=[
-            20.95, 20.94, 20.93, 20.92, 20.89, 20.85, 20.79, 20.72,
-            20.60, 20.43, 20.03, 18.63, 14.85, 8.77, -0.02,
+            41.96, 41.94, 41.92, 41.89, 41.83, 41.75, 41.64, 41.48,
+            41.26, 40.90, 40.10, 37.30, 29.74, 17.56, -0.06,
         ],
         i_dn_2t=[
-            20.99, 21.02, 21.03, 21.03, 21.01, 20.97, 20.92, 20.85,
-            20.74, 20.57, 20.23, 19.49, 18.68, 18.26, 18.09,
+            42.03, 42.08, 42.09, 42.07, 42.01, 41.93, 41.81, 41.64,
+            41.41, 41.07, 40.41, 39.00, 37.43, 36.62, 36.28,
         ],
         # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA), flag windows (ps); lag
         # of a step from 0.3 to 0.6 V at code 2 in each band (ns); stop point from the model bench
-        c_loop=0.7211,
+        c_loop=1.4242,
         reset_pulse=135.7,
-        leak=28.168,
+        leak=63.833,
         lag_t=18.93,
         lag_2t=23.95,
         window_up=87.2,
@@ -790,11 +790,11 @@ TYPED = {
         stop_2t=None,
     ),
     "ff": dict(
-        # model bench run at ff (build/logic2/model_ff2), schematic: T band from the table mode
-        # on its header and cells (build/logic2/table_ff2); 2T band and its lag from
-        # build/model/table_ff_2t (the same 2T circuits); pump, capacitor, reset pulse, leak and
-        # windows from its blocks deck on the present pump and loop capacitor
-        # (build/logic2/blocks_ff); no table point stopped, so no stop point
+        # model bench run at ff (build/model/model_ff), schematic, on the 40 and 50 uA pump and the
+        # 1.25 pF loop capacitor: pump, capacitor, reset pulse, leak and windows from its blocks
+        # deck, stop point from the run itself (2T band at 546 MHz, code 0, 0.3 V). Line tables and
+        # lags from the table mode on the same line circuits, the T band from
+        # build/logic2/table_ff2 and the 2T band with its lag from build/model/table_ff_2t
         vdd=1.89,
         vc=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.89],
         # line decks at 400 MHz at 0.3, 0.6, 0.9, 1.2 V and VDD, interpolated onto the grid (ps),
@@ -845,36 +845,36 @@ TYPED = {
         ],
         # blocks deck, pump held up or down (DC, uA)
         i_up_t=[
-            25.13, 25.12, 25.11, 25.10, 25.08, 25.05, 25.01, 24.96,
-            24.89, 24.80, 24.70, 24.55, 24.32, 23.80, 21.09, 12.22,
+            52.38, 52.37, 52.35, 52.33, 52.29, 52.23, 52.14, 52.02,
+            51.87, 51.69, 51.46, 51.15, 50.67, 49.50, 43.29, 24.75,
             -0.00,
         ],
         i_dn_t=[
-            24.88, 24.89, 24.90, 24.89, 24.87, 24.84, 24.80, 24.76,
-            24.69, 24.59, 24.48, 24.33, 24.18, 24.07, 24.04, 24.03,
-            24.02,
+            51.64, 51.73, 51.80, 51.83, 51.81, 51.75, 51.67, 51.55,
+            51.38, 51.16, 50.92, 50.64, 50.29, 49.99, 49.86, 49.82,
+            49.80,
         ],
         i_up_2t=[
-            20.10, 20.10, 20.10, 20.09, 20.07, 20.05, 20.01, 19.97,
-            19.91, 19.85, 19.76, 19.65, 19.49, 19.15, 17.52, 10.64,
+            40.28, 40.28, 40.27, 40.25, 40.22, 40.17, 40.10, 40.01,
+            39.90, 39.77, 39.60, 39.38, 39.05, 38.36, 35.07, 21.27,
             -0.00,
         ],
         i_dn_2t=[
-            19.90, 19.92, 19.92, 19.92, 19.90, 19.87, 19.84, 19.79,
-            19.72, 19.64, 19.56, 19.46, 19.37, 19.32, 19.30, 19.30,
-            19.30,
+            39.96, 40.01, 40.03, 40.03, 40.01, 39.97, 39.90, 39.81,
+            39.68, 39.50, 39.33, 39.14, 38.95, 38.83, 38.79, 38.78,
+            38.78,
         ],
         # blocks deck: loop capacitor (pF), reset pulse (ps), leak (pA), flag windows (ps); lag
         # of a step from 0.3 to 0.6 V at code 2 in each band (ns); stop point from the model bench
-        c_loop=0.5641,
+        c_loop=1.1204,
         reset_pulse=91.0,
-        leak=-3.104,
+        leak=-3.112,
         lag_t=17.63,
         lag_2t=14.9,
         window_up=37.7,
         window_dn=37.7,
         stop_t=None,
-        stop_2t=None,
+        stop_2t=1.315,
     ),
 }
 
