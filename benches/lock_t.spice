@@ -22,7 +22,10 @@ set wr_singlescale
 set wr_vecnames
 * the control block's RTL, compiled into the run folder
 shell iverilog -g2012 -o dll_ctrl_cosim.vvp $ROOT/rtl/dll_sync.sv $ROOT/rtl/dll_ctrl.sv $ROOT/rtl/dll_ctrl_cosim.sv
-tran 20p 680n 0 40p
+
+* A 40 ps step stopped the run at 260 ns on a timestep too small inside the feedback divider's
+* latch, so the step is held to 30 ps, about 70 points a cycle at 480 MHz.
+tran 20p 680n 0 30p
 let ref = v(xdll.ref)
 let fed = v(xdll.fed)
 let up = v(xdll.up)

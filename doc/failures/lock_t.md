@@ -132,3 +132,24 @@ comparison beyond 25 ps came at 444.1 ns, so the 100 comparisons that lock needs
 at 480 MHz. The step is already 40 ps, within 4% of the 50 points a cycle that timing needs, and
 the pulse input stays for the reason above. lock_t comes under budget only with a loop that
 settles faster in the T band.
+
+## Timestep too small on the 40 and 50 uA pump
+
+With the pump at 40 and 50 uA and the 1.25 pF capacitor, lock_t at tt stopped at 259.9 ns with
+"Timestep too small" at an inner node of the feedback divider's bypass latch
+(xdll.xdivfed.xbypl), after 589 CPU seconds, in the signoff run of 2b49654 in the main checkout.
+Before that change it had stopped at 315 ns at the pump's T-band replica leg. Both nodes are
+digital and neither holds a slow charge, so we read it as the integration step and not the
+circuit. Three copies of the bench were run at tt side by side on a loaded host (build/lt in
+each copy, schematic):
+
+| copy | result | lock (input cycles) | static error (ps) | CPU (s) |
+|---|---|---|---|---|
+| 1 Tohm from every node (rshunt) | locked | 99 | 10.2 | 1482 |
+| gear integration | stopped by hand at 26.6 CPU-minutes, unfinished | | | |
+| step held to 30 ps | locked | 104 | 7.2 | 1455 |
+
+The bench now holds the step to 30 ps. It keeps trap integration and adds nothing to the circuit.
+The two runs that finished differ by 3 ps of static error and 5 cycles of lock, which is the
+spread that the step alone gives this bench. Either way lock_t is over the 20 CPU-minutes a bench
+may take.
