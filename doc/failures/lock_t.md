@@ -139,8 +139,7 @@ With the pump at 40 and 50 uA and the 1.25 pF capacitor, lock_t at tt stopped at
 "Timestep too small" at an inner node of the feedback divider's bypass latch
 (xdll.xdivfed.xbypl), after 589 CPU seconds, in the signoff run of 2b49654 in the main checkout.
 Before that change it had stopped at 315 ns at the pump's T-band replica leg. Both nodes are
-digital and neither holds a slow charge, so we read it as the integration step and not the
-circuit. Three copies of the bench were run at tt side by side on a loaded host (build/lt in
+digital and neither holds a slow charge. Three copies of the bench were run at tt side by side on a loaded host (build/lt in
 each copy, schematic):
 
 | copy | result | lock (input cycles) | static error (ps) | CPU (s) |
@@ -150,6 +149,16 @@ each copy, schematic):
 | step held to 30 ps | locked | 104 | 7.2 | 1455 |
 
 The bench now holds the step to 30 ps. It keeps trap integration and adds nothing to the circuit.
-The two runs that finished differ by 3 ps of static error and 5 cycles of lock, which is the
-spread that the step alone gives this bench. Either way lock_t is over the 20 CPU-minutes a bench
-may take.
+One run at that step locked, so whether the shorter step removes the break-off or only moves the
+time grid past it is not known. A copy with pauses in its transient (below) also passed 260 ns at
+the 40 ps step, because its time grid parted from the failing run's early on. The two runs that
+finished here differ by 3 ps of static error and 5 cycles of lock. Either way lock_t is over the
+20 CPU-minutes a bench may take.
+
+## Lock run ended by count (tried, not taken)
+
+A copy of lock_t that paused its transient for checks and stopped once the post's own count held
+104 comparisons (the 100 of the lock definition and four more) locked at tt in 98 cycles with
+9.99 ps of static error and stopped at 605.95 ns instead of 680 ns, in 22.4 CPU-minutes on a host
+running ten or more simulations (build/loop/lock_t in a separate worktree, schematic, 40 ps step).
+It is not taken for the reason given under the same heading in loop.md.

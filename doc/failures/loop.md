@@ -314,3 +314,56 @@ to 610 ns keeps only 12 comparisons in hand. The ss lock comes no earlier than w
 (165 against 167 cycles), and cutting the stop to 580 ns would save about 5% of the ff run, against
 the 46% it is over. The stop therefore stays at 610 ns and the ripple window at 611 to 632 ns. The
 CPU times are user plus system time on a host shared with other simulations.
+
+## Lock run ended by count (tried, not taken)
+
+The fixed 610 ns stop is set by ss, so tt and ff hold lock for about 30 and 40 comparisons more
+than the lock definition asks. A copy of the deck paused its transient with `stop after` a number
+of time points, and at each pause the post's own count said whether the last 104 comparisons were
+held. Once they were, the ripple source's delay was altered to that time, the 22 ns window ran and
+the run stopped. The RTL's locked output could not serve as the stop, because it rises only after
+64 system clock cycles (1.28 us) without a window flag and stays low to 632 ns in every run.
+
+| corner | run | lock stop (ns) | locked | lock (cycles) | static error (ps) | VC (V) | power (mW) | ripple jitter (ps pp) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fixed | 610 | 1 | 129 | 9.87 | 0.619 | 6.06 | 20.8 | 22.2 |
+| tt | count | 543.8 | 1 | 129 | 8.81 | 0.618 | 6.06 | 21.5 | 20.9 |
+| ss | fixed | 610 | 1 | 165 | 3.53 | 0.777 | 5.44 | 19.1 | 20.4 |
+| ss | count | 589.3 | 1 | 165 | 3.37 | 0.777 | 5.45 | 19.6 | 18.9 |
+| ff | count | 610 | 0 | | final error 17.7 | | | | 37.9 |
+
+Runs build/loop/tt, ss and ff of a separate worktree (count) and the signoff run of 2b49654 in the
+main checkout (fixed), schematic, on a host running ten or more simulations. The static error is
+the mean from the lock point to the stop, and at tt the error is still settling in lock (from about
++2 ps at 320 ns to -13 ps at 420 ns), so a shorter window reads it lower. The count saved 66 ns of
+632 at tt and 21 ns at ss, and nothing at ff, where the run did not lock. The last changes to the
+deck's control flow ran only on a copy with behavioural sources. The saving does not bring a
+corner under its 20 CPU-minutes, and a deck that calls Python between pauses is one more thing
+that can stop every loop figure, so the fixed stop stays.
+
+## ff lock on the 25 ps limit
+
+In the count run at ff the error kept single comparisons beyond 25 ps after the acquisition
+(-26.6 ps at 281.1 ns, -49.1 ps at 321.1 ns, and -25.3 to -26.7 ps at 331 to 456 ns) between
+others at -23 to +20 ps, so only 61 comparisons were held by 610 ns. From 470 ns the error stayed
+between -17.8 and +0.6 ps. build/pump/loop_ff held lock with a largest error of 24.9 ps after the
+lock point, so the ff lock sits on the limit and the integration decides it. The largest errors
+repeat about every 12.5 ns from 400 to 465 ns. This is open.
+
+## ff costs more Newton iterations, not more time points
+
+At ff the loop bench costs about 1.6 times the CPU per simulated nanosecond of tt. From ngspice's
+`rusage all` in the count runs, the step sits at the 25 ps bound nearly everywhere at every corner
+and an iteration costs the same, but ff needs far more iterations a point once the line runs.
+
+| corner | simulated (ns) | timepoints a ns | rejected points | iterations a point | ms an iteration |
+|---|---|---|---|---|---|
+| tt | 565.8 | 40.4 | 0 | 5.57 | 9.9 |
+| ss | 611.3 | 40.4 | 0 | 5.02 | 9.6 |
+| ff | 632.0 | 41.8 | 328 | 8.85 | 10.0 |
+
+Copies run to 120 ns (line idle until clk_en at 80 ns) took 4.56 and 5.69 iterations a point at
+tt and ff. Two ff copies to 200 ns took 8,465 points at 7.6 iterations a point with the 25 ps bound
+and 10,225 points at 6.1 with 20 ps, for the same CPU time (692 and 689 s), while the acquisition's
+comparisons moved by up to 37 ps, so a tighter bound does not pay. The nodes that hold Newton back
+at ff have not been found, and ff stays over its 20 CPU-minutes.
