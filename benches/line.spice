@@ -44,10 +44,17 @@ Xmux3 c4n c4p c2n c2p band bandb y3p y3n vdd 0 pmux
 Xmux4 c2p c2n c1p c1n band bandb y4p y4n vdd 0 pmux
 
 .options method=trap
+.csparam supply = {vdd}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* KLU at ff only, where it saves about a tenth of the run. The solver must be chosen before the
+* first analysis, so the corner is read from its supply.
+if supply > 1.85
+  option klu
+end
 
 * supply of this corner and the VC points
 * At the fast corner the usable top lies within 50 mV of 1.5 V, so 1.15 V takes its place.
@@ -61,9 +68,11 @@ let tmp = $vhigh
 if tmp > 1.45
   set p2 = 1.15
   set toppoint = 6
+  set fast = 1
 else
   set p2 = $vhigh
   set toppoint = 5
+  set fast = 0
 end
 set p0 = 0.3
 set p1 = 0.8
@@ -211,6 +220,20 @@ foreach band 0 1
         set tmax = 25p
         if $cycles = 2
           set tmax = 16p
+        end
+      end
+
+      * At ff a time point takes about twice the Newton iterations at 50 ps as at 20 ps, and the
+      * chain delays jump by up to 30 ps, so points pass or fail the settling test by chance. At
+      * 20 ps they settle smoothly and most end at the first test. The top checks then keep 50
+      * points a cycle up to 1.25 and 2 GHz.
+      if $fast = 1
+        set tmax = 20p
+        if $check = 2
+          set tmax = 16p
+          if $cycles = 2
+            set tmax = 10p
+          end
         end
       end
       set segend = 25e-9

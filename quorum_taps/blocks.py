@@ -44,6 +44,10 @@ POINT_FIRST = {0: 30e-9, 1: 35e-9}
 POINT_MORE = {0: 10e-9, 1: 15e-9}
 POINT_LONGEST = {0: 50e-9, 1: 65e-9}
 POINT_AGREE = 3e-12
+# At ff the line solves far more easily at a 20 ps step than at 50 ps, so points there cost
+# less in all although they take more time points.
+POINT_STEP = {"ff": 20e-12}
+POINT_STEP_DEFAULT = 50e-12
 # A settling that has run four of its time constants within the record is taken at once.
 SETTLED_SPANS = 4
 FILL_TIME = 8e-9
@@ -560,7 +564,7 @@ class LineCurve:
         self.corner, self.fin, self.band, self.code = corner, fin, int(band), check_code(code)
         self.grid = vc_grid(corner.vdd)
         self.period = 1.0 / fin
-        self.tmax = min(50e-12, self.period / 50)
+        self.tmax = min(POINT_STEP.get(corner.name, POINT_STEP_DEFAULT), self.period / 50)
         self.points = {}
         self.settling = {}
         self.dead = set()

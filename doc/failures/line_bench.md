@@ -218,4 +218,70 @@ build/budget/sig/line_tt, against 453.9 MHz in build/range/line_tt) and gain_rat
 the 2T code 0 point at 0.3 V was refused by the settling test (build/budget/sig/line_ff, against
 1.94 in build/range/line_ff). The ff chain noise is numerical. One ff point at a 50 ps step jumps
 by up to 30 ps between chains, and at a 10 ps step it settles smoothly for 32 s of CPU against
-30 s (build/budget/j50, j10). No bench uses the shorter step yet.
+30 s (build/budget/j50, j10).
+
+### The fast corner
+
+At ff the deck now steps its points at 20 ps and solves with KLU. The top checks there step at
+16 ps in the T band and 10 ps in the 2T band, so they keep 50 points a cycle up to 1.25 and 2 GHz.
+At tt and ss the deck runs exactly as before, with the default solver and 50, 40, 25 and 16 ps.
+The solver must be picked before the first analysis, so the deck reads the corner from its supply
+(`.csparam`) and sets `option klu` only above 1.85 V. The model bench's line curves take 20 ps
+at ff too (`POINT_STEP` in `quorum_taps/blocks.py`).
+
+We compared three ff runs on the same netlists (schematic, CPU on a host shared with a full
+sign-off run). The baseline is the sign-off run of the same commit, copied to
+build/budget/base/line_ff. The other two are build/budget/line_ff_noklu and line_ff_prop.
+
+| | 50 ps, default solver | 20 ps, default solver | 20 ps, KLU |
+|---|---|---|---|
+| CPU (s) | 1757 | 1424 | 1123 |
+| time points | 38.3k | 72.3k | 72.3k |
+| CPU per time point (ms) | 45.8 | 19.7 | 15.5 |
+| T band points ended at the first settling test | 9 of 16 | 15 of 16 | 15 of 16 |
+
+At 20 ps a time point costs well under half as much, and most T band points end at 25 ns instead
+of running on to 30 or 35 ns. The 20 ps runs also ran the 2T top search (three search points and
+their checks, 10.4k time points), which the baseline did not, so like for like the saving is about
+45%. The iteration counts do not depend on the host. On five of the segments
+(build/budget/probe_ab_50p and probe_ab_sparse) the 50 ps deck took 58.6k Newton iterations over
+5.5k time points (10.6 a point, 391 time points rejected) and the 20 ps deck 50.6k over 9.0k (5.6
+a point, none rejected), although its 2T point ran 20 ns longer. Note that CPU time on this host
+is only good to about a quarter: two model bench runs that wrote identical records took 1059 and
+1311 s. KLU and the default solver gave the same figures to six digits at 20 ps. Run side by side
+on five segments (build/budget/probe_ab_klu and probe_ab_sparse, 50.6k Newton iterations each),
+KLU factored and solved in 16.5 s against 36.6 s, about a tenth of the run.
+
+| figure | 50 ps | 20 ps |
+|---|---|---|
+| t_fmax_mhz | 1031.8 | 1035.8 |
+| t_fmin_mhz | 357.0 | 359.1 |
+| t2_fmax_mhz | no figure (89.70% at the VC 0.8 V check) | 1284.3, searched at VC 0.8875 V (90.30%) |
+| t2_fmin_mhz | no figure (88.58% at the outer check) | no figure (88.65%) |
+| gain_ratio | 1.941 | 1.911 |
+| rise_fall_pct | 78.1 | 78.0 |
+| cell_spread_ps | 10.2 | 14.2 |
+| tap_skew_ps | 9.3 | 5.0 |
+
+To see which of the two is nearer the answer, we ran five of the segments again at 10 ps
+(build/budget/probe_ff_10p, with build/budget/probe_ff_20p repeating the 20 ps run exactly).
+
+| segment | 10 ps | 20 ps | 50 ps |
+|---|---|---|---|
+| T band, code 0, VC 0.3 V (ps) | 555.6 | 557.0 | 560.3 |
+| T band, code 3, VC 1.15 V (ps) | 221.6 | 222.0 | 224.9 |
+| T band, code 3, VC 1.5 V (ps) | 191.9 | 192.2 | 192.9 |
+| 2T band, code 3, VC 0.3 V (ps) | 412.9 | 413.3 | 405.1 |
+| T band bottom check, swing (%) | 97.70 | 97.70 | 97.72 |
+| T band top check, swing (%) | 101.38 | 101.27 | 101.15 |
+
+The 20 ps cells lie within 0.3% of the 10 ps ones, and the 50 ps cells up to 1.5% long in the T
+band. From these points t_fmax would be 1037.8 MHz at 10 ps and t_fmin 360.0 MHz, so the band
+edges moved by less than the 50 ps deck's own error. The 2T point at code 3 and 0.3 V shows the
+chance endings. At 50 ps it passed the settling test at 24.7 ns, 2% short, while at 20 and 10 ps
+it runs on to 44.8 ns. The gain ratio moved by 1.5% and the cell spread by 4 ps, both within the
+chain jumps of the 50 ps deck.
+
+The one row that changed is t2_band_top at ff. The 2T check at code 3 and VC 0.8 V (1228 MHz)
+read 91.05% at 10 ps against 89.70% at 16 ps, so the search ran and found full swing at
+0.8875 V. That check sits on the 90% line, like the others of the 2T band listed above.
