@@ -301,8 +301,11 @@ of the same netlists, then had the revised plan read twice more against concrete
      - After lock either window flag freezes the pump at once through a gate in the fast domain,
        enabled by the locked output.
      - The fast freeze gate in the dll top level, and the logic bench's reference_loss case,
-       which compares VC just before the stop with VC during the loss. Open: the transistor run
-       with the reference stopped in lock (loop_release bench) has not been run.
+       which compares VC just before the stop with VC during the loss. Open: in the transistor
+       runs with the reference stopped in lock (loop_release bench, build/release_tt and
+       release_ss, schematic) VC fell to 0 V within about 20 ns at tt and ss, because the window
+       flags are flops clocked by the partner's edge and never set once the reference stops
+       (doc/failures/loop.md). The freeze needs a level from the pulse width itself.
    * - DR27
      - CI took 66 minutes and 309 CPU-minutes on 8 cores with the ff loop not simulating.
      - S
@@ -318,8 +321,9 @@ of the same netlists, then had the revised plan read twice more against concrete
        tap0 edge after the first feedback edge, by a reading of D against T taken in step 2.
      - The logic bench's release sweeps around the edge model of the start-up (D from VDD of
        0.9 T to 2T - 20 ps in the 2T band, 0.6 T in the T band), and the loop benches at tt, ss
-       and ff with the feedback-side start on transistors. Open: the transistor run with the
-       release inside the old wrong-pairing window (loop_release bench) has not been run.
+       and ff with the feedback-side start on transistors. The loop_release bench, run by hand
+       outside CI, releases inside the old wrong-pairing window and locked at the 2T multiple at
+       tt (133 cycles) and ss (177 cycles), build/release_tt and release_ss, schematic.
    * - DR29
      - A 75 ns lag carried by the model would break the 400-cycle lock time at 800 MHz.
      - S

@@ -367,3 +367,27 @@ tt and ff. Two ff copies to 200 ns took 8,465 points at 7.6 iterations a point w
 and 10,225 points at 6.1 with 20 ps, for the same CPU time (692 and 689 s), while the acquisition's
 comparisons moved by up to 37 ps, so a tighter bound does not pay. The nodes that hold Newton back
 at ff have not been found, and ff stays over its 20 CPU-minutes.
+
+## Release inside the old wrong-pairing window, and the reference stopped in lock
+
+The loop_release bench releases run in the middle of the last 2T - D before a tap0 edge, where a
+common release of both dividers used to pair the wrong edges, then stops the input 20 ns after
+locked rises. Both runs paired rightly and locked at the 2T multiple (build/release_tt and
+release_ss, signoff sim on 9929655, schematic):
+
+| corner | locked | harmonic in lock | lock (input cycles) | static error (ps) | VC in lock (V) | VC 40 ns after the last input edge | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 133 | 5.89 | 0.616 | 0.0000 V, from 0.624 V | 1383 |
+| ss | 1 | 1 | 177 | 10.74 | 0.785 | 0.0012 V, from 0.788 V | 1227 |
+
+VC was not held. The last feedback edge finds no reference partner, so dn stays high and the pump
+pulls VC to ground in about 20 ns. The fast freeze never acts, because dn_wide is a flop clocked
+by the up side's flop output (qup), and with the reference stopped qup never rises, so the flag
+that should freeze the pump is never set. Each window flag is therefore a record of the last
+comparison and not a level that a lost edge can raise.
+
+The fix is a level for the freeze alone: dn and a copy of dn delayed by the window, ANDed (and
+the same for up), so that a pulse longer than the window freezes the pump while it lasts whether
+or not its partner ever comes. The control block keeps reading the clocked flags. This is not
+built yet. The logic bench's reference_loss case passes, because its model detector sets dn_wide
+on the last feedback edge, which the circuit does not do.
