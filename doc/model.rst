@@ -186,6 +186,12 @@ at code 2 in each band and the blocks, and writes ``typed_figures.json`` for the
 Results
 -------
 
+On the present pump (40 uA in the 2T band, 50 uA in the T band, 1.25 pF) the model bench of the
+signoff run of 1467710 gives a lock time of 103 cycles at tt and 108 at ss, a bandwidth of at most
+0.0090 and 0.0101, and a random jitter estimate of 2.25, 1.87 and 2.42 ps at tt, ss and ff. At ff
+no 2T code reaches 546 MHz, so neither row is printed there. The table below is from the earlier
+runs named under it and has not been redone on the present pump.
+
 Every figure below is from the model with parameters from the schematic blocks, with the present
 cell, the bias generator with its T-band leg at code 0, and the pump of 25 uA (T) and 20 uA (2T)
 on a 0.64 pF loop capacitor, one ``signoff sim`` run a corner (``build/logic2/model_tt3``,

@@ -22,7 +22,7 @@ block in SystemVerilog measures the input, picks the band, starts the loop and s
           |                              [bdiv] ref                              [bdiv] fed
           |                                 +-------------> [pfd] <-----------------+
           |                                                   | up/dn   \ up_wide dn_wide slip
-          |                                                 [cp] -- VC -- MIM 0.64 pF
+          |                                                 [cp] -- VC -- MIM 1.25 pF
           |                                                   |          \
           |                                                [iref]      [biasgen] --> vbn/vbp to every cell
           +--> [clkbuf] --> [presc] --> presc_clk
@@ -68,41 +68,40 @@ benches drive clk_in through 50 ohm. The 800 MHz loop bench uses a saturated sin
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
-the kit's models, or from the phase-domain model where the row says so. The figures come from
-separate runs of each bench at one corner on the committed design, named under the table. A row
-that is missed stands in `signoff/pending` with its reason.
+the kit's models, or from the phase-domain model where the row says so. All of them come from one
+`signoff run signoff/quorum_taps.toml` of commit 1467710 in a working checkout, 8 cores and the
+machine to itself, whose runs are under build/signoff/quorum_taps/spec/. A row that is missed
+stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| lock in the T band at 480 MHz (lock_typical) | 1 | no figure (the transient stopped at 315 ns, timestep too small) | | | lock_t, schematic |
-| lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 0 | 1 | 1 | loop, schematic |
-| static error (ps) | at most 25 | 27.6 (end of run, no lock) | 4.51 | 1.35 | loop, schematic |
-| power at 800 MHz (mW) | at most 8 | no figure (no lock) | 5.39 | 6.97 | loop, schematic |
-| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | no figure | 19.6 | 29.4 | loop, schematic |
-| spacing in lock at 800 MHz (ps, stretch) | at most 15 | no figure | 3.64 | 8.32 | loop, schematic |
-| T band top (MHz) | at least 574 | 783.7 | 609.7 | 1031.8 | line, schematic |
-| T band bottom (MHz) | at most 400 | 293.7 | 257.4 | 357.0 | line, schematic |
-| 2T band top (MHz) | at least 800 | 1211.7 | 1007.7 | no figure | line, schematic |
-| 2T band bottom (MHz) | at most 546 | 453.9 | 497.3 | no figure | line, schematic |
-| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 1.63 | 1.61 | 1.94 | line, schematic |
+| lock in the T band at 480 MHz (lock_typical) | 1 | 1 (87 cycles, 4.2 ps) | | | lock_t, schematic |
+| lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 1 (133 cycles) | 1 (177 cycles) | 0 (final error 47.8 ps) | loop, schematic |
+| static error (ps) | at most 25 | 5.65 | 10.91 | no figure (no lock) | loop, schematic |
+| power at 800 MHz (mW) | at most 8 | 6.10 | 5.48 | | loop, schematic |
+| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | 20.9 | 19.3 | no figure | loop, schematic |
+| spacing in lock at 800 MHz (ps, stretch) | at most 15 | 4.17 | 9.14 | no figure | loop, schematic |
+| T band top (MHz) | at least 574 | 783.7 | 609.7 | 1035.8 | line, schematic |
+| T band bottom (MHz) | at most 400 | 293.7 | 257.4 | 359.1 | line, schematic |
+| 2T band top (MHz) | at least 800 | 1211.7 | 1007.7 | 1284.3 | line, schematic |
+| 2T band bottom (MHz) | at most 546 | 453.9 | 497.3 | no figure (88.7% at 415 MHz) | line, schematic |
+| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 1.63 | 1.61 | 1.91 | line, schematic |
 | spacing under mismatch at 800 MHz (ps) | at most 15 | no figure (14 of 16 samples 41.4 to 112.8) | | | spacing, schematic |
-| lock time from start (input cycles) | at most 400 | 109 | 133 | no figure | model |
-| bandwidth over input frequency | at most 0.05 | 0.0086 | 0.0096 | no figure | model |
-| model against transistors, settling (%) | at most 20 | 6.47 | 21.2 | no figure | agree, model and schematic |
-| random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 2.25 | 1.88 | 2.58 | model |
+| lock time from start (input cycles) | at most 400 | 103 | 108 | no figure | model |
+| bandwidth over input frequency | at most 0.05 | 0.0090 | 0.0101 | no figure | model |
+| model against transistors, settling (%) | at most 20 | no figure | no figure | no figure | agree, model and schematic |
+| random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 2.25 | 1.87 | 2.42 | model |
 | logic bench failures | 0 | 0 | | | logic, RTL in Icarus |
 | logic unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
-Runs: loop build/loop3/tt, ss and ff (lock run to 610 ns, judged by hand with the present post
-line because the runs started before it changed), line build/range/line_tt, line_ss and line_ff,
-spacing build/budget/sig/spacing_tt, model build/logic2/model_tt3, model_ss3 and model_ff3, agree
-build/budget/sig/agree_tt, build/integ4/agree_ss and build/budget/sig/agree_ff, lock_t build/integ4/lock_t_tt, logic build/logic2/run4 and build/integ2/logic. Own rows:
-swing_800 90.7/89.55/92.5%, swing_546 86.0/86.2/80.4% (tt/ss/ff, swing bench, build/line/swing_A_*),
-rise_fall 49.4/20.6/78.1% and cell_match 14.1 ps at tt (line bench), pump_match 0.95/4.47/1.06%
-(build/loop3/cp_*), detector reset pulse 118.5/148.2/95.1 ps and up-to-dnb skew 1.47/4.55/3.69 ps,
-divider_start met at ss (36.5 ps worst offset). Both logic faults are caught against the clean
-logic bench (13 and 10 failed checks, build/logic2/fault_*). The clean-clone CI run's figures
-follow under Run times.
+Own rows in the same run: swing_800 90.7/89.57/92.3% and swing_546 no figure/85.7%/no figure
+(tt/ss/ff, the trim at tt and ff ended short of the 806 ps cell), rise_fall 49.4/20.6/78.0%,
+cell_match 14.1 ps at tt, pump_match at most 1.42%, trim_tracking at most 34.2 mV (ss), detector
+reset pulse 119.4/148.2/95.0 ps and up-to-dnb skew 0.73/0.74/0.29 ps. All three faults are caught
+(pump_replica_fingers by pump_match, both logic faults by the logic bench). The loop_release
+bench, outside CI, paired rightly with the release inside the old wrong-pairing window at tt and
+ss, and showed that the fast freeze does not hold VC once the reference stops
+(doc/failures/loop.md).
 
 ## Range code
 
@@ -134,17 +133,16 @@ at ff.
 ## Status
 
 The loop runs on transistors at 800 MHz with its whole start-up sequence, band and range code
-taken from the control block's RTL through d_cosim, and locks there at ss and ff. The ff loop used
-to ring into the VC range where the 2T line drops its edges, so the 2T band now runs at 0.4 of its
-former gain per comparison (20 uA on 0.64 pF), while the T band keeps its gain (25 uA). At tt the
-lower 2T current doubles a fixed pump charge of about 0.5 fC per comparison into a 27.6 ps static
-error, 2.6 ps past the limit, so the tt loop at 800 MHz does not lock and its power is not taken.
-The fix is a larger capacitor with the 40 uA 2T pump, which needs the pump's switches sized for a
-T band current of 50 uA (doc/failures/loop.md). The T band now reaches 357 MHz at ff through a
-T-band-only leg at code 0. The 2T band's long end at ff still has no edge with 90% swing, because
-the cells' mid nodes stop short of the rail at low current, and the cells' keepers move a crossing
-by several ps under mismatch, so spacing has no figure. These are recorded in doc/failures/cell.md,
-loop.md and spacing.md.
+taken from the control block's RTL through d_cosim, and locks there at tt and ss. The pump runs
+40 uA in the 2T band and 50 uA in the T band on a 1.25 pF capacitor, so its fixed charge per
+comparison reads as a small time error. At ff the loop's error moves between about 0 and -25 to
+-41 ps every 12.5 ns or so after the acquisition, and the lock sits on the 25 ps limit: one ff run
+held it and two did not. The detector's drive was rebuilt to bring the up and dnb skew under 1 ps,
+and since then the agree bench's transistor loop settles too slowly to give a figure, and the
+fast freeze does not act once the reference stops, because the window flags are clocked by the
+partner's edge. The 2T band's long end at ff still has no edge with 90% swing, and the cells'
+keepers move a crossing by several ps under mismatch, so spacing has no figure. These are
+recorded in doc/failures/cell.md, loop.md, model.md and spacing.md.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -153,29 +151,34 @@ the committed plot's runs of the first cell; `make lock` redraws it).
 
 ## Run times
 
-Clean-clone CI run of c742b00 (`CI=true bash .ci/run`, empty HOME, 8 cores): SIGNOFF OPEN, 21 of
-41 spec items passed, 43 min of wall time and 230 CPU-minutes (13,704 s user, 118 s system), over
-the 200 CPU-minutes that CI must stay under (ci_budget in `signoff/pending`). lock_typical was met
-there (lock_t at 680 ns). CPU minutes of each simulator run in that CI run, from `.ci/cpu`'s
-records:
+The signoff run of 1467710 in a working checkout (8 cores, the machine to itself, simulators run
+through `.ci/cpu` as CI runs them) gave SIGNOFF OPEN with 25 of 41 spec items passed, in about 54
+min of wall time and 297 CPU-minutes (17,820 s user, 114 s system). That is over the 45 minutes
+and 200 CPU-minutes that CI must stay under (ci_budget in `signoff/pending`). CPU minutes of each
+simulator run in that run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 18.1 | 16.2 | 25.4 (no lock) |
-| lock_t | 15.6 | | |
-| line | 11.5 | 12.1 | 18.5 |
-| model | 7.6 | 5.5 | 15.1 |
-| agree | 7.2 | 6.5 | 21.9 (no figure) |
-| spacing, 16 samples | 19.7 | | |
-| swing | 1.6 | 1.1 | 4.8 |
-| logic | 1.3 | | |
-| biasgen (27 and 125 C) | 1.8 | 2.1 | 1.8 |
-| vccmp, clkin, cp, bdiv, pfd, others | about 2 each corner | | |
+| loop | 22.6 | 19.9 | 38.8 (no lock) |
+| lock_t | 23.1 | | |
+| line | 16.2 | 15.9 | 18.6 |
+| model | 13.5 | 8.5 | 20.1 |
+| agree | 11.8 | 10.3 | 22.6 (no figure) |
+| spacing, 16 samples | 21.3 | | |
+| swing | 3.8 | 2.0 | 6.7 |
+| logic | 1.5 | | |
+| biasgen (27 and 125 C) | 2.0 | 2.1 | 2.0 |
+| vccmp | 1.1 | 1.1 | 1.2 |
+| bdiv_start | | 1.6 | |
+| clkin, cp, pfd, bdiv, presc, pump_slew, d2s | under 0.5 each | | |
+| faults (three) | 3.9 in all | | |
 
-The loop at ff and agree at ff exceed 20 CPU-minutes, both spent on an ff line that cannot reach
-the lock point. The closed-loop benches use trap integration with `reltol=2e-3`, the KLU solver
-and 50 points a cycle (the ripple window too, see ripple_step in `signoff/pending`). The XSPICE
-bridges cut trtol to 1, and every loop bench sets it back to 7 (doc/failures/lock_t.md).
+At ff the loop takes 1.6 times the CPU of tt for each simulated nanosecond, all of it in Newton
+iterations (doc/failures/loop.md). The line and model benches step at 20 ps at ff, where a 50 ps
+step doubled the iterations a point. The closed-loop benches use trap integration with
+`reltol=2e-3`, the KLU solver and 50 points a cycle (the ripple window too, see ripple_step in
+`signoff/pending`). The XSPICE bridges cut trtol to 1, and every loop bench sets it back to 7
+(doc/failures/lock_t.md).
 
 ## Using it
 

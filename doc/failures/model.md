@@ -71,3 +71,17 @@ from its model run.
 
 Fix: a new model run at each corner first, then the table mode on its cells
 (build/logic2/model_tt2 and table_tt2).
+
+## No agreement figure after the detector's drive change
+
+After the detector's complement path went to four inverters (9a4bbff), the agree bench gave no
+figure at any corner in the signoff run of 1467710: the transistor loop was not within 25 ps for
+30 comparisons by 1.5 times the model's settling (229, 232 and 188 ns at tt, ss and ff). At tt and
+ss the error came down from -307 ps as before, then stayed at -30 to -40 ps for about 50 ns and
+closed in only slowly (-7 ps at 214 ns at tt, -28 ps at 225 ns at ss). The same bench on the
+previous detector gave 5.26% at tt and 25.5% at ss (signoff run of 2b49654). The blocks deck of
+the new run reads the up window flag at 59, 148 and 45 ps at tt, ss and ff against 52, 88 and
+37 ps for dn, so the two flags no longer agree, and at ss the up flag is far wider than the
+window of 60 ps that the design asks. Whether the flags, through the fast freeze, or the
+detector's new edges hold the loop back is not found yet. The 2T loop bench still locks at tt and
+ss on the new detector (133 and 177 cycles).
