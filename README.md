@@ -151,27 +151,22 @@ the committed plot's runs of the first cell; `make lock` redraws it).
 
 ## Run times
 
-The signoff run of 1467710 in a working checkout (8 cores, the machine to itself, simulators run
-through `.ci/cpu` as CI runs them) gave SIGNOFF OPEN with 25 of 41 spec items passed, in about 54
-min of wall time and 297 CPU-minutes (17,820 s user, 114 s system). That is over the 45 minutes
-and 200 CPU-minutes that CI must stay under (ci_budget in `signoff/pending`). CPU minutes of each
-simulator run in that run:
+Clean-clone CI run of a2481ee (`CI=true bash .ci/run`, empty HOME, 8 cores, ../shared beside it):
+green, SIGNOFF OPEN with 25 of 41 spec items passed, the same items as the signoff run of 1467710
+that the results above come from, in 52 min of wall time and 307 CPU-minutes (18,430 s user, 102 s
+system). That is over the 45 minutes and 200 CPU-minutes that CI must stay under (ci_budget in
+`signoff/pending`). CPU minutes of each simulator run in that CI run, from `.ci/cpu`'s records:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 22.6 | 19.9 | 38.8 (no lock) |
-| lock_t | 23.1 | | |
-| line | 16.2 | 15.9 | 18.6 |
-| model | 13.5 | 8.5 | 20.1 |
-| agree | 11.8 | 10.3 | 22.6 (no figure) |
-| spacing, 16 samples | 21.3 | | |
-| swing | 3.8 | 2.0 | 6.7 |
-| logic | 1.5 | | |
-| biasgen (27 and 125 C) | 2.0 | 2.1 | 2.0 |
-| vccmp | 1.1 | 1.1 | 1.2 |
-| bdiv_start | | 1.6 | |
-| clkin, cp, pfd, bdiv, presc, pump_slew, d2s | under 0.5 each | | |
-| faults (three) | 3.9 in all | | |
+| loop | 23.6 | 20.8 | 42.3 (no lock) |
+| lock_t | 24.1 | | |
+| line | 14.6 | 14.8 | 17.5 |
+| model | 11.5 | 9.1 | 23.3 |
+| agree | 13.5 | 11.4 | 25.6 (no figure) |
+| spacing, 16 samples | 15.3 | | |
+| swing | 4.5 | 2.6 | 7.8 |
+| logic, biasgen, vccmp, bdiv_start, the faults and the small block benches | about 23 in all | | |
 
 At ff the loop takes 1.6 times the CPU of tt for each simulated nanosecond, all of it in Newton
 iterations (doc/failures/loop.md). The line and model benches step at 20 ps at ff, where a 50 ps
