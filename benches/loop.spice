@@ -1,7 +1,8 @@
 loop: closed loop in the 2T band at 800 MHz from VC preset
-* The RTL drives the range code onto the line, written through its override at the code where the
-* VC comparators' search settles at 800 MHz: 3 at tt and ss, and at ff the table's code 1, which
-* locks near VC 1.0 V. The header names no corner, so the fast corner is told by its 1.89 V supply.
+* The RTL drives the range code onto the line, written through its override at a fixed code: 3 at
+* tt and ss, and at ff the table's code 1, which locks near VC 1.0 V. The control block itself
+* starts 800 MHz on code 1 at every corner. The header names no corner, so the fast corner is told
+* by its 1.89 V supply.
 .param fin=800e6 bandlevel=1 code={vdd > 1.85 ? 1 : 3}
 .include loop_setup.spice
 

@@ -102,8 +102,8 @@ xdivfed fedck3 divrst vdd band fed vdd vss bdiv
 xpfd ref fed run up upb dn dnb up_wide dn_wide slip vdd vss pfd
 
 * fast pump freeze
-* After lock a window flag freezes the pump at once and for as long as it is set, so a stopped
-* reference cannot drive VC to a rail in the system cycles that the control block needs.
+* After lock a window flag freezes the pump at once and for as long as it is set. The flags are
+* flops clocked by the partner's edge, so a stopped reference sets none and VC falls to about 0 V.
 xflag up_wide dn_wide vss vss vdd vdd flag sky130_fd_sc_hd__or2_1
 xfreeze locked flag freeze vss vss vdd vdd pumpfreeze sky130_fd_sc_hd__a21o_1
 

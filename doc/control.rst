@@ -92,17 +92,21 @@ During a right 2T acquisition from a line shorter than 1.25 T the harmonic sampl
 to about 110 ns, but the window flags are set all that time, so the check does not fire.
 
 After lock, either window flag stops the pump at once through a gate on the top level that
-``locked`` enables. The gate follows the flag and is not latched: one lost input pulse sets a flag
-for a few nanoseconds and the pump runs again, while a stopped reference holds ``dn_wide`` and
-VC stays where it was until the block restarts the loop.
+``locked`` enables. The gate follows the flag and is not latched, so the pump is stopped only
+while a flag is set, and one lost input pulse sets a flag for a few nanoseconds before the pump
+runs again. With the reference stopped in lock no flag sets on transistors, because the flags are
+flops clocked by the partner's edge, and VC falls to 0 V within about 20 ns (loop_release in
+``signoff/pending``).
 
 When the count stops moving for 8 cycles the block enters LOST. It gates the clock and raises
 ``freeze`` and ``ref_lost``, and a cycle later it drops ``run`` and ``preset``, so the pump holds
 VC. When edges return it goes straight to MEASURE. A very slow input keeps moving the count now
 and then, so after edges return the measurement runs its whole window even when the count
-pauses, and such an input ends in ``band_fail`` rather than in a cycle through LOST. A stopped
-reference is caught first by the held ``dn_wide`` flag, which restarts the loop within about
-5 cycles, and LOST follows once the count has been still for 8.
+pauses, and such an input ends in ``band_fail`` rather than in a cycle through LOST. In the logic
+bench, whose model detector sets ``dn_wide`` on the last feedback edge, a stopped reference is
+caught first by the held flag, which restarts the loop within about 5 cycles, and LOST follows
+once the count has been still for 8. The transistor detector sets no flag there, so only the
+still count can catch the stop, and that path has not been run on transistors.
 
 With the band override set the sequencer skips the measurement and takes the band from the
 register, and the count no longer restarts the loop. The d_cosim wrapper uses this for the loop

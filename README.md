@@ -51,9 +51,10 @@ first feedback edge. The reference divider then starts on the first tap0 edge af
 the line delay D at VDD reads above T, or on the second when it reads below. Flops clocked by tap0
 take that reading while the line fills, through a copy of the capture path. After a harmonic
 disagreement or a lock timeout the next start takes the other reading (swap), once per start
-sequence. After lock, either window flag freezes the pump at once through a gate on the top level
-for as long as the flag is set, so a lost reference cannot drive VC to a rail before the control
-block has decided. doc/control.rst has the sequence and the registers.
+sequence. After lock, either window flag stops the pump at once through a gate on the top level
+for as long as the flag is set. With the reference stopped in lock no flag sets, because the
+flags are flops clocked by the partner's edge, and VC falls to 0 V within about 20 ns
+(loop_release in `signoff/pending`). doc/control.rst has the sequence and the registers.
 
 ## Input clock
 
@@ -73,19 +74,25 @@ the kit's models, or from the phase-domain model where the row says so. All of t
 machine to itself, whose runs are under build/signoff/quorum_taps/spec/. A row that is missed
 stands in `signoff/pending` with its reason.
 
+The 800 MHz loop rows run at a fixed code written through the register override: code 3 at tt and
+ss and code 1 at ff. The control block itself starts 800 MHz on code 1 (256 counts, and the 2T
+band takes code 1 from 216), and it keeps that code once the loop locks there, because the search
+steps only after a lock timeout of 256 system cycles. So the tt and ss rows describe a code that
+the control block does not pick at 800 MHz.
+
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | lock in the T band at 480 MHz (lock_typical) | 1 | 1 (87 cycles, 4.2 ps) | | | lock_t, schematic |
 | lock in the 2T band at 800 MHz (lock_every_corner) | 1 | 1 (133 cycles) | 1 (177 cycles) | 0 (final error 47.8 ps) | loop, schematic |
 | static error (ps) | at most 25 | 5.65 | 10.91 | no figure (no lock) | loop, schematic |
 | power at 800 MHz (mW) | at most 8 | 6.10 | 5.48 | | loop, schematic |
-| supply jitter, 18 mV at 50 MHz (ps pp) | at most 40 | 20.9 | 19.3 | no figure | loop, schematic |
+| supply jitter, 18 mV at 50 MHz (ps pp, under one ripple period against a fitted line, reads low) | at most 40 | 20.9 | 19.3 | no figure | loop, schematic |
 | spacing in lock at 800 MHz (ps, stretch) | at most 15 | 4.17 | 9.14 | no figure | loop, schematic |
-| T band top (MHz) | at least 574 | 783.7 | 609.7 | 1035.8 | line, schematic |
-| T band bottom (MHz) | at most 400 | 293.7 | 257.4 | 359.1 | line, schematic |
-| 2T band top (MHz) | at least 800 | 1211.7 | 1007.7 | 1284.3 | line, schematic |
-| 2T band bottom (MHz) | at most 546 | 453.9 | 497.3 | no figure (88.7% at 415 MHz) | line, schematic |
-| gain ratio, VC 0.3 to 1.5 V, worst code | at most 3 | 1.63 | 1.61 | 1.91 | line, schematic |
+| T band top (MHz, from cell delays at a 400 MHz input) | at least 574 | 783.7 | 609.7 | 1035.8 | line, schematic |
+| T band bottom (MHz, from cell delays at a 400 MHz input) | at most 400 | 293.7 | 257.4 | 359.1 | line, schematic |
+| 2T band top (MHz, from cell delays at a 400 MHz input) | at least 800 | 1211.7 | 1007.7 | 1284.3 | line, schematic |
+| 2T band bottom (MHz, from cell delays at a 400 MHz input) | at most 546 | 453.9 | 497.3 | no figure (88.7% at 415 MHz) | line, schematic |
+| gain ratio on the line bench's four VC points at 400 MHz, VC 0.3 to 1.5 V, worst code | at most 3 | 1.63 | 1.61 | 1.91 | line, schematic |
 | spacing under mismatch at 800 MHz (ps) | at most 15 | no figure (14 of 16 samples 41.4 to 112.8) | | | spacing, schematic |
 | lock time from start (input cycles) | at most 400 | 103 | 108 | no figure | model |
 | bandwidth over input frequency | at most 0.05 | 0.0090 | 0.0101 | no figure | model |
@@ -93,6 +100,20 @@ stands in `signoff/pending` with its reason.
 | random jitter at 800 MHz (ps rms, stretch, estimate) | at most 3 | 2.25 | 1.87 | 2.42 | model |
 | logic bench failures | 0 | 0 | | | logic, RTL in Icarus |
 | logic unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+
+Supply jitter is judged from 611 to 632 ns, with the ripple starting at 610 ns. The first five
+edges of each phase are dropped and the rest are compared with a least-squares line, so about
+15 ns of the 20 ns ripple period is left, and the fitted line takes up part of the 50 MHz wander.
+The figure therefore reads low against the jitter that a user sees over many ripple periods.
+
+The band edges are read from cell delays with a 400 MHz input. Each edge is the frequency at which
+that delay would fill one period (T band) or two (2T band), and the line is then run at the edge's
+own frequency only to check its swing. A cell's delay also moves with the input rate (an open line
+at ss on code 3 runs about 20 ps a cell shorter at 800 MHz than at 400 MHz, doc/failures/loop.md),
+so an edge is where a 400 MHz delay would lock, not exactly where the line locks when it runs at
+that frequency. The gain ratio is taken on the line bench's four VC points (0.3 V, 0.8 V,
+VDD - 0.4 V or 1.15 V at ff, and 1.5 V), each slope a difference across its neighbouring points,
+so it averages the curve between them and a finer grid can read higher.
 
 Own rows in the same run: swing_800 90.7/89.57/92.3% and swing_546 no figure/85.7%/no figure
 (tt/ss/ff, the trim at tt and ff ended short of the 806 ps cell), rise_fall 49.4/20.6/78.0%,
@@ -126,9 +147,9 @@ The control block starts from a code picked by the frequency count (T band: code
 counts, 1 from 148, 2 from 163; 2T band: code 0 below 216, 1 from 216), derived from the line
 bench on the present cell at tt and ss and the model's ff figures (doc/control.rst). The
 comparators sit on the top level beside the loop capacitor, and the RTL drives the code onto the
-line in the transistor loop benches, written through the register override at the code where
-the search settles: code 1 for lock_t at 480 MHz, and at 800 MHz code 3 at tt and ss and code 1
-at ff.
+line in the transistor loop benches, written through the register override at a fixed code:
+code 1 for lock_t at 480 MHz, and at 800 MHz code 3 at tt and ss and code 1 at ff (see Results
+for the code that the control block picks at 800 MHz).
 
 ## Status
 
