@@ -108,12 +108,13 @@ The figure therefore reads low against the jitter that a user sees over many rip
 
 The band edges are read from cell delays with a 400 MHz input. Each edge is the frequency at which
 that delay would fill one period (T band) or two (2T band), and the line is then run at the edge's
-own frequency only to check its swing. A cell's delay also moves with the input rate (an open line
-at ss on code 3 runs about 20 ps a cell shorter at 800 MHz than at 400 MHz, doc/failures/loop.md),
-so an edge is where a 400 MHz delay would lock, not exactly where the line locks when it runs at
-that frequency. The gain ratio is taken on the line bench's four VC points (0.3 V, 0.8 V,
-VDD - 0.4 V or 1.15 V at ff, and 1.5 V), each slope a difference across its neighbouring points,
-so it averages the curve between them and a finer grid can read higher.
+own frequency only to check its swing. A cell's delay also moves with the input rate (on the cell
+before its cross-coupled keepers, an open line at ss on code 3 ran about 20 ps a cell shorter at
+800 MHz than at 400 MHz, schematic, build/loopss_open, doc/failures/loop.md), so an edge is where a
+400 MHz delay would lock, not exactly where the line locks when it runs at that frequency. The gain
+ratio is taken on the line bench's four VC points (0.3 V, 0.8 V, VDD - 0.4 V or 1.15 V at ff, and
+1.5 V), each slope a difference across its neighbouring points, so it averages the curve between
+them and a finer grid can read higher.
 
 Own rows in the same run: swing_800 90.7/89.57/92.3% and swing_546 no figure/85.7%/no figure
 (tt/ss/ff, the trim at tt and ff ended short of the 806 ps cell), rise_fall 49.4/20.6/78.0%,
